@@ -32,7 +32,7 @@ vib_sense ib_n ib 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vgrid_x 0 1 0.1 vgrid_y 0.2 1 0.2
+dc vgrid_x 0 1 0.05 vgrid_y 0.2 1 0.05
 wrdata grid.txt i(vin_sense) i(vib_sense) i(vout_sense)
 .endc
 .end

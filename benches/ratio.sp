@@ -63,7 +63,7 @@ vib_l_sense ib_l_n ib_l 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vgrid_x 0 1 0.1 vgrid_y 0.2 1 0.2
+dc vgrid_x 0 1 0.05 vgrid_y 0.2 1 0.05
 
 * Write each range under the same column names
 let iin_pin = i(vin_h_sense)
