@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test check op gm-law plots clean
+.PHONY: sim test check op tail-ratio gm-law plots clean
 
 # Run the whole channel at the typical corner
 sim:
@@ -26,6 +26,10 @@ check: test
 # Print Vds - Vdsat of the tails and cascodes at the clamp, every corner
 op:
 	$(PYTHON) scripts/op_point.py
+
+# Print the OTA1 tail current against the tail mirror over the IB span, every corner
+tail-ratio:
+	$(PYTHON) scripts/tail_ratio.py
 
 # Characterise the gm law of the OTA1 and OTA3 pairs
 gm-law:

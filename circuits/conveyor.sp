@@ -5,11 +5,11 @@
 * Input resistors and switches, M is the VMID pin
 xinput VDD VSS IIN VMID y RH RL input_network
 
-* Tail mirror, the IB node is the TAIL line
-xtail VDD VSS IB PB RH RL tail_mirror
+* Tail mirror, its servo loop closed from SERVO to TAIL
+xtail VDD VSS IB tail tail t1 PB RH RL tail_mirror
 
 * Core, with OTA2's loop closed from VL to VLFB
-xcore VDD VSS y VMID vl vl VL0 IB TAIL2 VC VCPL VCN ga gb core
+xcore VDD VSS y VMID vl vl VL0 tail TAIL2 VC VCPL VCN ga gb t1 core
 
 * Output mirror
 xout VDD VSS IOUT ga gb VCPL VCN RH RL output_mirror

@@ -1,24 +1,24 @@
 * Three-OTA conveyor core
 
 * Junction areas are left at zero, so the kit's models compute them from w and ng.
-.subckt core VDD VSS Y M VL VLFB VL0 TAIL TAIL2 VC VCPL VCN GA GB
+.subckt core VDD VSS Y M VL VLFB VL0 TAIL TAIL2 VC VCPL VCN GA GB T1
 
 * OTA1 input pair, Y against M
 * w/l 5 keeps Vgs under VMID at the ss_hot clamp, 500 um2 a device holds the offset
-xm1a d1a Y s1a VSS sg13_hv_nmos w=50u l=10u ng=5 $ 500 um2 for the offset share
-xm1b d1b M s1b VSS sg13_hv_nmos w=50u l=10u ng=5 $ matches xm1a
+xm1a d1a Y s1a VSS sg13_hv_nmos w=50u l=10u ng=4 $ 500 um2 for the offset share
+xm1b d1b M s1b VSS sg13_hv_nmos w=50u l=10u ng=4 $ matches xm1a
 
 * OTA1 degeneration
 * 250 ohm a side flattens the moderate-inversion rise of gm/sqrt(Id)
-xr1a s1a t1 VSS rppd w=4u l=3.6u $ 250 ohm
-xr1b s1b t1 VSS rppd w=4u l=3.6u $ 250 ohm
+xr1a s1a T1 VSS rppd w=4u l=3.6u $ 250 ohm
+xr1b s1b T1 VSS rppd w=4u l=3.6u $ 250 ohm
 
 * OTA1 tail, five TU units
-xm1t1 t1 TAIL VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU, w/l 20 keeps Vdsat near 0.2 V at the clamp
-xm1t2 t1 TAIL VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
-xm1t3 t1 TAIL VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
-xm1t4 t1 TAIL VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
-xm1t5 t1 TAIL VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
+xm1t1 T1 TAIL VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU, w/l 20 keeps Vdsat near 0.2 V at the clamp
+xm1t2 T1 TAIL VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
+xm1t3 T1 TAIL VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
+xm1t4 T1 TAIL VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
+xm1t5 T1 TAIL VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
 
 * OTA1 drain cascodes
 xm1ca VL VC d1a VSS sg13_hv_nmos w=20u l=1u ng=2 $ narrow enough to hold d1a near VC - 1.1 V
@@ -33,16 +33,16 @@ xm1qa VL VCPL p1a VDD sg13_hv_pmos w=60u l=1u ng=6 $ matches xm1qb
 
 * OTA2 pair, VL0 against VLFB
 * w/l 4 at 20 uA a side, strong inversion for a wide input range
-xm2a d2a VL0 t2 VSS sg13_hv_nmos w=20u l=5u ng=2 $ 100 um2, gm2 sets vL - VL0 per uA of OTA1
-xm2b d2b VLFB t2 VSS sg13_hv_nmos w=20u l=5u ng=2 $ matches xm2a
+xm2a d2a VL0 t2 VSS sg13_hv_nmos w=40u l=10u ng=4 $ 400 um2 for the offset, w/l 4 keeps gm2
+xm2b d2b VLFB t2 VSS sg13_hv_nmos w=40u l=10u ng=4 $ matches xm2a
 
 * OTA2 tail, two TU units on TAIL2 for 40 uA
 xm2t1 t2 TAIL2 VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
 xm2t2 t2 TAIL2 VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
 
 * OTA2 drain cascodes
-xm2ca x2a VC d2a VSS sg13_hv_nmos w=10u l=1u $ w/l 10 at 30 uA
-xm2cb VL VC d2b VSS sg13_hv_nmos w=10u l=1u $ matches xm2ca
+xm2ca x2a VC d2a VSS sg13_hv_nmos w=10u l=1u ng=2 $ w/l 10 at 30 uA
+xm2cb VL VC d2b VSS sg13_hv_nmos w=10u l=1u ng=2 $ matches xm2ca
 
 * OTA2 load, diode on the VL0 side
 * 72 um2 a device keeps the mirror pole near 30 MHz, above the loop's crossing
@@ -53,8 +53,8 @@ xm2qb VL VCPL p2b VDD sg13_hv_pmos w=24u l=1u ng=2 $ matches xm2qa
 
 * OTA3 pair, VL against VL0
 * w/l 10 with 700 ohm a side: the degeneration takes up the rest of the gm-law slope
-xm3a d3a VL s3a VSS sg13_hv_nmos w=40u l=4u ng=4 $ 160 um2, 0.8 V of Vgs at the clamp above the tail
-xm3b d3b VL0 s3b VSS sg13_hv_nmos w=40u l=4u ng=4 $ matches xm3a
+xm3a d3a VL s3a VSS sg13_hv_nmos w=64u l=6.4u ng=4 $ 410 um2 for the offset, w/l 10
+xm3b d3b VL0 s3b VSS sg13_hv_nmos w=64u l=6.4u ng=4 $ matches xm3a
 xr3a s3a t3 VSS rppd w=2u l=5.15u $ 700 ohm
 xr3b s3b t3 VSS rppd w=2u l=5.15u $ 700 ohm
 
@@ -64,22 +64,22 @@ xm3t2 t3 TAIL VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
 xm3t3 t3 TAIL VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
 
 * OTA3 drain cascodes
-xm3ca GA VC d3a VSS sg13_hv_nmos w=10u l=1u $ w/l 10 at 45 uA
-xm3cb GB VC d3b VSS sg13_hv_nmos w=10u l=1u $ matches xm3ca
+xm3ca GA VC d3a VSS sg13_hv_nmos w=10u l=1u ng=2 $ w/l 10 at 45 uA
+xm3cb GB VC d3b VSS sg13_hv_nmos w=10u l=1u ng=2 $ matches xm3ca
 
 * OTA3 loads, a diode on each side
-* five 12 um fingers, so an output unit of three fingers copies 0.6 of a side;
+* an output unit of 36 um copies 0.6 of a side;
 * w/l 12 holds GA and GB near VDD - 1.2 V, above the VC cascodes' floor
-xm3pa p3a GA VDD VDD sg13_hv_pmos w=60u l=5u ng=5 $ five 12 um fingers
-xm3qa GA VCPL p3a VDD sg13_hv_pmos w=60u l=1u ng=5 $ short cascode
-xm3pb p3b GB VDD VDD sg13_hv_pmos w=60u l=5u ng=5 $ matches xm3pa
-xm3qb GB VCPL p3b VDD sg13_hv_pmos w=60u l=1u ng=5 $ matches xm3qa
+xm3pa p3a GA VDD VDD sg13_hv_pmos w=60u l=5u ng=6 $ six 10 um fingers
+xm3qa GA VCPL p3a VDD sg13_hv_pmos w=60u l=1u ng=6 $ short cascode
+xm3pb p3b GB VDD VDD sg13_hv_pmos w=60u l=5u ng=6 $ matches xm3pa
+xm3qb GB VCPL p3b VDD sg13_hv_pmos w=60u l=1u ng=6 $ matches xm3qa
 
 * OTA3 return to M, the A side sourced and the B side sunk
-xm3ra r3a GA VDD VDD sg13_hv_pmos w=60u l=5u ng=5 $ 1x copy of the A side
-xm3rac M VCPL r3a VDD sg13_hv_pmos w=60u l=1u ng=5 $ short cascode
-xm3rb r3b GB VDD VDD sg13_hv_pmos w=60u l=5u ng=5 $ 1x copy of the B side
-xm3rbc x3n VCPL r3b VDD sg13_hv_pmos w=60u l=1u ng=5 $ short cascode
+xm3ra r3a GA VDD VDD sg13_hv_pmos w=60u l=5u ng=6 $ 1x copy of the A side
+xm3rac M VCPL r3a VDD sg13_hv_pmos w=60u l=1u ng=6 $ short cascode
+xm3rb r3b GB VDD VDD sg13_hv_pmos w=60u l=5u ng=6 $ 1x copy of the B side
+xm3rbc x3n VCPL r3b VDD sg13_hv_pmos w=60u l=1u ng=6 $ short cascode
 
 * OTA3 return mirror, w/l 3.5 at the NU density
 xm3nd n3d x3n VSS VSS sg13_hv_nmos w=28u l=8u ng=4 $ w/l 3.5, 224 um2
@@ -88,8 +88,9 @@ xm3no n3o x3n VSS VSS sg13_hv_nmos w=28u l=8u ng=4 $ matches xm3nd
 xm3noc M VCN n3o VSS sg13_hv_nmos w=20u l=1u ng=2 $ matches xm3ndc
 
 * OTA2 loop compensation
-* 2 pF on VL brings the loop's unity gain under the OTA2 mirror pole
-xcc VL VSS cap_cmim w=36u l=36u $ about 2 pF
+* the lead resistor puts a zero near 19 MHz, against the low fT of the 400 um2 OTA2 pair
+xcc VL vcc cap_cmim w=36u l=36u $ about 2 pF
+xrcc vcc VSS VSS rppd w=1u l=16u $ about 4.2 kohm
 
 * Wire load estimates
 cw_vl VL VSS 30f

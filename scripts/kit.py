@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/multiplier.limits.toml"
+CONFIG = ROOT / "signoff/multiplier.toml"
 
 
 def corners():
@@ -21,10 +22,12 @@ def corners():
 
 
 def models(corner):
-    """The .lib, .temp and .param lines of a corner."""
+    """The .lib, .temp, .param and .option lines of a corner, with the options that signoff uses."""
     process, vdd, temp, passives = corners()[corner]
+    options = tomllib.loads(CONFIG.read_text())["spice"]["options"]
     return "\n".join([f".lib cornerMOShv.lib mos_{process}", f".lib cornerRES.lib res_{passives}",
-                      f".lib cornerCAP.lib cap_{passives}", f".temp {temp}", f".param vdd={vdd}"])
+                      f".lib cornerCAP.lib cap_{passives}", f".temp {temp}", f".param vdd={vdd}",
+                      f".option {options}"])
 
 
 @contextlib.contextmanager

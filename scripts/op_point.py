@@ -14,6 +14,7 @@ LEAVES = ["bias", "input_network", "tail_mirror", "core", "output_mirror", "conv
 # Roles by instance name inside the core and the output mirror
 ROLES = [
     (re.compile(r"xcore\.xm\dt\d?$"), "tail"),
+    (re.compile(r"xtail\.xu\d$"), "tail"),
     (re.compile(r"xcore\.xm\d(c[ab]|q[ab]|r[ab]c|n[do]c)$"), "cascode"),
     (re.compile(r"xout\.x(pbc|pac|ndc|noc)\d$"), "cascode"),
 ]

@@ -21,11 +21,11 @@ xpu pb pb vdd vdd sg13_hv_pmos w=12u l=8u
 vset set 0 60
 bib 0 ib i = v(set)*1e-6*(0.2 + 0.8*high_range)
 vib ib ib_pin 0
-xdut vdd 0 ib_pin pb rh rl tail_mirror
+xdut vdd 0 ib_pin tail tail copy pb rh rl tail_mirror
 
 * Core-like TU copy with its drain at 0.5 V
 vcopy copy 0 0.5
-xcopy copy ib_pin 0 0 sg13_hv_nmos w=40u l=2u ng=4
+xcopy copy tail 0 0 sg13_hv_nmos w=40u l=2u ng=4
 
 .control
 set num_threads=1
@@ -39,7 +39,7 @@ reset
 dc vset 20 100 1
 let copy_high = -i(vcopy)
 let ib_high = i(vib)
-let tail_high = v(ib_pin)
+let tail_high = v(tail)
 
 * Sweep the low range
 echo tail_mirror: low range, IB 4 to 20 uA
@@ -48,7 +48,7 @@ reset
 dc vset 20 100 1
 let copy_low = -i(vcopy)
 let ib_low = i(vib)
-let tail_low = v(ib_pin)
+let tail_low = v(tail)
 
 * Compare the copies at the same core current
 let err = 100*(copy_low/dc1.copy_high - 1)
