@@ -8,6 +8,7 @@ import numpy as np
 from measure import MeasureError
 from measure.fit import gain_ratio, nonlinearity, product_fit, ratio_error_pct
 from measure.ranges import HIGH, LOW, select
+from measure.staircase import departures, find_steps, staircase, switching_point
 from measure.table import read_table
 from measure.transfer import covers, margins, read_sweeps, span, transfer
 from measure.waveform import product_error
@@ -137,6 +138,46 @@ def run_channel(args):
     return 0
 
 
+def run_range(args):
+    data = signed_columns(args.file, args, ("time", "drive", "pin", "line", "io", "idd"))
+    steps = find_steps(data["time"], data["drive"], args.dwell, args.tolerance)
+    top = staircase(steps, args.vdd, args.tolerance)
+    progress(f"{len(steps)} steps, {top} up to VDD and {len(steps) - 1 - top} back down")
+
+    # Read Io and IDD at the last sample of every step, where it has settled longest
+    # The IDD peak comes from these samples only, which leaves out the switching spikes on the edges.
+    ends = np.array([step.last for step in steps])
+    io = data["io"][ends]
+    idd = data["idd"][ends]
+    high, low = io[top], io[0]
+    if not (high > 0 and low > 0):
+        raise MeasureError(f"{args.file}: Io is {high:.6g} A at VDD and {low:.6g} A at 0 V, not positive")
+    if np.any(idd <= 0):
+        raise MeasureError(f"{args.file}: IDD is not positive at {np.count_nonzero(idd <= 0)} steps")
+
+    # Departure of each step from the range it is nearer to
+    departure = departures(io, [(high, HIGH.full_scale), (low, LOW.full_scale)])
+    worst = int(np.argmax(departure))
+
+    # RH against the pin, rising on the way up and falling on the way down
+    half = 0.5 * args.vdd
+    climb = slice(0, steps[top].last + 1)
+    descent = slice(steps[top].first, None)
+    rise = switching_point(data["line"][climb], data["pin"][climb], half, 1, "on the way up")
+    fall = switching_point(data["line"][descent], data["pin"][descent], half, -1, "on the way down")
+
+    report("io_high_ua", high * 1e6)
+    report("io_low_ua", low * 1e6)
+    report("departure_pct_fs", departure[worst])
+    report("departure_at_v", data["pin"][ends[worst]])
+    report("idd_peak_ma", np.max(idd) * 1e3)
+    report("rh_rise_v", rise)
+    report("rh_fall_v", fall)
+    report("rh_rise_pct_vdd", rise / args.vdd * 100.0)
+    report("rh_fall_pct_vdd", fall / args.vdd * 100.0)
+    return 0
+
+
 def sign(text):
     value = float(text)
     if value not in (1.0, -1.0):
@@ -201,6 +242,20 @@ def build_parser():
                          help="start of the evaluated part (s)")
     channel.add_argument("--step", type=float, help="resample step (s)")
     channel.set_defaults(run=run_channel)
+
+    range_parser = commands.add_parser("range", help="settled Io and IDD over a RANGE staircase, and where RH switches")
+    range_parser.add_argument("file")
+    range_parser.add_argument("--time", required=True, help="time column")
+    range_parser.add_argument("--drive", required=True, help="staircase source column, before the pin resistor")
+    range_parser.add_argument("--pin", required=True, help="RANGE pin voltage column")
+    range_parser.add_argument("--line", required=True, help="RH line voltage column")
+    add_current(range_parser, "io", "Io pin current")
+    add_current(range_parser, "idd", "supply current")
+    range_parser.add_argument("--vdd", type=float, required=True, help="supply voltage (V)")
+    range_parser.add_argument("--dwell", type=float, required=True, help="time a step is held (s)")
+    range_parser.add_argument("--tolerance", type=float, default=1e-3,
+                                  help="flatness of a step and distance of the end steps from the rails (V)")
+    range_parser.set_defaults(run=run_range)
 
     return parser
 
