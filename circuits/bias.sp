@@ -53,11 +53,20 @@ xrvl VL0 VSS VSS rppd w=1u l=329u $ 85 kohm
 cw_vl0 VL0 VSS 50f
 cw_vc VC VSS 50f
 
-* Range buffers, RL = not RANGE and RH = RANGE
-xmi1n RL RANGE VSS VSS sg13_hv_nmos w=2u l=0.45u $ static buffer, minimum hv size
-xmi1p RL RANGE VDD VDD sg13_hv_pmos w=4u l=0.4u $ static buffer, minimum hv size
-xmi2n RH RL VSS VSS sg13_hv_nmos w=2u l=0.45u $ static buffer, minimum hv size
-xmi2p RH RL VDD VDD sg13_hv_pmos w=4u l=0.4u $ static buffer, minimum hv size
+* Range buffers, a Schmitt trigger into RH = RANGE and RL = not RANGE
+* The pin can sit at a mid-level during power-up or when the board leaves it open. Plain inverters
+* then leave RH and RL both part-way on, so both ranges' unit sets conduct at once.
+* The hysteresis holds trip at a rail for every RANGE voltage between the thresholds.
+xmsn1 trip_n RANGE VSS VSS sg13_hv_nmos w=1u l=10u $ long, limits the current while RANGE is between the thresholds
+xmsn2 trip RANGE trip_n VSS sg13_hv_nmos w=1u l=0.45u $ switch, minimum hv length
+xmsnf VDD trip trip_n VSS sg13_hv_nmos w=3u l=10u $ three times xmsn1, rising threshold near 2/3 VDD
+xmsp1 trip_p RANGE VDD VDD sg13_hv_pmos w=3u l=10u $ three times the NMOS width, thresholds symmetric about VDD/2
+xmsp2 trip RANGE trip_p VDD sg13_hv_pmos w=3u l=0.4u $ switch, minimum hv length
+xmspf VSS trip trip_p VDD sg13_hv_pmos w=9u l=10u $ three times xmsp1, falling threshold near 1/3 VDD
+xmi1n RH trip VSS VSS sg13_hv_nmos w=2u l=0.45u $ static buffer, minimum hv size
+xmi1p RH trip VDD VDD sg13_hv_pmos w=4u l=0.4u $ static buffer, minimum hv size
+xmi2n RL RH VSS VSS sg13_hv_nmos w=2u l=0.45u $ static buffer, minimum hv size
+xmi2p RL RH VDD VDD sg13_hv_pmos w=4u l=0.4u $ static buffer, minimum hv size
 cw_rh RH VSS 100f
 cw_rl RL VSS 100f
 .ends bias
