@@ -15,3 +15,9 @@ The OTA2 loads are now w=24u l=3u at the same w/l, which moves the mirror pole t
 ## Bench
 
 The first version of the stability bench started its sweep at 1 kHz and took the phase there as its reference. The loop's dominant pole lies near 1 kHz, so that reference was already -30 degrees and the margin read 98 degrees. The sweep now starts at 1 Hz, and the margin is taken against the nearest multiple of 360 degrees to the phase there.
+
+## Larger OTA2 and OTA3 pairs
+
+Growing the OTA2 pair from w=20u l=5u to w=40u l=10u and the OTA3 pair from w=40u l=4u to w=64u l=6.4u for the offset (doc/notes/offset.md) kept gm2 but lowered the pair's fT about fourfold. The loop then crossed at 5.7 MHz with 59.7° at ff_cold in the low range, under the 60° limit (`signoff sim signoff/multiplier.toml stability --corner ff_cold`, schematic). A larger cmim alone needed about 48 × 48 um for 64° and took the low-range bandwidth at ss_hot from 2.29 to 1.99 MHz.
+
+The 2 pF cmim now returns to VSS through about 4.2 kohm of rppd (w=1u l=16u), which puts a zero near 19 MHz against the pair's phase lag. The worst margin is 67.0° (ff_hot, low range) and the low-range bandwidth at ss_hot is 2.14 MHz, both on the schematic from the same benches.
