@@ -6,7 +6,7 @@ With the tail servo in place, `make op` stopped at ff_cold: ngspice's operating 
 
 ## Cause
 
-signoff runs every deck with the options of signoff/multiplier.toml (method=gear reltol=1e-4), and the standalone scripts ran with ngspice's defaults. With the default trapezoidal integration the transient fallback rings on the servo's compensated loop and gives up.
+signoff runs every deck with the options of signoff/multiplier.toml (method=gear reltol=1e-4), and the standalone scripts ran with ngspice's defaults. The same deck with those two options added converges at ff_cold. Which of the two options matters, and why the servo needs it, was not isolated.
 
 ## Fix
 
