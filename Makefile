@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test check op tail-ratio gm-law plots clean
+.PHONY: sim test check op tail-ratio layout-rules crossings gm-law plots clean
 
 # Run the whole channel at the typical corner
 sim:
@@ -30,6 +30,16 @@ op:
 # Print the OTA1 tail current against the tail mirror over the IB span, every corner
 tail-ratio:
 	$(PYTHON) scripts/tail_ratio.py
+
+# Measure the latch-up distance and the wide-line spacing of the drawn core
+layout-rules:
+	$(PYTHON) scripts/layout_rules.py build/layout/core.gds
+
+# Run the row benches at the crossing corners, outside CI
+CROSSINGS := ff_3v0_hot_bcs,ff_3v0_hot_wcs,ss_3v0_hot_bcs,ss_3v0_cold_bcs,ff_3v6_cold_wcs,sf_3v0_hot,fs_3v0_hot,tt_3v0_hot,tt_3v6_cold
+crossings:
+	signoff sim crossings/crossings.toml linearity ratio offset bandwidth stability channel supply transfer range startup \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # Characterise the gm law of the OTA1 and OTA3 pairs
 gm-law:
