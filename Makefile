@@ -1,9 +1,10 @@
 # Current-reference multiplier
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test check op tail-ratio gm-law plots clean
+.PHONY: sim test layout check op tail-ratio gm-law plots clean
 
 # Run the whole channel at the typical corner
 sim:
@@ -12,8 +13,12 @@ sim:
 test:
 	$(PYTHON) -m pytest -q
 
-# Run the tests, then every configuration whole, then print what stays open
-check: test
+# Draw the core into build/layout/core.gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# Run the tests, draw the core, then run every configuration whole and print what stays open
+check: test layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

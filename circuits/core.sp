@@ -91,12 +91,4 @@ xm3noc M VCN n3o VSS sg13_hv_nmos w=20u l=1u ng=2 $ matches xm3ndc
 * the lead resistor puts a zero near 19 MHz, against the low fT of the 400 um2 OTA2 pair
 xcc VL vcc cap_cmim w=36u l=36u $ about 2 pF
 xrcc vcc VSS VSS rppd w=1u l=16u $ about 4.2 kohm
-
-* Wire load estimates
-cw_vl VL VSS 30f
-cw_y Y VSS 30f
-cw_m M VSS 50f
-cw_tail TAIL VSS 100f
-cw_ga GA VSS 100f
-cw_gb GB VSS 100f
 .ends core
