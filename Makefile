@@ -1,19 +1,24 @@
 # Current-reference multiplier
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test check op tail-ratio layout-rules crossings gm-law plots clean
+.PHONY: sim test layout check op tail-ratio layout-rules crossings gm-law plots clean
 
 # Run the whole channel at the typical corner
-sim:
+sim: layout
 	signoff sim signoff/multiplier.toml channel --corner tt
 
 test:
 	$(PYTHON) -m pytest -q
 
-# Run the tests, then every configuration whole, then print what stays open
-check: test
+# Draw the core into build/layout/core.gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# Run the tests, draw the core, then run every configuration whole and print what stays open
+check: test layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -32,12 +37,12 @@ tail-ratio:
 	$(PYTHON) scripts/tail_ratio.py
 
 # Measure the latch-up distance and the wide-line spacing of the drawn core
-layout-rules:
+layout-rules: layout
 	$(PYTHON) scripts/layout_rules.py build/layout/core.gds
 
 # Run the row benches at the crossing corners, outside CI
 CROSSINGS := ff_3v0_hot_bcs,ff_3v0_hot_wcs,ss_3v0_hot_bcs,ss_3v0_cold_bcs,ff_3v6_cold_wcs,sf_3v0_hot,fs_3v0_hot,tt_3v0_hot,tt_3v6_cold
-crossings:
+crossings: layout
 	signoff sim crossings/crossings.toml linearity ratio offset bandwidth stability channel supply transfer range startup \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
