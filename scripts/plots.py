@@ -83,7 +83,7 @@ def transconductor():
 
 
 def channel():
-    names = ["time", "i(vin_sense)", "i(vtwin_sense)", "i(vout_sense)"]
+    names = ["time", "i(vin_sense)", "i(vib_twin)", "i(vout_sense)"]
     record = read_table(RUN / "channel/tt/channel.txt", names)
     time, iin, ib, io = (record[name] for name in names)
     k = product_fit(iin, ib, io)
