@@ -66,7 +66,7 @@ rref_{name} iref_{name}_n 0 10meg
 xbias_{name} {supply} 0 iref_{name}_n {range_pin} pb_{name} vcn_{name} vcp_{name} vcpl_{name} tail2_{name} vl0_{name} vc_{name} rh_{name} rl_{name} bias
 xgm_{name} {supply} 0 {fb} {vref} ib_{name} iref_{name}_n pb_{name} vcn_{name} vcp_{name} rh_{name} rl_{name} transconductor
 vib_{name} ib_{name} ib_{name}_load 0
-xtail_{name} {supply} 0 ib_{name}_load tail_{name} tail_{name} tail_{name} pb_{name} rh_{name} rl_{name} tail_mirror"""
+xtail_{name} {supply} 0 ib_{name}_load tail_{name} tail_{name} servo_{name} servo_{name} tail_{name} pb_{name} rh_{name} rl_{name} tail_mirror"""
 
 
 def fb_sweep(high_range):

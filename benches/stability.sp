@@ -1,4 +1,4 @@
-* Loop gains of OTA2 and of the tail servo
+* Loop gains of OTA2 and of the tail mirror's two loops
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../circuits/bias.sp
@@ -10,12 +10,12 @@
 .param vdd=3.3 high_range=1
 .param ifs={high_range ? 100u : 20u}
 .param ib_share=1
-.param probe_v=1 probe_i=0 servo_v=0 servo_i=0
+.param probe_v=1 probe_i=0 tail_v=0 tail_i=0 servo_v=0 servo_i=0
 
 * Conveyor built from its blocks, with a probe in each loop
 xbias vdd 0 iref range pb vcn vcp vcpl tail2 vl0 vc rh rl bias
 xinput vdd 0 iin vmid y rh rl input_network
-xtail vdd 0 ib tail servo t1 pb rh rl tail_mirror
+xtail vdd 0 ib tail tailf servo casc t1 pb rh rl tail_mirror
 xcore vdd 0 y vmid vl vlfb vl0 tail tail2 vc vcpl vcn ga gb t1 core
 xout vdd 0 iout ga gb vcpl vcn rh rl output_mirror
 cw_ga ga 0 50f
@@ -25,8 +25,12 @@ cw_gb gb 0 50f
 vprobe vlfb vl dc 0 ac {probe_v}
 iprobe 0 vl dc 0 ac {probe_i}
 
-* Servo probe, voltage in series from SERVO to TAIL and current into SERVO
-vservo tail servo dc 0 ac {servo_v}
+* Follower probe, voltage in series from TAILF to TAIL and current into TAILF
+vtail tail tailf dc 0 ac {tail_v}
+itail 0 tailf dc 0 ac {tail_i}
+
+* Servo probe, voltage in series from SERVO to CASC and current into SERVO
+vservo casc servo dc 0 ac {servo_v}
 iservo 0 servo dc 0 ac {servo_i}
 
 * Iin at mid-scale, IB at full scale or at the bottom of its span
@@ -63,27 +67,72 @@ let loop_gain_db = db(loop_mag[0])
 let f_unity_mhz = f_unity / 1e6
 print phase_margin_deg loop_gain_db f_unity_mhz phase_dc
 
-* Servo loop at the bottom of the IB span
+* Follower loop at the bottom of the IB span
 alterparam probe_i=0
+alterparam ib_share=0.2
+alterparam tail_v=1
+alterparam tail_i=0
+reset
+ac dec 40 1 10g
+let run_v = -v(tailf) / v(tail)
+alterparam tail_v=0
+alterparam tail_i=1
+reset
+ac dec 40 1 10g
+let run_into = -i(vtail)
+let run_i = (1 - run_into) / run_into
+let run_loop = (ac3.run_v * run_i - 1) / (ac3.run_v + run_i + 2)
+let run_mag = mag(run_loop)
+let run_phase = cph(run_loop) * 180 / pi
+meas ac unity_follower_bottom when run_mag=1 fall=1
+meas ac phase_follower_bottom find run_phase at=unity_follower_bottom
+let margin_follower_bottom_deg = 180 + phase_follower_bottom - 360 * floor(run_phase[0] / 360 + 0.5)
+let unity_follower_bottom_mhz = unity_follower_bottom / 1e6
+alterparam tail_i=0
+
+* Follower loop at full-scale IB
+alterparam ib_share=1
+alterparam tail_v=1
+alterparam tail_i=0
+reset
+ac dec 40 1 10g
+let run_v = -v(tailf) / v(tail)
+alterparam tail_v=0
+alterparam tail_i=1
+reset
+ac dec 40 1 10g
+let run_into = -i(vtail)
+let run_i = (1 - run_into) / run_into
+let run_loop = (ac5.run_v * run_i - 1) / (ac5.run_v + run_i + 2)
+let run_mag = mag(run_loop)
+let run_phase = cph(run_loop) * 180 / pi
+meas ac unity_follower_top when run_mag=1 fall=1
+meas ac phase_follower_top find run_phase at=unity_follower_top
+let margin_follower_top_deg = 180 + phase_follower_top - 360 * floor(run_phase[0] / 360 + 0.5)
+let unity_follower_top_mhz = unity_follower_top / 1e6
+alterparam tail_i=0
+
+* Servo loop at the bottom of the IB span
 alterparam ib_share=0.2
 alterparam servo_v=1
 alterparam servo_i=0
 reset
 ac dec 40 1 10g
-let servo_v_bottom = -v(servo) / v(tail)
+let run_v = -v(servo) / v(casc)
 alterparam servo_v=0
 alterparam servo_i=1
 reset
 ac dec 40 1 10g
-let servo_into = -i(vservo)
-let servo_i_bottom = (1 - servo_into) / servo_into
-let servo_loop = (ac3.servo_v_bottom * servo_i_bottom - 1) / (ac3.servo_v_bottom + servo_i_bottom + 2)
-let servo_mag = mag(servo_loop)
-let servo_phase = cph(servo_loop) * 180 / pi
-meas ac servo_unity_bottom when servo_mag=1 fall=1
-meas ac servo_phase_bottom find servo_phase at=servo_unity_bottom
-let servo_margin_bottom_deg = 180 + servo_phase_bottom - 360 * floor(servo_phase[0] / 360 + 0.5)
-let servo_unity_bottom_mhz = servo_unity_bottom / 1e6
+let run_into = -i(vservo)
+let run_i = (1 - run_into) / run_into
+let run_loop = (ac7.run_v * run_i - 1) / (ac7.run_v + run_i + 2)
+let run_mag = mag(run_loop)
+let run_phase = cph(run_loop) * 180 / pi
+meas ac unity_servo_bottom when run_mag=1 fall=1
+meas ac phase_servo_bottom find run_phase at=unity_servo_bottom
+let margin_servo_bottom_deg = 180 + phase_servo_bottom - 360 * floor(run_phase[0] / 360 + 0.5)
+let unity_servo_bottom_mhz = unity_servo_bottom / 1e6
+alterparam servo_i=0
 
 * Servo loop at full-scale IB
 alterparam ib_share=1
@@ -91,24 +140,31 @@ alterparam servo_v=1
 alterparam servo_i=0
 reset
 ac dec 40 1 10g
-let servo_v_top = -v(servo) / v(tail)
+let run_v = -v(servo) / v(casc)
 alterparam servo_v=0
 alterparam servo_i=1
 reset
 ac dec 40 1 10g
-let servo_into = -i(vservo)
-let servo_i_top = (1 - servo_into) / servo_into
-let servo_loop = (ac5.servo_v_top * servo_i_top - 1) / (ac5.servo_v_top + servo_i_top + 2)
-let servo_mag = mag(servo_loop)
-let servo_phase = cph(servo_loop) * 180 / pi
-meas ac servo_unity_top when servo_mag=1 fall=1
-meas ac servo_phase_top find servo_phase at=servo_unity_top
-let servo_margin_top_deg = 180 + servo_phase_top - 360 * floor(servo_phase[0] / 360 + 0.5)
-let servo_unity_top_mhz = servo_unity_top / 1e6
+let run_into = -i(vservo)
+let run_i = (1 - run_into) / run_into
+let run_loop = (ac9.run_v * run_i - 1) / (ac9.run_v + run_i + 2)
+let run_mag = mag(run_loop)
+let run_phase = cph(run_loop) * 180 / pi
+meas ac unity_servo_top when run_mag=1 fall=1
+meas ac phase_servo_top find run_phase at=unity_servo_top
+let margin_servo_top_deg = 180 + phase_servo_top - 360 * floor(run_phase[0] / 360 + 0.5)
+let unity_servo_top_mhz = unity_servo_top / 1e6
+alterparam servo_i=0
 
-let servo_margin_bottom_deg = ac4.servo_margin_bottom_deg
-let servo_unity_bottom_mhz = ac4.servo_unity_bottom_mhz
-let servo_phase_margin_deg = min(servo_margin_bottom_deg, servo_margin_top_deg)
-print servo_phase_margin_deg servo_margin_bottom_deg servo_margin_top_deg servo_unity_bottom_mhz servo_unity_top_mhz
+* Collect the tail mirror's margins
+let margin_follower_bottom_deg = ac4.margin_follower_bottom_deg
+let unity_follower_bottom_mhz = ac4.unity_follower_bottom_mhz
+let margin_follower_top_deg = ac6.margin_follower_top_deg
+let unity_follower_top_mhz = ac6.unity_follower_top_mhz
+let margin_servo_bottom_deg = ac8.margin_servo_bottom_deg
+let unity_servo_bottom_mhz = ac8.unity_servo_bottom_mhz
+let servo_phase_margin_deg = min(min(margin_follower_bottom_deg, margin_follower_top_deg), min(margin_servo_bottom_deg, margin_servo_top_deg))
+print servo_phase_margin_deg margin_follower_bottom_deg margin_follower_top_deg margin_servo_bottom_deg margin_servo_top_deg
+print unity_follower_bottom_mhz unity_follower_top_mhz unity_servo_bottom_mhz unity_servo_top_mhz
 .endc
 .end

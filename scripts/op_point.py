@@ -15,6 +15,7 @@ LEAVES = ["bias", "input_network", "tail_mirror", "core", "output_mirror", "conv
 ROLES = [
     (re.compile(r"xcore\.xm\dt\d?$"), "tail"),
     (re.compile(r"xtail\.xu\d$"), "tail"),
+    (re.compile(r"xtail\.xcas$"), "cascode"),
     (re.compile(r"xcore\.xm\d(c[ab]|q[ab]|r[ab]c|n[do]c)$"), "cascode"),
     (re.compile(r"xout\.x(pbc|pac|ndc|noc)\d$"), "cascode"),
 ]

@@ -31,9 +31,9 @@ vib_sense ib_n ib 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vib_sense) v(xdut.t1) v(ib) {tails} {banks}
+save i(vib_sense) v(xdut.t1) v(xdut.xtail.d) v(ib) {tails} {banks}
 dc vib_set 0.2 1 0.05
-wrdata tails.txt i(vib_sense) v(xdut.t1) v(ib) {tails} {banks}
+wrdata tails.txt i(vib_sense) v(xdut.t1) v(xdut.xtail.d) v(ib) {tails} {banks}
 .endc
 .end
 """
@@ -44,33 +44,34 @@ def run(corner, place):
                        includes="\n".join(f'.include "{kit.ROOT}/circuits/{name}.sp"' for name in LEAVES))
     kit.run(place, deck, "tails.txt")
     table = np.loadtxt(place / "tails.txt", skiprows=1)
-    if table.ndim != 2 or table.shape[1] != 4 + len(TAILS) + len(BANKS):
+    if table.ndim != 2 or table.shape[1] != 5 + len(TAILS) + len(BANKS):
         sys.exit(f"tail_ratio: unexpected columns in tails.txt at {corner}")
 
-    # Columns: the sweep, IB, t1, the IB pin, the five tail units, then the five unit diodes
-    ib, t1, pin = table[:, 1], table[:, 2], table[:, 3]
-    tail = table[:, 4:4 + len(TAILS)].sum(axis=1)
-    bank = table[:, 4 + len(TAILS):].sum(axis=1)
-    return ib, t1, pin, tail, bank
+    # Columns: the sweep, IB, t1, the units' drain, the IB pin, the five tail units, then the five units
+    ib, t1, drain, pin = table[:, 1], table[:, 2], table[:, 3], table[:, 4]
+    tail = table[:, 5:5 + len(TAILS)].sum(axis=1)
+    bank = table[:, 5 + len(TAILS):].sum(axis=1)
+    return ib, t1, drain, pin, tail, bank
 
 
 def main():
     print("OTA1 tail over the tail mirror's five unit diodes, Iin = 100 uA, high range (schematic)")
     print("| corner | " + " | ".join(f"ratio at IB {share * 100:g} uA (%)" for share in SHARES)
-          + " | drift (%) | t1 (V) | IB pin - t1 (mV) |")
-    print("|---|" + "---|" * (len(SHARES) + 3))
+          + " | drift (%) | t1 (V) | drain - t1 (mV) | IB pin (V) |")
+    print("|---|" + "---|" * (len(SHARES) + 4))
     worst = 0.0
     for corner in kit.corners():
         print(f"tail_ratio: {corner}", file=sys.stderr)
         with kit.folder() as place:
-            ib, t1, pin, tail, bank = run(corner, place)
+            ib, t1, drain, pin, tail, bank = run(corner, place)
         ratio = (tail / bank - 1) * 100
         picked = [float(np.interp(share * 100e-6, ib, ratio)) for share in SHARES]
         drift = picked[-1] - picked[0]
         worst = max(worst, abs(drift))
-        gap = (pin - t1) * 1e3
+        gap = (drain - t1) * 1e3
         print(f"| {corner} | " + " | ".join(f"{value:+.2f}" for value in picked)
-              + f" | {drift:+.2f} | {t1.min():.3f} to {t1.max():.3f} | {gap.min():+.0f} to {gap.max():+.0f} |")
+              + f" | {drift:+.2f} | {t1.min():.3f} to {t1.max():.3f} | {gap.min():+.1f} to {gap.max():+.1f}"
+              + f" | {pin.min():.2f} to {pin.max():.2f} |")
     print(f"largest drift = {worst:.2f} %")
     return 0
 

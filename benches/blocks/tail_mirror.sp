@@ -21,7 +21,7 @@ xpu pb pb vdd vdd sg13_hv_pmos w=12u l=8u
 vset set 0 60
 bib 0 ib i = v(set)*1e-6*(0.2 + 0.8*high_range)
 vib ib ib_pin 0
-xdut vdd 0 ib_pin tail tail copy pb rh rl tail_mirror
+xdut vdd 0 ib_pin tail tail servo servo copy pb rh rl tail_mirror
 
 * Core-like TU copy with its drain at 0.5 V
 vcopy copy 0 0.5

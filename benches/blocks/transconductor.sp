@@ -33,7 +33,7 @@ rref ref_src vref 1k
 * Device under test, IB measured into the tail mirror
 xdut vdd 0 fb vref ib nb pb vcn vcp rh rl transconductor
 vib ib ib_load 0
-xload vdd 0 ib_load tail tail tail pb rh rl tail_mirror
+xload vdd 0 ib_load tail tail servo servo tail pb rh rl tail_mirror
 
 * Twin at the floor with its IB pin held by a source
 vfbf fbf_src 0 2.1
