@@ -4,7 +4,7 @@ The product gm1·gm3 must grow in proportion to IB for Io = k·Iin·IB to hold, 
 
 ## Bench
 
-`make gm-law` runs doc/notes/gm_law.py. It simulates each pair as drawn in the core (OTA1 w=50u l=10u ng=5 with its gates at VMID, OTA3 w=40u l=4u ng=4 with its gates at VL0 = 0.567·VDD) on PSP at the five corners, with an ideal tail swept from 5 to 130 uA. It reads gm from a ±0.5 mV differential step, with and without the rppd degeneration of the core. The grid-fit metric is the nonlinearity figure of the linearity row (measure/fit.py) applied to Io ∝ gm1(IB + I0)·gm3(0.6·(IB + I0))·Iin over the 11 × 5 grid. The table below is the script's output, from the schematic devices alone, with no mirrors or loads.
+`make gm-law` runs doc/notes/gm_law.py. It simulates each pair at the sizes of the first circuit (OTA1 w=50u l=10u ng=5 with its gates at VMID, OTA3 w=40u l=4u ng=4 with its gates at VL0 = 0.567·VDD) on PSP at the five corners, with an ideal tail swept from 5 to 130 uA. It reads gm from a ±0.5 mV differential step, with and without the rppd degeneration of the core. The grid-fit metric is the nonlinearity figure of the linearity row (measure/fit.py) applied to Io ∝ gm1(IB + I0)·gm3(0.6·(IB + I0))·Iin over the 11 × 5 grid. The table below is the script's output, from the schematic devices alone, with no mirrors or loads.
 
 gm/√Id against its value at full-scale IB, at IB of 20, 40, 60 and 100 uA:
 
@@ -36,4 +36,4 @@ The core therefore takes three steps together, each visible in the table:
 2. OTA3 carries 0.6 of the OTA1 tail (three TU units against five), so its drive stays under 0.35 at the ss_cold full-scale output.
 3. A pedestal I0 of 5 uA is added to the tail mirror's input (1 uA in the low range, where one unit diode carries the current), so the tails are 1·(IB + I0) and 0.6·(IB + I0). The pedestal turns the remaining power-law rise into a product that fits k·Iin·IB within 0.16 to 0.56 % FS.
 
-The sizes were chosen by this metric, first with ideal loads and then with the whole core at the five corners. The transistor figures of the full channel are in the README. At ss_hot the linearity bench still shows a 1 % FS drop of the gain at IB = 100 uA, beyond what this bench predicts, and it sets the high-range nonlinearity there (1.03 % FS, limit 1.5 % FS). A likely cause is the OTA1 tail, whose Vds falls from about 0.5 to 0.3 V over the IB span while the unit diodes of the tail mirror stay at their Vgs; no run has isolated it yet.
+The sizes were chosen by this metric, first with ideal loads and then with the whole core at the five corners. The transistor figures of the full channel are in the README. The first circuit still showed a 1 % drop of the gain at IB = 100 uA at ss_hot, beyond what this bench predicts. Its cause was the OTA1 tail, whose Vds fell from about 0.5 to 0.3 V over the IB span while the unit diodes of the tail mirror stayed at their Vgs. doc/notes/tail-servo.md measures that drift and describes the regulated drain that removes it. The OTA2 and OTA3 pairs were later grown for the offset (w=40u l=10u and w=64u l=6.4u), and this bench was not rerun with those sizes.
