@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the multiplier was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second review of the plan and the specification added one case on the low range. The table keeps each finding with its failing case, the fix that the design carries, and the test or run that covers it. Figures in the last column come from the schematic, from ``signoff run signoff/multiplier.toml`` unless the entry names another run.
+The plan of the multiplier was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second review of the plan and the specification added one case on the low range. The first circuit was then measured at its corners, at crossing corners and in abuse cases, and the plan for the layout, the model and the faults was reviewed again, which gave H1 to H6. The table keeps each finding with its failing case, the fix that the design carries, and the test or run that covers it. Figures in the test column come from ``signoff run signoff/multiplier.toml`` with the core drawn and extracted, unless the entry names another run or says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - At ss with 125 °C and 3.0 V, VMID is 1.5 V and a pair sized for the cold drive leaves about 0.09 V for OTA1's tail at IB = 100 uA, so the tail leaves saturation and the gain falls at the top of the span.
      - serious
      - ss_hot and ff_cold are locked corners. OTA1's pair is w/l 5 at l = 10 um with 250 ohm of degeneration, and its tail is five TU units of w/l 20.
-     - Linearity and channel rows at ss_hot (1.03 and 1.04 % FS). ``make op`` prints Vds - Vdsat of every tail and cascode at the 115 uA clamp; the lowest is 69 mV, OTA1's tail at ss_hot.
+     - Linearity and channel rows at ss_hot (0.61 and 0.44 % FS). ``make op`` prints Vds - Vdsat of every tail and cascode at the 115 uA clamp (schematic); the lowest is 56 mV, the tail mirror's units and OTA1's tail at ss_hot.
      - yes
    * - R2
      - Uncascoded OTA outputs put 0.4 to 0.9 V between the diode and output sides of each load, which leaves an offset proportional to IB of 3 to 7 % FS at Iin = 0 that no fit removes.
@@ -35,19 +35,19 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - In the low range one of five output units carries the output, so the offset budget reached 8.7 to 8.9 % FS, and 30 samples scatter the 3σ estimate by about 1 % FS.
      - serious
      - Each range is budgeted on its own, and one output unit alone is sized for the low-range share (PMOS copies 180 um², NMOS mirror 160 um² a device).
-     - Offset row in both ranges, 5.9 % FS at 30 samples. One 300-sample run, recorded in doc/notes/offset.md, gives 6.8 % FS: within the limit, above the 5.3 % FS target.
+     - Offset row in both ranges at 30 samples. One 300-sample run on the extracted core is recorded in doc/notes/offset.md.
      - yes
    * - R5
      - Over a 5:1 tail range the pairs leave the square law, and gm1·gm3/IB moves by 3 to 5 %, about twice the gm law's share of the nonlinearity.
      - serious
      - Characterised on PSP at five corners. Long pairs stay in moderate inversion and no opposite slope is available, so both pairs are degenerated and a 5 uA pedestal is added to the tails (1 uA in the low range).
-     - ``make gm-law`` and doc/notes/gm-law.md: grid-fit metric 0.16 to 0.56 % FS. nl_high at every corner.
+     - ``make gm-law`` and doc/notes/gm-law.md: grid-fit metric 0.16 to 0.56 % FS (first circuit's sizes). nl_high at every corner.
      - yes
    * - R6
      - k follows R·√(μCox) and moves from 0.73 to 1.34 of nominal, so drive levels sized at nominal overdrive OTA3 at the ss_cold full-scale output.
      - serious
      - R_H is 510 ohm, OTA3's tail is 0.6 of OTA1's and N = 3, sized at ss_cold. There the gain is 1.15 of nominal, and OTA3's drive (Io/N over its tail) comes to about 0.30.
-     - nl_high at ss_cold (0.79 % FS). The gain stretch row is printed at every corner (0.85 to 1.15).
+     - nl_high at ss_cold (0.39 % FS). The gain stretch row is printed at every corner (0.83 to 1.18 with R_H at 497 ohm).
      - yes
    * - R7
      - With IB = I_mid + B·(i_FB − i_REF) a rising FB raises IB, which is positive feedback around a PFC voltage loop, and the channel bench's calibration would hide it.
@@ -71,17 +71,53 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - A single R_L strip differs from 5·R_H by about 4 % through its contact resistance.
      - minor
      - R_L is five R_H units in series.
-     - The ratio row, 0.08 % at worst.
+     - The ratio row, 0.07 % at worst.
      - yes
    * - m3
      - OTA1's tail Vds swings over the IB span and adds 0.1 to 0.3 % FS through its output conductance.
      - minor
      - Carried in the gm-law share, with a TU of l = 2 um.
-     - ``make op`` prints the tail's margin. At ss_hot the gain still drops by 1 % at IB = 100 uA, not yet isolated (doc/notes/gm-law.md).
+     - ``make op`` prints the tail's margin. The drop of the gain at the top of the span at ss_hot came from the tail mirror and is H2.
      - yes
    * - S1
      - In the low range the plan ran the input pair on T/5, so its overdrive fell by about √5 and the FB span shrank from 0.4 to about 0.18 V, while no bench swept FB in the low range.
      - serious
      - The pair is five slices, each with its own tail, and the low range keeps one, so the span is the same in both ranges.
      - The transfer bench sweeps FB in both ranges at every corner. The project's rows ib_floor, ib_clamp, ib_sign and fb_span_match hold the low range to 4 to 20 uA (floor margin 20.8 %, clamp margin 13.0 %, span ratio 0.98 or more).
+     - yes
+   * - H1
+     - At ss_hot the linearity bench's 11 × 5 grid read 1.03 % FS (high) and 1.03 % FS (low) where a 21 × 17 grid of the same circuit read 1.31 and 1.32 % FS, because the gain bent between two of its IB levels.
+     - serious
+     - The linearity and ratio benches sweep 21 × 17 points, Iin and IB in 5 % steps.
+     - nl_high and nl_low at every corner on the finer grid. doc/notes/grid.md has both grids' figures of the first circuit.
+     - yes
+   * - H2
+     - OTA1's tail copied its mirror 2.3 to 2.8 % less at IB = 100 uA than at 20 uA, because the tail's Vds fell with IB while the unit diodes sat at their Vgs.
+     - serious
+     - The units' common drain is held at t1 (the core's gate-only port T1) by a cascode whose gate a small amplifier drives, and a follower from the IB pin drives TAIL. A first cut that drove TAIL from the amplifier left no operating point for Newton iteration and was replaced.
+     - ``make tail-ratio``: drift 0.02 % at worst (schematic). nl_high 0.63 % FS at worst (ff_cold). servo_stability row, 67.6° or more on both loops; startup row. doc/notes/tail-servo.md.
+     - yes
+   * - H3
+     - RANGE held at VDD/2 through its 1 kohm left RH and RL both part-way on, so Io was 70 uA where the high range gives 14 uA (ff_hot) and IDD reached 0.9 mA.
+     - serious
+     - A CMOS Schmitt trigger on RANGE in the bias block, with thresholds near 2/3 and 1/3 of VDD, drives full-swing RH and RL.
+     - The range bench ramps RANGE as a staircase from 0 to VDD and back; rows range_departure (0.08 % FS at worst) and range_idd (0.61 mA at worst). doc/notes/range-pin.md.
+     - yes
+   * - H4
+     - A fresh draw of the 30 offset samples could fail the met offset row, because the OTA2 and OTA3 pairs took 4.7 % FS of the 3σ where the plan gave them 2.
+     - serious
+     - OTA2's pair is w=40u l=10u and OTA3's w=64u l=6.4u, about 400 um² a device at the same W/L. The larger gate capacitance on VL cost the OTA2 loop its margin, which a lead resistor in series with the VL cmim restores.
+     - Offset row at 30 samples; one 300-sample run on the extracted core in doc/notes/offset.md. Stability and bandwidth rows (doc/notes/ota2-phase-margin.md).
+     - yes
+   * - H5
+     - A fault patched into circuits/core.sp alone changes nothing that is simulated once every bench uses the extracted core.
+     - serious
+     - The circuit faults sit in blocks that stay schematic: R_L from four R_H units (input network) and FB and VREF swapped (transconductor).
+     - signoff's faults check in signoff/multiplier.toml: the ratio and ib_sign rows catch them.
+     - yes
+   * - H6
+     - No realistic layout slip moves a figure of a short bench, because the extraction is capacitance only and the mismatch models have no gradient.
+     - serious
+     - The layout fault leaves out the tie rows between the NMOS rows, which DRC sees as LU.b errors.
+     - signoff's faults check in signoff/core.toml (10 LU.b errors; farthest N+ point 69.8 um from a tie against 11.5 um as drawn, doc/notes/core-layout.md).
      - yes

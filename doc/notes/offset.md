@@ -1,10 +1,16 @@
 # Offset over 300 samples
 
-The offset row takes 30 fixed-seed samples at tt. Its 3-sigma estimate scatters by about 1 % FS at that count, so the row was also run once with 300 samples, outside CI, by `signoff sim signoff/multiplier.toml offset --corner tt --samples 300` on the schematic.
+The offset row takes 30 fixed-seed samples at tt, and its 3-sigma estimate scatters by about ±0.9 % FS at that count. Every redraw of the netlist (a new device order, or the extraction, which draws mismatch for each finger) gives a new set of 30. The row was therefore also run once with 300 samples, outside CI, by `signoff sim signoff/multiplier.toml offset --corner tt --samples 300 --out build/offset300`.
 
-| range | mean (% FS) | sigma (% FS) | mean - 3 sigma | mean + 3 sigma |
-|---|---|---|---|---|
-| high | -0.12 | 2.14 | -6.54 | 6.31 |
-| low | -0.14 | 2.22 | -6.78 | 6.50 |
+| netlist | range | mean (% FS) | sigma (% FS) | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|---|
+| first circuit, schematic | high | -0.12 | 2.14 | -6.54 | 6.31 |
+| first circuit, schematic | low | -0.14 | 2.22 | -6.78 | 6.50 |
+| OTA2 and OTA3 pairs at 400 um², core extracted | high | 0.07 | 1.68 | -4.97 | 5.10 |
+| OTA2 and OTA3 pairs at 400 um², core extracted | low | 0.04 | 1.80 | -5.36 | 5.45 |
 
-Both ranges meet the limit of 8 % FS. They exceed the plan's target of 5.3 % FS, so the next round of mismatch work starts from the budget of each block. The 30-sample run of CI gives 5.6 and 5.9 % FS for the same rows.
+Both ranges meet the limit of 8 % FS with margin. The high range meets the plan's target of 5.3 % FS, and the low range misses it by 0.15 % FS. The low range is the worse one because a single output unit carries Io there, where the high range averages five. Growing unit 1 of the output mirror would close the target, and it was not tried.
+
+## Fallback samples
+
+A first 300-sample run on the extracted core, with the tail mirror's first servo, gave 6.08 % FS in the low range, with one sample at -8.1 % FS. 425 of its 600 runs had reached ngspice's transient operating point, and that sample's fallback had not settled (doc/notes/tail-servo.md). The run above used none.
