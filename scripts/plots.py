@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/signoff/multiplier/spec"
 OUT = ROOT / "doc/plots"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-NOTE = "schematic, signoff run signoff/multiplier.toml"
+NOTE = "core extracted, other blocks schematic; signoff run signoff/multiplier.toml"
 
 
 def progress(message):

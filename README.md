@@ -5,19 +5,19 @@ zamar-mult is the current-reference multiplier of a boost power-factor-correctio
 ```
  FB ───►┌────────────────┐ IB ┌─────────────┐ TAIL ┌────────────────────────┐ GA, GB ┌───────────────┐
  VREF ─►│ transconductor │───►│ tail_mirror │─────►│ core                   │───────►│ output_mirror │──► IOUT
-        │ 5 switched     │    │ 5 unit      │      │ OTA1 ─► VL ─► OTA3     │        │ 5 unit        │    (1.5 V)
-        │ slices         │    │ diodes + I0 │      │   OTA2 = 1/gm2 on VL   │        │ branches      │
+        │ 5 switched     │    │ 5 units, I0 │      │ OTA1 ─► VL ─► OTA3     │        │ 5 unit        │    (1.5 V)
+        │ slices         │    │ drain at T1 │◄─────│   OTA2 = 1/gm2 on VL   │        │ branches      │
         └────────────────┘    └─────────────┘      └────────────────────────┘        └───────────────┘
  IIN ──►┌───────────────┐  Y (gate of OTA1)                  ▲ M
         │ input_network │──────────────────────────────────────┤
         │ R_H or 5 R_H  │── M ──► VMID pin ────────────────────┘
         └───────────────┘
  IREF ─►┌──────┐  PB, VCN, VCP, VCPL, TAIL2, VL0, VC, RH, RL to every block
- RANGE ►│ bias │
+ RANGE ►│ bias │  RANGE through a Schmitt trigger
         └──────┘
 ```
 
-Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-rail, so OTA1 sees Iin·R whatever the impedance of the mid-rail reference. OTA2 is diode-connected through VL and VLFB and turns OTA1's output current into a voltage on VL. OTA3 converts it back into a current, which it returns to M and which the output mirror copies to IOUT. Every OTA output is cascoded. The range pin switches unit devices only, so the core runs at the same operating point in both ranges.
+Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-rail, so OTA1 sees Iin·R whatever the impedance of the mid-rail reference. OTA2 is diode-connected through VL and VLFB and turns OTA1's output current into a voltage on VL. OTA3 converts it back into a current, which it returns to M and which the output mirror copies to IOUT. Every OTA output is cascoded. The tail mirror's units feed the OTA1 and OTA3 tails through the TAIL line, and their common drain is held at OTA1's tail node, which the core brings out as T1, so the tails copy IB at the same drain voltage over the whole span. The range pin switches unit devices only, so the core runs at the same operating point in both ranges, and a Schmitt trigger gives every RANGE voltage exactly one range.
 
 | range | RANGE | Iin | IB | full scale (FS) | k |
 |---|---|---|---|---|---|
@@ -26,25 +26,26 @@ Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-
 
 ## Results
 
-Every figure below comes from a whole run of `signoff run signoff/multiplier.toml` (kind models, the schematic of every block, no layout yet), except the 300-sample offset, which comes from `signoff sim signoff/multiplier.toml offset --corner tt --samples 300`. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone, with the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run signoff/multiplier.toml is SIGNOFF OPEN with the model row alone failing, and signoff/core.toml is SIGNOFF PASS.
 
 | row | limit | figure | where | netlist |
 |---|---|---|---|---|
-| nl_high, high-range nonlinearity | ≤ 1.5 % FS (extracted) | 1.03 % FS | ss_hot | schematic |
-| nl_low, low-range nonlinearity | ≤ 2 % FS (extracted) | 1.03 % FS | ss_hot | schematic |
-| offset, \|mean\| + 3σ at Iin = 0, 30 samples | ≤ 8 % FS | 5.86 % FS | tt, low range | schematic |
-| offset, the same over 300 samples | ≤ 8 % FS | 6.78 % FS | tt, low range | schematic |
-| ratio, k_low/k_high against 5 | within ±3 % | 0.078 % | ff_hot | schematic |
-| bandwidth, Io/Iin at mid-scale | ≥ 1 MHz (extracted) | 2.30 MHz | ss_hot, low range | schematic |
-| stability, OTA2 loop phase margin | ≥ 60° | 65.4° | ff_cold | schematic |
-| channel_typical, whole channel at tt | ≤ 3 % FS | 0.49 % FS | tt | schematic |
-| channel, whole channel | ≤ 3 % FS | 1.04 % FS | ss_hot | schematic |
-| supply, high range at full scale | ≤ 1.2 mA | 0.669 mA | tt | schematic |
-| gain (stretch), k over 5000 1/A | 0.8 to 1.2 | 0.850 to 1.150 | ff_hot, ss_cold | schematic |
+| nl_high, high-range nonlinearity, 21 × 17 grid | ≤ 1.5 % FS (extracted) | 0.630 % FS | ff_cold | core extracted |
+| nl_low, low-range nonlinearity, 21 × 17 grid | ≤ 2 % FS (extracted) | 0.620 % FS | ff_cold | core extracted |
+| offset, \|mean\| + 3σ at Iin = 0, 30 samples | ≤ 8 % FS | 4.27 % FS | tt, high range | core extracted |
+| offset, the same over 300 samples | ≤ 8 % FS | 5.45 % FS | tt, low range | core extracted, doc/notes/offset.md |
+| ratio, k_low/k_high against 5 | within ±3 % | 0.073 % | ff_hot | core extracted |
+| bandwidth, Io/Iin at mid-scale | ≥ 1 MHz (extracted) | 2.14 MHz | ss_hot, low range | core extracted |
+| stability, OTA2 loop phase margin | ≥ 60° | 67.6° | ff_hot, low range | core extracted |
+| channel_typical, whole channel at tt | ≤ 3 % FS | 0.35 % FS | tt | core extracted |
+| channel, whole channel | ≤ 3 % FS | 0.61 % FS | ff_cold | core extracted |
+| supply, high range at full scale | ≤ 1.2 mA | 0.730 mA | tt | core extracted |
+| gain (stretch), k over 5000 1/A | 0.8 to 1.2 | 0.828 to 1.179 | ff_hot, ss_cold | core extracted |
 | model, Verilog-A against transistors | ≤ 0.5 % FS | not built | | |
 | thd (stretch), model | ≤ -50 dBc | not built | | |
+| core's own configuration, nl_high | ≤ 1.5 % FS | 0.630 % FS, DRC clean, LVS match | ff_cold | core extracted |
 
-The project adds four rows of its own on the transconductor, from the transfer bench, which sweeps FB in both ranges at every corner.
+The project adds rows of its own: four on the transconductor from the transfer bench, which sweeps FB in both ranges, two on the range pin from a staircase of RANGE, one on the tail mirror's two loops and one on power-up.
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -52,8 +53,16 @@ The project adds four rows of its own on the transconductor, from the transfer b
 | ib_clamp, clamp over 100 uA (20 uA low) | ≥ 0 % | 13.0 % | ss_hot |
 | ib_sign, sign of dIB/dFB | ≤ -0.5 | -1 | every corner |
 | fb_span_match, low-range FB span over high-range | 0.9 to 1.1 | 0.981 | ff_hot |
+| range_departure, worst settled Io over the RANGE staircase from the nearer range | ≤ 1 % FS | 0.083 % FS | ss_hot |
+| range_idd, largest settled IDD over the staircase | ≤ 1.2 mA | 0.612 mA | ff_cold |
+| servo_stability, phase margin of the tail mirror's follower and drain loops | ≥ 60° | 67.6° | ff_cold, high range |
+| startup, Io after power-up against the operating point | ≤ 0.5 % FS | 0.0003 % FS | tt, high range |
 
-The rows that the specification holds after extraction (nl_high, nl_low, bandwidth) are met here on the schematic only, because the core is not drawn yet. signoff/pending lists that and every other part not built yet.
+The drawn core is 186.36 × 142.40 um, 26538 um² (core.area_um2 of `signoff run signoff/core.toml`). Its floorplan is in doc/notes/core-layout.md.
+
+![Layout of the core](doc/plots/core_layout.png)
+
+The row benches were also run at nine crossing corners outside CI (`make crossings`, doc/notes/crossings.md). Every binding row holds there, and the gain stretch row leaves its window at two of them.
 
 ## Pins
 
@@ -70,24 +79,28 @@ The rows that the specification holds after extraction (nl_high, nl_low, bandwid
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the build machine (`signoff help`). It runs the benches of signoff/multiplier.toml at every corner and holds each figure to the locked rows of signoff/multiplier.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make check` prints at the end.
+The project needs `signoff`, the sign-off tool installed on the build machine (`signoff help`). It runs the benches of signoff/multiplier.toml at every corner and holds each figure to the locked rows of signoff/multiplier.limits.toml. signoff/core.toml, of kind analog, runs DRC and LVS on the drawn core and holds the linearity of its extraction to signoff/core.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make check` prints at the end.
 
 To set up and run the checks:
 
 ```
 export PDK_ROOT=/opt/pdk
-python3 -m pip install pytest numpy
+python3 -m pip install pytest numpy klayout
 ```
 
-Then `make check` runs the tests of measure/, `signoff run` whole on each configuration in signoff/, and prints signoff/pending. It takes about half a minute on 8 cores.
+Then `make check` runs the tests, draws the core with KLayout, runs `signoff run` whole on each configuration in signoff/ (the multiplier, and the drawn core of kind analog), and prints signoff/pending. The whole of `.ci/run` took 2 minutes 48 seconds on 8 cores.
 
 | target | what it does |
 |---|---|
 | `make sim` | the whole-channel bench at tt, with its figures |
-| `make check` | tests, every configuration, then the open items |
+| `make layout` | draws the core into build/layout/core.gds |
+| `make check` | tests, the layout, every configuration, then the open items |
 | `make op` | Vds - Vdsat of every tail and cascode at the 115 uA clamp, five corners, both ranges |
+| `make tail-ratio` | OTA1's tail current against the tail mirror's units over the IB span, five corners |
+| `make layout-rules` | latch-up distance and wide-line spacing of the drawn core, measured by scripts/layout_rules.py |
+| `make crossings` | the row and block benches at the nine crossing corners, outside CI |
 | `make gm-law` | gm/√Id of the OTA1 and OTA3 pairs and the grid-fit metric, five corners |
-| `make plots` | redraws doc/plots/ from the last `make check` (needs matplotlib) |
+| `make plots` | redraws the datasheet's curves in doc/plots/ from the last `make check` (needs matplotlib) |
 
 While you design, run one bench at one corner, for example `signoff sim signoff/multiplier.toml linearity --corner ss_hot`.
 
@@ -96,9 +109,11 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE subcircuits |
+| layout/ | the klayout.db script that draws the core |
 | benches/ | the decks and command benches of the rows, and in benches/blocks/ a bench for each block |
 | measure/ | the fit, nonlinearity, ratio, transfer and waveform code that the benches print through |
-| scripts/ | the operating-point table and the datasheet plots |
-| signoff/ | the configuration, its locked limits and the open items |
+| scripts/ | the operating-point and tail-ratio tables, the layout measurements and the plots |
+| signoff/ | the two configurations, their locked limits and the open items |
+| crossings/ | the configuration of the crossing corners, outside CI |
 | doc/ | the datasheet, the design review and the design notes |
-| tests/ | pytest tests of measure/, and their own cases in tests/cases/ |
+| tests/ | pytest tests of measure/ and scripts/, their own cases in tests/cases/, and the planted faults in tests/faults/ |

@@ -2,7 +2,7 @@
 
 The multiplier delivers Io = k·Iin·IB from the IOUT pin into a next stage held at 1.5 V. Iin is the rectified-line sense current at the IIN pin. IB is set by the FB pin against VREF through a transconductor with a negative slope, so a high FB lowers Io. The RANGE pin selects one of two ranges, and every current at the pins scales by 1/5 in the low range while the core keeps one operating point.
 
-All figures here come from the schematic, simulated in ngspice with the kit's PSP models, junction areas computed by the models and estimated wire loads. They were made by `signoff run signoff/multiplier.toml` unless a row says otherwise. The core is not drawn yet, so no figure is from an extracted layout.
+All figures here were simulated in ngspice with the kit's PSP models, with the three-OTA core drawn and extracted (capacitance only) and every other block as its schematic, with junction areas computed by the models and estimated wire loads. They were made by one run of `make check` (`signoff run signoff/multiplier.toml`) unless a row says otherwise.
 
 ## Operating conditions
 
@@ -25,30 +25,32 @@ All figures here come from the schematic, simulated in ngspice with the kit's PS
 | IB | 20 to 100 uA | 4 to 20 uA |
 | full scale (FS), Io at full Iin and IB | 50 uA | 10 uA |
 | nominal k | 5000 1/A | 25000 1/A |
-| input resistor R | 510 ohm (R_H) | 2.55 kohm (5 R_H) |
+| input resistor R | 497 ohm (R_H) | 2.49 kohm (5 R_H) |
 | tail current of OTA1 | IB + 5 uA | 5·(IB + 1 uA) |
 
 ## Characteristics
 
 | quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| nonlinearity, high range | 0.64 | 0.79 | 1.03 | 0.57 | 0.35 | % FS |
-| nonlinearity, low range | 0.65 | 0.81 | 1.03 | 0.59 | 0.37 | % FS |
-| gain k over nominal, high range | 1.022 | 1.150 | 0.930 | 1.056 | 0.850 | |
-| k_low/k_high against 5 | 0.007 | 0.006 | 0.038 | 0.002 | 0.078 | % |
-| Io/Iin bandwidth, high range | 3.19 | 3.53 | 2.57 | 3.72 | 2.68 | MHz |
-| Io/Iin bandwidth, low range | 2.82 | 3.14 | 2.30 | 3.27 | 2.38 | MHz |
-| OTA2 loop phase margin | 67.8 | 69.1 | 70.6 | 65.4 | 67.0 | deg |
-| whole-channel error | 0.49 | 0.61 | 1.04 | 0.41 | 0.45 | % FS |
+| nonlinearity, high range | 0.27 | 0.40 | 0.60 | 0.63 | 0.27 | % FS |
+| nonlinearity, low range | 0.27 | 0.42 | 0.61 | 0.62 | 0.26 | % FS |
+| gain k over nominal, high range | 1.017 | 1.179 | 0.935 | 1.036 | 0.828 | |
+| k_low/k_high against 5 | -0.007 | -0.014 | 0.025 | -0.017 | 0.073 | % |
+| Io/Iin bandwidth, high range | 2.89 | 3.04 | 2.33 | 3.40 | 2.56 | MHz |
+| Io/Iin bandwidth, low range | 2.65 | 2.82 | 2.14 | 3.10 | 2.31 | MHz |
+| OTA2 loop phase margin, worse range | 70.7 | 74.1 | 73.0 | 68.0 | 67.6 | deg |
+| tail mirror loops, phase margin, worse loop and range | 68.9 | 69.0 | 69.8 | 67.6 | 69.8 | deg |
+| whole-channel error | 0.35 | 0.37 | 0.56 | 0.61 | 0.43 | % FS |
 
-The nonlinearity is the worst deviation of Io from the least-squares k·Iin·IB over an 11 × 5 grid of Iin and IB, in % of the range's FS, with Iin and Io taken as the currents measured at the pins. The whole-channel error is the same figure on a 1 ms transient with Iin a full-wave rectified 5 kHz sine of 100 uA peak and FB driven so that IB is a 1 kHz triangle from 20 to 100 uA.
+The nonlinearity is the worst deviation of Io from the least-squares k·Iin·IB over a 21 × 17 grid of Iin and IB (5 % steps), in % of the range's FS, with Iin and Io taken as the currents measured at the pins. The whole-channel error is the same figure on a 1 ms transient with Iin a full-wave rectified 5 kHz sine of 100 uA peak and FB driven so that IB is a 1 kHz triangle from 20 to 100 uA.
 
 | quantity | value | run |
 |---|---|---|
-| output offset at Iin = 0 and full-scale IB, \|mean\| + 3σ, high range | 6.54 % FS | 300 samples at tt, `signoff sim ... offset --samples 300` |
-| the same, low range | 6.78 % FS | same run |
-| the same over the 30 samples of the offset row, low range | 5.86 % FS | `signoff run` |
-| supply current, high range, full-scale Iin and IB, tt | 0.669 mA | `signoff run` |
+| output offset at Iin = 0 and full-scale IB, \|mean\| + 3σ, high range | 5.10 % FS | 300 samples at tt, `signoff sim signoff/multiplier.toml offset --corner tt --samples 300` |
+| the same, low range | 5.45 % FS | same run |
+| the same over the 30 samples of the offset row, worse range | 4.27 % FS | `signoff run` |
+| supply current, high range, full-scale Iin and IB, tt | 0.730 mA | `signoff run` |
+| largest settled supply current while RANGE is stepped from 0 to VDD and back | 0.612 mA | `signoff run`, ff_cold |
 
 ## Transconductor
 
@@ -57,7 +59,7 @@ IB = I_mid + B·(i_REF − i_FB), with I_mid = 65 uA and B·T = 50 uA in the hig
 | quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
 | floor margin under 20 uA (4 uA), worse range | 21.7 | 22.0 | 22.3 | 20.8 | 21.3 | % |
-| clamp margin over 100 uA (20 uA), worse range | 13.4 | 13.0 | 13.0 | 13.7 | 13.8 | % |
+| clamp margin over 100 uA (20 uA), worse range | 13.4 | 13.1 | 13.0 | 13.7 | 13.8 | % |
 | FB span, low range over high range | 0.985 | 0.987 | 0.982 | 0.987 | 0.981 | |
 
 The FB span from IB = 100 uA to 20 uA is 0.42 V at tt and moves from 0.37 V (ff_cold) to 0.52 V (ss_hot), as the transfer bench prints. A PFC voltage loop that you design around this block sees that change of gain.
@@ -72,6 +74,12 @@ The FB span from IB = 100 uA to 20 uA is 0.42 V at tt and moves from 0.37 V (ff_
 
 The plots are drawn by `make plots` from the data of the last `make check`.
 
+## Range pin
+
+RANGE passes through a Schmitt trigger, so every pin voltage selects exactly one range. The staircase bench steps RANGE through its 1 kohm from 0 to VDD and back, and RH switches on the way up at 65.6 to 68.7 % of VDD and on the way down at 31.3 to 34.4 % of VDD over the five corners (schematic of the bias block, doc/notes/range-pin.md). Hold RANGE at a rail in operation. Between the thresholds the trigger draws 5 to 20 uA more.
+
 ## Area
 
-The core is not drawn yet. Its area will be given here from the layout.
+The three-OTA core is drawn in common centroid (doc/notes/core-layout.md). Its cell is 186.36 × 142.40 um, 26538 um² (core.area_um2 of `signoff run signoff/core.toml`). The other blocks are schematics only, and no area is given for them yet.
+
+![Layout of the core](plots/core_layout.png)

@@ -70,7 +70,7 @@ In signoff/multiplier.toml the core has its own [[cell]] entry with layout and p
 | bandwidth | ss_hot | Io/Iin, high range | 2.325 MHz | 2.398 MHz |
 | offset, 30 samples | tt | \|mean\| + 3σ, worse range | 6.78 % FS | 6.70 % FS |
 
-The extraction draws mismatch for each finger, so its offset samples differ from the schematic's. An earlier draft of the layout, with the same devices and wiring placed a fraction of a micrometre differently, gave 4.94 % FS from the same command, so a redraw of the layout can move the offset figure by about 2 % FS.
+The table was made with the tail mirror's first servo, before its drain regulation (doc/notes/tail-servo.md). The offset figures of that servo include samples whose operating point came from ngspice's transient fallback, and the README gives the figures of the present circuit. The extraction draws mismatch for each finger, so its offset samples differ from the schematic's. An earlier draft of the layout, with the same devices and wiring placed a fraction of a micrometre differently, gave 4.94 % FS from the same command, so a redraw of the layout can move the offset figure by about 2 % FS.
 
 ## Planted fault
 

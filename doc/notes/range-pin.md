@@ -34,7 +34,7 @@ The figures below come from `signoff sim signoff/multiplier.toml range --corner 
 | ff_cold | 3.6 V | 0.001 % FS | 0.556 mA | 2.362 V (65.6 % VDD) | 1.184 V (32.9 % VDD) |
 | ff_hot | 3.6 V | 0.008 % FS | 0.550 mA | 2.401 V (66.7 % VDD) | 1.238 V (34.4 % VDD) |
 
-Between its thresholds the trigger adds 5 to 20 uA to IDD, the most at ff_cold. The bias_block, transfer and linearity benches print the same figures as before the change at tt, ss_cold and ff_hot.
+Between its thresholds the trigger adds 5 to 20 uA to IDD, the most at ff_cold. These figures were taken before the tail mirror's regulated drain added its follower's bias of about 45 uA, and the README gives the present range_idd. The bias_block, transfer and linearity benches print the same figures as before the change at tt, ss_cold and ff_hot.
 
 ## Reading the range bench
 
