@@ -72,6 +72,10 @@ In signoff/multiplier.toml the core has its own [[cell]] entry with layout and p
 
 The table was made with the tail mirror's first servo, before its drain regulation (doc/notes/tail-servo.md). The offset figures of that servo include samples whose operating point came from ngspice's transient fallback, and the README gives the figures of the present circuit. The extraction draws mismatch for each finger, so its offset samples differ from the schematic's. An earlier draft of the layout, with the same devices and wiring placed a fraction of a micrometre differently, gave 4.94 % FS from the same command, so a redraw of the layout can move the offset figure by about 2 % FS.
 
+## Latch-up distance and wide lines
+
+`make layout-rules` runs scripts/layout_rules.py on the drawn core. It measures the largest distance from any N+ active outside a well to a substrate tie (LU.b allows 20 um) and the least space beside the wide lines that the kit's wide-line rules name, on Metal1 to Metal5 and TopMetal2. On the core as drawn the farthest N+ point lies 11.55 um from a tie. No wide shape has any metal within twice its rule's space (0.44 um on Metal1, 0.48 um on Metal4 and Metal5, 1.2 um beside the one Metal5 shape wider than 10 um), and Metal2, Metal3 and TopMetal2 carry no line wide enough for their rules. With tests/faults/no_tie_rows.patch applied, the script gives 69.90 um.
+
 ## Planted fault
 
 tests/faults/no_tie_rows.patch leaves out the tie rows between the NMOS rows and keeps the ring. signoff/core.toml lists it with `build = "make layout"` and `fails = "drc"`. In the patched layout 10 of the 34 N+ areas lie wholly more than 20 um from a tie, and the farthest N+ point lies 69.8 um from one, so DRC reports 10 LU.b errors. LVS still matches, because the ties are wires and the VSS column still reaches every row.
