@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/multiplier.limits.toml"
 CONFIG = ROOT / "signoff/multiplier.toml"
+CONVEYOR = ["bias", "input_network", "tail_mirror", "core", "output_mirror", "conveyor"]
 
 
 def corners():
@@ -28,6 +29,11 @@ def models(corner):
     return "\n".join([f".lib cornerMOShv.lib mos_{process}", f".lib cornerRES.lib res_{passives}",
                       f".lib cornerCAP.lib cap_{passives}", f".temp {temp}", f".param vdd={vdd}",
                       f".option {options}"])
+
+
+def includes(names):
+    """.include lines of the named circuits."""
+    return "\n".join(f'.include "{ROOT}/circuits/{name}.sp"' for name in names)
 
 
 @contextlib.contextmanager

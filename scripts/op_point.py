@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scripts import kit
 
 ROOT = kit.ROOT
-LEAVES = ["bias", "input_network", "tail_mirror", "core", "output_mirror", "conveyor"]
 
 # Roles by instance name inside the core and the output mirror
 ROLES = [
@@ -61,7 +60,7 @@ def role(instance):
 def run(corner, high_range, folder):
     scale = 1.0 if high_range else 0.2
     deck = DECK.format(models=kit.models(corner), high_range=high_range, root=ROOT,
-                       includes="\n".join(f'.include "{ROOT}/circuits/{name}.sp"' for name in LEAVES),
+                       includes=kit.includes(kit.CONVEYOR),
                        iin=100e-6 * scale, ib=115e-6 * scale)
     log = kit.run(folder, deck)
     found = [(name, drain, saturation) for name, drain, saturation in margins(log) if role(name)]

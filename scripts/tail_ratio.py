@@ -9,7 +9,6 @@ import numpy as np
 
 from scripts import kit
 
-LEAVES = ["bias", "input_network", "tail_mirror", "core", "output_mirror", "conveyor"]
 TAILS = [f"@n.xdut.xcore.xm1t{unit}.nsg13_hv_nmos[ids]" for unit in range(1, 6)]
 BANKS = [f"@n.xdut.xtail.xu{unit}.nsg13_hv_nmos[ids]" for unit in range(1, 6)]
 SHARES = (0.2, 0.6, 1.0)
@@ -41,7 +40,7 @@ wrdata tails.txt i(vib_sense) v(xdut.t1) v(xdut.xtail.d) v(ib) {tails} {banks}
 
 def run(corner, place):
     deck = DECK.format(models=kit.models(corner), root=kit.ROOT, tails=" ".join(TAILS), banks=" ".join(BANKS),
-                       includes="\n".join(f'.include "{kit.ROOT}/circuits/{name}.sp"' for name in LEAVES))
+                       includes=kit.includes(kit.CONVEYOR))
     kit.run(place, deck, "tails.txt")
     table = np.loadtxt(place / "tails.txt", skiprows=1)
     if table.ndim != 2 or table.shape[1] != 5 + len(TAILS) + len(BANKS):
