@@ -10,6 +10,7 @@ from measure.fit import gain_ratio, nonlinearity, product_fit, ratio_error_pct
 from measure.ranges import HIGH, LOW, select
 from measure.staircase import departures, find_steps, staircase, switching_point
 from measure.table import read_table
+from measure.thd import transient_thd
 from measure.transfer import covers, margins, read_sweeps, span, transfer
 from measure.waveform import product_error
 
@@ -178,6 +179,20 @@ def run_range(args):
     return 0
 
 
+def run_thd(args):
+    data = signed_columns(args.file, args, ("time", "io"))
+    result = transient_thd(data["time"], data["io"], args.frequency, args.start, args.periods,
+                           args.samples_per_period, args.harmonics)
+    progress(f"{result.periods} periods of {args.frequency:.6g} Hz from {args.start:.6g} s, "
+             f"{args.samples_per_period} samples a period")
+
+    report("thd_dbc", result.thd_dbc)
+    report("fundamental_ua", result.fundamental * 1e6)
+    for order, level in result.levels_dbc.items():
+        report(f"hd{order}_dbc", level)
+    return 0
+
+
 def sign(text):
     value = float(text)
     if value not in (1.0, -1.0):
@@ -256,6 +271,18 @@ def build_parser():
     range_parser.add_argument("--tolerance", type=float, default=1e-3,
                                   help="flatness of a step and distance of the end steps from the rails (V)")
     range_parser.set_defaults(run=run_range)
+
+    thd_parser = commands.add_parser("thd", help="harmonic distortion of Io over whole periods of a transient")
+    thd_parser.add_argument("file")
+    thd_parser.add_argument("--time", required=True, help="time column")
+    add_current(thd_parser, "io", "Io pin current")
+    thd_parser.add_argument("--frequency", type=float, required=True, help="fundamental frequency (Hz)")
+    thd_parser.add_argument("--from", dest="start", type=float, required=True,
+                            help="start of the evaluated part (s)")
+    thd_parser.add_argument("--periods", type=int, help="periods evaluated, all whole periods to the end if not given")
+    thd_parser.add_argument("--samples-per-period", type=int, default=256, help="resample rate")
+    thd_parser.add_argument("--harmonics", type=int, default=9, help="highest harmonic counted")
+    thd_parser.set_defaults(run=run_thd)
 
     return parser
 

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,3 +47,51 @@ def test_bad_sign_is_refused():
 
     assert completed.returncode != 0
     assert completed.stdout == ""
+
+
+def write_transient(path, garble=None):
+    """Ten periods of Io at 10 kHz with a -50 dBc second harmonic, as the sense source reads it."""
+    time = np.arange(10 * 512 + 1) / (10e3 * 512)
+    phase = 2 * np.pi * 10e3 * time
+    io = 25e-6 + 25e-6 * (np.sin(phase) + 10 ** (-50 / 20) * np.sin(2 * phase + 0.4))
+    lines = [f" {'time':<22} {'i(vmout)':<22}"]
+    lines += [f"{t: .15e} {-value: .15e}" for t, value in zip(time, io)]
+    if garble is not None:
+        lines[garble] = lines[garble].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def thd_command(path):
+    return run("thd", str(path), "--time", "time", "--io", "i(vmout)", "--io-sign", "-1",
+               "--frequency", "10e3", "--from", "0.2e-3", "--harmonics", "9")
+
+
+def test_thd_of_transient(tmp_path):
+    completed = thd_command(write_transient(tmp_path / "tran.txt"))
+
+    assert completed.returncode == 0, completed.stderr
+    figures = dict(line.split(" = ") for line in completed.stdout.splitlines())
+    assert list(figures) == ["thd_dbc", "fundamental_ua"] + [f"hd{order}_dbc" for order in range(2, 10)]
+    assert float(figures["thd_dbc"]) == pytest.approx(-50.0, abs=0.01)
+    assert float(figures["hd2_dbc"]) == pytest.approx(-50.0, abs=0.01)
+    assert float(figures["hd3_dbc"]) < -100.0
+    assert float(figures["fundamental_ua"]) == pytest.approx(25.0, rel=1e-6)
+    assert "8 periods" in completed.stderr
+
+
+def test_thd_missing_file_exits_non_zero(tmp_path):
+    completed = thd_command(tmp_path / "absent.txt")
+
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert completed.stderr.strip().splitlines() == [
+        f"measure thd: {tmp_path / 'absent.txt'}: file not found"]
+
+
+def test_thd_garbled_line_exits_non_zero(tmp_path):
+    completed = thd_command(write_transient(tmp_path / "tran.txt", garble=2000))
+
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert "line 2001 field 1" in completed.stderr
