@@ -4,21 +4,28 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test layout check op tail-ratio layout-rules crossings gm-law plots clean
+.PHONY: sim test layout model check op tail-ratio layout-rules crossings gm-law plots clean
 
 # Run the whole channel at the typical corner
-sim: layout
+sim: layout model
 	signoff sim signoff/multiplier.toml channel --corner tt
 
-test:
+test: model
 	$(PYTHON) -m pytest -q
 
 # Draw the core into build/layout/core.gds
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
+# Compile the conveyor model into build/model/multiplier.osdi
+model: build/model/multiplier.osdi
+
+build/model/multiplier.osdi: model/multiplier.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # Run the tests, draw the core, then run every configuration whole and print what stays open
-check: test layout
+check: test layout model
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
