@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the multiplier was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second review of the plan and the specification added one case on the low range. The first circuit was then measured at its corners, at crossing corners and in abuse cases, and the plan for the layout, the model and the faults was reviewed again, which gave H1 to H6. The table keeps each finding with its failing case, the fix that the design carries, and the test or run that covers it. Figures in the test column come from ``signoff run signoff/multiplier.toml`` with the core drawn and extracted, unless the entry names another run or says schematic.
+The plan of the multiplier was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second review of the plan and the specification added one case on the low range. The first circuit was then measured at its corners, at crossing corners and in abuse cases, and the plan for the layout, the model and the faults was reviewed again, which gave H1 to H6. Building the model gave H7. The table keeps each finding with its failing case, the fix that the design carries, and the test or run that covers it. Figures in the test column come from ``signoff run signoff/multiplier.toml`` with the core drawn and extracted, unless the entry names another run or says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -58,9 +58,9 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
    * - R8
      - Every offset scales with a tail current, so a constant model offset fitted over y = 0.2 to 1 leaves up to 1.4 % FS at Iin = 0.
      - serious
-     - The model's offset will be Ios(y) = a·y + b·√y, fitted at each corner.
-     - The model row and a pytest of the fit on a synthetic c·y offset, both with the model, which is not built yet (signoff/pending).
-     - no
+     - The model's offset is Ios(y) = a·y + b·√y, fitted at each corner by the model bench.
+     - Model row, 0.122 to 0.167 % FS over the corners. tests/test_measure_model.py fits a 2 % FS c·y offset beside a cubic that the surface cannot follow, within 0.05 % FS.
+     - yes
    * - m1
      - The nonlinearity split added its systematic terms and came to 1.3 % against a 1.0 % target.
      - minor
@@ -113,11 +113,17 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - A fault patched into circuits/core.sp alone changes nothing that is simulated once every bench uses the extracted core.
      - serious
      - The circuit faults sit in blocks that stay schematic: R_L from four R_H units (input network) and FB and VREF swapped (transconductor).
-     - signoff's faults check in signoff/multiplier.toml: the ratio and ib_sign rows catch them.
+     - signoff's faults check in signoff/multiplier.toml: the ratio and ib_sign rows catch them. The R_L fault is also aimed at the model_gain_ratio row, because the model bench refits whatever circuit it is given and its error row does not move (4.00 with the fault at tt, schematic of the input network).
      - yes
    * - H6
      - No realistic layout slip moves a figure of a short bench, because the extraction is capacitance only and the mismatch models have no gradient.
      - serious
      - The layout fault leaves out the tie rows between the NMOS rows, which DRC sees as LU.b errors.
      - signoff's faults check in signoff/core.toml (10 LU.b errors; farthest N+ point 69.8 um from a tie against 11.5 um as drawn, doc/notes/core-layout.md).
+     - yes
+   * - H7
+     - The five-term surface Iin·IB·(c0 + c1·x + c2·y) + a·y + b·√y met the model row at every corner, but its THD at full-scale IB was -58.7 to -60.2 dBc, while the transistors' quasi-static THD was -67.1 to -78.7 dBc.
+     - minor
+     - The surface gained an x·y term and a fixed current dIB beside IB, Io = k·Iin·(IB·(1 + p1·x + p2·y + p3·x·y) + dIB) + a·y + b·√y.
+     - THD bench, which prints the model's THD and the transistors' quasi-static THD (within 5.3 dB at every corner). doc/notes/model-terms.md.
      - yes

@@ -26,7 +26,7 @@ Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone, with the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run signoff/multiplier.toml is SIGNOFF OPEN with the model row alone failing, and signoff/core.toml is SIGNOFF PASS.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone with an empty HOME, with the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run both signoff/multiplier.toml and signoff/core.toml are SIGNOFF PASS, and signoff/pending holds no item.
 
 | row | limit | figure | where | netlist |
 |---|---|---|---|---|
@@ -41,11 +41,11 @@ Every figure below comes from one whole run of `.ci/run` (`make check`) on a cle
 | channel, whole channel | ≤ 3 % FS | 0.61 % FS | ff_cold | core extracted |
 | supply, high range at full scale | ≤ 1.2 mA | 0.730 mA | tt | core extracted |
 | gain (stretch), k over 5000 1/A | 0.8 to 1.2 | 0.828 to 1.179 | ff_hot, ss_cold | core extracted |
-| model, Verilog-A against transistors | ≤ 0.5 % FS | not built | | |
-| thd (stretch), model | ≤ -50 dBc | not built | | |
+| model, Verilog-A model against the transistors, 21 × 17 high-range grid | ≤ 0.5 % FS | 0.167 % FS | ss_cold | model fitted at each corner on the core extracted |
+| thd (stretch), 50 uA sine on 50 uA at full-scale IB | ≤ -50 dBc | -67.1 dBc | ss_cold | model |
 | core's own configuration, nl_high | ≤ 1.5 % FS | 0.630 % FS, DRC clean, LVS match | ff_cold | core extracted |
 
-The project adds rows of its own: four on the transconductor from the transfer bench, which sweeps FB in both ranges, two on the range pin from a staircase of RANGE, one on the tail mirror's two loops and one on power-up.
+The project adds rows of its own: four on the transconductor from the transfer bench, which sweeps FB in both ranges, two on the range pin from a staircase of RANGE, one on the tail mirror's two loops, one on power-up, and two on the fitted model, so that a circuit fault that the model refits still shows.
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -57,7 +57,10 @@ The project adds rows of its own: four on the transconductor from the transfer b
 | range_idd, largest settled IDD over the staircase | ≤ 1.2 mA | 0.612 mA | ff_cold |
 | servo_stability, phase margin of the tail mirror's follower and drain loops | ≥ 60° | 67.6° | ff_cold, high range |
 | startup, Io after power-up against the operating point | ≤ 0.5 % FS | 0.0003 % FS | tt, high range |
+| model_gain_ratio, low-to-high gain ratio of the fitted model | 4.85 to 5.15 | 4.9991 | ff_hot |
+| model_pole, dominant pole of the fitted model, lower range | ≥ 1 MHz | 2.14 MHz | ss_hot |
 
+The THD figure comes from the model, not from a transient of the transistors. The THD bench also reads the transistors' DC curve at full-scale IB along the same sine. That quasi-static THD is -67.1 to -78.7 dBc over the corners, and the model stays within 5.3 dB of it at every corner (doc/notes/model-terms.md).
 The drawn core is 186.36 × 142.40 um, 26538 um² (core.area_um2 of `signoff run signoff/core.toml`). Its floorplan is in doc/notes/core-layout.md.
 
 ![Layout of the core](doc/plots/core_layout.png)
@@ -81,6 +84,8 @@ The row benches were also run at nine crossing corners outside CI (`make crossin
 
 The project needs `signoff`, the sign-off tool installed on the build machine (`signoff help`). It runs the benches of signoff/multiplier.toml at every corner and holds each figure to the locked rows of signoff/multiplier.limits.toml. signoff/core.toml, of kind analog, runs DRC and LVS on the drawn core and holds the linearity of its extraction to signoff/core.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make check` prints at the end.
 
+The model is Verilog-A, and `make model` compiles it with OpenVAF (`openvaf`, installed on the build machine) into build/model/multiplier.osdi, which the [spice] section of signoff/multiplier.toml loads into every simulation.
+
 To set up and run the checks:
 
 ```
@@ -88,12 +93,13 @@ export PDK_ROOT=/opt/pdk
 python3 -m pip install pytest numpy klayout
 ```
 
-Then `make check` runs the tests, draws the core with KLayout, runs `signoff run` whole on each configuration in signoff/ (the multiplier, and the drawn core of kind analog), and prints signoff/pending. The whole of `.ci/run` took 2 minutes 48 seconds on 8 cores.
+Then `make check` compiles the model, runs the tests, draws the core with KLayout, runs `signoff run` whole on each configuration in signoff/ (the multiplier, and the drawn core of kind analog), and prints signoff/pending. The whole of `.ci/run` took 3 minutes 39 seconds on 8 cores.
 
 | target | what it does |
 |---|---|
 | `make sim` | the whole-channel bench at tt, with its figures |
 | `make layout` | draws the core into build/layout/core.gds |
+| `make model` | compiles model/multiplier.va into build/model/multiplier.osdi |
 | `make check` | tests, the layout, every configuration, then the open items |
 | `make op` | Vds - Vdsat of every tail and cascode at the 115 uA clamp, five corners, both ranges |
 | `make tail-ratio` | OTA1's tail current against the tail mirror's units over the IB span, five corners |
@@ -110,10 +116,11 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 |---|---|
 | circuits/ | one block a file, hand-written SPICE subcircuits |
 | layout/ | the klayout.db script that draws the core |
+| model/ | the Verilog-A model of the conveyor |
 | benches/ | the decks and command benches of the rows, and in benches/blocks/ a bench for each block |
-| measure/ | the fit, nonlinearity, ratio, transfer and waveform code that the benches print through |
+| measure/ | the fit, nonlinearity, ratio, transfer, waveform, model-fit and THD code that the benches print through |
 | scripts/ | the operating-point and tail-ratio tables, the layout measurements and the plots |
 | signoff/ | the two configurations, their locked limits and the open items |
 | crossings/ | the configuration of the crossing corners, outside CI |
 | doc/ | the datasheet, the design review and the design notes |
-| tests/ | pytest tests of measure/ and scripts/, their own cases in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | pytest tests of measure/, scripts/ and the compiled model, their own cases in tests/cases/, and the planted faults in tests/faults/ |

@@ -6,7 +6,7 @@ The first model used the five-term surface Io = k·Iin·IB·(1 + p1·x + p2·y) 
 
 ## Cause
 
-The residual of the transistors from the best-fit product bows in x by about 0.1 % FS at y = 0.2 to 0.8 and by almost nothing at y = 1 (ss_hot). A curvature that varies with IB needs an x·y term. The gain part also holds an Iin term that does not scale with IB. It acts as a fixed current added to IB in the OTA tails, and the fit puts it at 0.56 % of full-scale IB at tt and 0.99 % at ss_cold. With the x·y term alone, the model's THD moved to between -61.6 and -73.9 dBc. With the dIB term alone, it did not move at all.
+The residual of the transistors from the best-fit product bows in x by about 0.1 % FS at y = 0.2 to 0.8 and by almost nothing at y = 1 (ss_hot). A curvature that varies with IB needs an x·y term. The gain part also holds an Iin term that does not scale with IB. It acts as a fixed current added to IB in the OTA tails, and the fit puts it between -0.02 % (ff_hot) and 0.99 % (ss_cold) of full-scale IB. With the x·y term alone, the model's THD moved to between -61.6 and -73.9 dBc. With the dIB term alone, it did not move at all.
 
 ## Fix
 
@@ -24,4 +24,4 @@ and fits seven terms on the 11 × 5 grid. The table below compares both surfaces
 | ff_cold | 0.299 % FS | -58.7 dBc | 0.153 % FS | -79.3 dBc | -75.4 dBc |
 | ff_hot | 0.167 % FS | -59.7 dBc | 0.121 % FS | -72.3 dBc | -67.1 dBc |
 
-The seven-term model follows the transistors' THD within 5 dB and halves the worst model error. It is 5 dB optimistic at tt and ff_hot, and the transistors' distortion there is mostly second harmonic. The THD bench therefore prints the transistors' quasi-static THD beside the model's.
+The seven-term model follows the transistors' THD within 5.3 dB and halves the worst model error. It is 5 dB optimistic at tt and ff_hot, and the transistors' distortion there is mostly second harmonic. The THD bench therefore prints the transistors' quasi-static THD beside the model's.
