@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test layout model check op tail-ratio layout-rules crossings gm-law plots clean
+.PHONY: sim test layout model check op tail-ratio layout-rules crossings gm-law plots area clean
 
 # Run the whole channel at the typical corner
 sim: layout model
@@ -58,9 +58,13 @@ crossings: layout
 gm-law:
 	$(PYTHON) doc/notes/gm_law.py
 
-# Draw the datasheet's curves into doc/
+# Draw the datasheet's curves into doc/plots from the last run, or from RUN=folder
 plots:
-	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/plots.py $(if $(RUN),--run $(RUN))
+
+# Estimate the schematic blocks' cell areas from the drawn core of the last run
+area:
+	$(PYTHON) scripts/area_estimate.py
 
 clean:
 	rm -rf build
