@@ -1,6 +1,8 @@
-"""Datasheet curves from the last sign-off run."""
+"""Datasheet curves from a sign-off run."""
 
+import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -11,34 +13,77 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches.model import MID_SCALE
 from measure import MeasureError
-from measure.fit import product_fit
-from measure.ranges import HIGH
+from measure.fit import nonlinearity, product_fit
+from measure.model import PIN_COLUMNS, worst_difference_pct
+from measure.ranges import HIGH, LOW
 from measure.table import read_table
 from measure.transfer import read_sweeps
+from scripts import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/signoff/multiplier/spec"
 OUT = ROOT / "doc/plots"
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-NOTE = "core extracted, other blocks schematic; signoff run signoff/multiplier.toml"
+CORNERS = list(kit.corners())
+SOURCE = "signoff run signoff/multiplier.toml (make check)"
+EXTRACTED = "core extracted, other blocks schematic"
+SCHEMATIC = "schematic, the transfer bench holds no core"
+MODEL = "model against transistors, core extracted, other blocks schematic"
 
 
 def progress(message):
     print(f"plots: {message}", file=sys.stderr)
 
 
-def grid(corner, high_range):
-    table = read_table(RUN / f"linearity/{corner}_high_range_{high_range}/grid.txt",
-                       ["i(vin_sense)", "i(vib_sense)", "i(vout_sense)"])
-    return table["i(vin_sense)"], table["i(vib_sense)"], table["i(vout_sense)"]
+def note(figure, netlist):
+    figure.text(0.99, 0.01, f"{SOURCE}; {netlist}", fontsize=6, ha="right", color="grey")
 
 
-def linearity():
+def label(corner):
+    _, vdd, temp, _ = kit.corners()[corner]
+    return f"{corner} ({vdd:g} V, {temp:g} \u00b0C)"
+
+
+def limit(name):
+    rows = tomllib.loads(kit.LIMITS.read_text())["spec"]
+    chosen = [row for row in rows if row["name"] == name]
+    if len(chosen) != 1 or "max" not in chosen[0]:
+        raise MeasureError(f"{kit.LIMITS.name}: no single row {name} with a max")
+    return chosen[0]["max"]
+
+
+def grid(run, corner, high_range):
+    table = read_table(run / f"linearity/{corner}_high_range_{high_range}/grid.txt", PIN_COLUMNS)
+    return tuple(table[name] for name in PIN_COLUMNS)
+
+
+def curves(iin, ib, io):
+    """(IB, Iin, Io) of each IB level, split where the inner Iin sweep starts again."""
+    starts = np.flatnonzero(np.diff(iin) < 0) + 1
+    if len({len(piece) for piece in np.split(iin, starts)}) != 1:
+        raise MeasureError("the IB levels of a grid hold different numbers of Iin points")
+    pieces = zip(np.split(iin, starts), np.split(ib, starts), np.split(io, starts))
+    return [(float(np.mean(level)), current, output) for current, level, output in pieces]
+
+
+def shading(levels):
+    """Colour of each IB level and a colour bar to go with them."""
+    scale = plt.Normalize(min(levels) * 1e6, max(levels) * 1e6)
+    return [plt.cm.viridis(scale(level * 1e6)) for level in levels], plt.cm.ScalarMappable(scale, plt.cm.viridis)
+
+
+def ib_bar(figure, axes, mapping):
+    bar = figure.colorbar(mapping, ax=axes, pad=0.02)
+    bar.set_label("IB (uA)", fontsize=8)
+    bar.ax.tick_params(labelsize=7)
+
+
+def linearity(run):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
 
     # Io against Iin at each IB, with the best-fit product
-    iin, ib, io = grid("tt", 1)
+    iin, ib, io = grid(run, "tt", 1)
     k = product_fit(iin, ib, io)
     for level in np.unique(np.round(ib * 1e6)):
         chosen = np.round(ib * 1e6) == level
@@ -52,7 +97,7 @@ def linearity():
 
     # Deviation from the fit at full-scale Iin, every corner
     for corner in CORNERS:
-        iin, ib, io = grid(corner, 1)
+        iin, ib, io = grid(run, corner, 1)
         k = product_fit(iin, ib, io)
         top = iin >= iin.max() * 0.999
         right.plot(ib[top] * 1e6, (io[top] - k * iin[top] * ib[top]) / HIGH.full_scale * 100, "o-", markersize=3, label=corner)
@@ -60,15 +105,119 @@ def linearity():
     right.set_ylabel("deviation at Iin = 100 uA (% FS)")
     right.set_title("deviation from k Iin IB", fontsize=9)
     right.legend(fontsize=7)
-    figure.text(0.99, 0.01, NOTE, fontsize=6, ha="right", color="grey")
+    note(figure, EXTRACTED)
     figure.tight_layout()
     return figure
 
 
-def transconductor():
+def residual(run):
+    # Worst corner of the high range
+    worst = {corner: nonlinearity(*grid(run, corner, 1), HIGH.full_scale) for corner in CORNERS}
+    corner = max(worst, key=lambda name: worst[name].worst_pct_fs)
+    progress(f"worst high-range nonlinearity {worst[corner].worst_pct_fs:.3f} % FS at {corner}")
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.4))
+    iin, ib, io = grid(run, corner, 1)
+    k = worst[corner].k
+    levels = curves(iin, ib, io)
+    shades, mapping = shading([level for level, _, _ in levels])
+    for (level, current, output), shade in zip(levels, shades):
+        axes.plot(current * 1e6, (output - k * current * level) / HIGH.full_scale * 100, linewidth=1, color=shade)
+    axes.axhline(0, color="0.6", linewidth=0.6)
+    ib_bar(figure, axes, mapping)
+    axes.set_xlabel("Iin (uA)")
+    axes.set_ylabel("Io - k Iin IB (% FS)")
+    axes.set_title(f"high range at {label(corner)}, the worst corner, {worst[corner].worst_pct_fs:.2f} % FS", fontsize=9)
+    note(figure, EXTRACTED)
+    figure.tight_layout()
+    return figure
+
+
+def gain(run):
+    figure, panels = plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=True)
+    for axes, chosen, flag in zip(panels, (HIGH, LOW), (1, 0)):
+        for corner in CORNERS:
+            # Slope of Io over the Iin sweep at each IB, so the offset drops out
+            levels = curves(*grid(run, corner, flag))
+            ib = np.array([level for level, _, _ in levels])
+            slope = np.array([np.polyfit(current, output, 1)[0] for _, current, output in levels])
+            axes.plot(ib * 1e6, slope / ib / chosen.k_nominal, "o-", markersize=2.5, linewidth=1, label=corner)
+        axes.axhline(1, color="0.6", linewidth=0.6)
+        axes.set_xlabel("IB (uA)")
+        axes.set_title(f"{chosen.name} range, k nominal {chosen.k_nominal:g} 1/A", fontsize=9)
+    panels[0].set_ylabel("(dIo/dIin) / IB over k nominal")
+    panels[1].legend(fontsize=7)
+    note(figure, EXTRACTED)
+    figure.tight_layout()
+    return figure
+
+
+def response(run):
+    figure, panels = plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=True)
+    for axes, chosen in zip(panels, (HIGH, LOW)):
+        for corner in CORNERS:
+            table = read_table(run / f"model/{corner}/transistors_{chosen.name}_ac.txt", ["frequency", "gain"])
+            magnitude = np.abs(table["gain"])
+            if magnitude[0] == 0:
+                raise MeasureError(f"{corner} {chosen.name}: zero gain at the lowest frequency")
+            axes.semilogx(table["frequency"], 20 * np.log10(magnitude / magnitude[0]), linewidth=1, label=corner)
+        axes.axhline(-3, color="0.5", linewidth=0.6, linestyle="--")
+        axes.set_ylim(-30, 3)
+        axes.set_xlim(1e4, 1e8)
+        axes.set_xlabel("frequency (Hz)")
+        axes.set_title(f"{chosen.name} range, mid-scale Iin, IB {MID_SCALE[1] * chosen.iin_full_scale * 1e6:g} uA", fontsize=9)
+        axes.grid(True, which="both", color="0.9", linewidth=0.5)
+    panels[0].set_ylabel("|Io/Iin| over its 10 kHz value (dB)")
+    panels[1].legend(fontsize=7, loc="lower left")
+    note(figure, EXTRACTED)
+    figure.tight_layout()
+    return figure
+
+
+def model_tables(run, corner):
+    model = read_table(run / f"model/{corner}/model_high_grid.txt", PIN_COLUMNS)
+    transistors = read_table(run / f"model/{corner}/transistors_high_grid.txt", PIN_COLUMNS)
+
+    # Both grids must step through the same points
+    for column in PIN_COLUMNS[:2]:
+        if len(model[column]) != len(transistors[column]):
+            raise MeasureError(f"{corner}: model and transistor grids differ in length")
+        if not np.allclose(model[column], transistors[column], rtol=0, atol=1e-3 * HIGH.iin_full_scale):
+            raise MeasureError(f"{corner}: model and transistor grids differ in {column}")
+    return model, transistors
+
+
+def model_difference(run):
+    bound = limit("model")
+    tables = {corner: model_tables(run, corner) for corner in CORNERS}
+    worst = {corner: worst_difference_pct(model[PIN_COLUMNS[2]], transistors[PIN_COLUMNS[2]], HIGH.full_scale)
+             for corner, (model, transistors) in tables.items()}
+    corner = max(worst, key=worst.get)
+    progress(f"worst model difference {worst[corner]:.3f} % FS at {corner}")
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.4))
+    model, transistors = tables[corner]
+    difference = (model[PIN_COLUMNS[2]] - transistors[PIN_COLUMNS[2]]) / HIGH.full_scale * 100
+    levels = curves(transistors[PIN_COLUMNS[0]], transistors[PIN_COLUMNS[1]], difference)
+    shades, mapping = shading([level for level, _, _ in levels])
+    for (_, current, error), shade in zip(levels, shades):
+        axes.plot(current * 1e6, error, linewidth=1, color=shade)
+    for sign in (1, -1):
+        axes.axhline(sign * bound, color="firebrick", linewidth=0.8, linestyle="--")
+    axes.axhline(0, color="0.6", linewidth=0.6)
+    ib_bar(figure, axes, mapping)
+    axes.set_xlabel("Iin (uA)")
+    axes.set_ylabel("Io(model) - Io(transistors) (% FS)")
+    axes.set_title(f"high range at {label(corner)}, the worst corner, {worst[corner]:.2f} % FS", fontsize=9)
+    note(figure, MODEL)
+    figure.tight_layout()
+    return figure
+
+
+def transconductor(run):
     figure, axes = plt.subplots(figsize=(4.5, 3.2))
     for corner in CORNERS:
-        folder = RUN / f"transfer/{corner}"
+        folder = run / f"transfer/{corner}"
         fb, columns = read_sweeps([folder / "transfer_down.txt", folder / "transfer_up.txt"], "v(fb)",
                                   ["i(vib_h_sense)", "i(vib_l_sense)"])
         line, = axes.plot(fb, columns["i(vib_h_sense)"] * 1e6, linewidth=1, label=corner)
@@ -77,14 +226,14 @@ def transconductor():
     axes.set_xlabel("FB (V), VREF = 1.5 V")
     axes.set_ylabel("IB (uA); low range x5, dashed")
     axes.legend(fontsize=7)
-    figure.text(0.99, 0.01, NOTE, fontsize=6, ha="right", color="grey")
+    note(figure, SCHEMATIC)
     figure.tight_layout()
     return figure
 
 
-def channel():
+def channel(run):
     names = ["time", "i(vin_sense)", "i(vib_twin)", "i(vout_sense)"]
-    record = read_table(RUN / "channel/tt/channel.txt", names)
+    record = read_table(run / "channel/tt/channel.txt", names)
     time, iin, ib, io = (record[name] for name in names)
     k = product_fit(iin, ib, io)
     figure, axes = plt.subplots(figsize=(6, 3))
@@ -95,17 +244,28 @@ def channel():
     axes.set_ylabel("current (uA)")
     axes.set_title("whole channel at tt", fontsize=9)
     axes.legend(fontsize=7, loc="upper right")
-    figure.text(0.99, 0.01, NOTE, fontsize=6, ha="right", color="grey")
+    note(figure, EXTRACTED)
     figure.tight_layout()
     return figure
 
 
-def main():
+DRAWINGS = {"linearity": linearity, "residual": residual, "gain": gain, "response": response, "model": model_difference,
+            "transconductor": transconductor, "channel": channel}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Draw the datasheet's curves into doc/plots.")
+    parser.add_argument("--run", type=Path, default=RUN, help="spec folder of a signoff run of the multiplier")
+    options = parser.parse_args(arguments)
+    if not options.run.is_dir():
+        sys.exit(f"plots: {options.run} is not a folder; run 'make check' first")
+
     OUT.mkdir(parents=True, exist_ok=True)
+    progress(f"reading {options.run}")
     try:
-        for name, draw in (("linearity", linearity), ("transconductor", transconductor), ("channel", channel)):
+        for name, draw in DRAWINGS.items():
             progress(f"drawing {name}.png")
-            figure = draw()
+            figure = draw(options.run)
             figure.savefig(OUT / f"{name}.png", dpi=90)
             plt.close(figure)
     except MeasureError as error:
