@@ -93,11 +93,13 @@ ac dec 10 10 10meg
 let gain_ua_per_v = mag(i(vout_sense)) * 1e6
 let supply_ua_per_v_100hz = -1
 let supply_ua_per_v_10khz = -1
+let supply_ua_per_v_100khz = -1
 let supply_ua_per_v_1mhz = -1
 meas ac supply_ua_per_v_100hz find gain_ua_per_v at=100
 meas ac supply_ua_per_v_10khz find gain_ua_per_v at=10k
+meas ac supply_ua_per_v_100khz find gain_ua_per_v at=100k
 meas ac supply_ua_per_v_1mhz find gain_ua_per_v at=1meg
-if supply_ua_per_v_100hz < 0 | supply_ua_per_v_10khz < 0 | supply_ua_per_v_1mhz < 0
+if supply_ua_per_v_100hz < 0 | supply_ua_per_v_10khz < 0 | supply_ua_per_v_100khz < 0 | supply_ua_per_v_1mhz < 0
   echo "error: the supply gain was not found at every frequency"
   quit 1
 end
@@ -106,7 +108,8 @@ end
 let full_scale_ua = $full_scale_text * 1e6
 let supply_pct_fs_per_100mv_100hz = supply_ua_per_v_100hz * 0.1 / full_scale_ua * 100
 let supply_pct_fs_per_100mv_10khz = supply_ua_per_v_10khz * 0.1 / full_scale_ua * 100
+let supply_pct_fs_per_100mv_100khz = supply_ua_per_v_100khz * 0.1 / full_scale_ua * 100
 let supply_pct_fs_per_100mv_1mhz = supply_ua_per_v_1mhz * 0.1 / full_scale_ua * 100
-print supply_pct_fs_per_100mv_100hz supply_pct_fs_per_100mv_10khz supply_pct_fs_per_100mv_1mhz
+print supply_pct_fs_per_100mv_100hz supply_pct_fs_per_100mv_10khz supply_pct_fs_per_100mv_100khz supply_pct_fs_per_100mv_1mhz
 .endc
 .end

@@ -1,8 +1,21 @@
 # zamar-mult current-reference multiplier
 
-The multiplier delivers Io = k·Iin·IB from the IOUT pin into a next stage held at 1.5 V. Iin is the rectified-line sense current at the IIN pin. IB is set by the FB pin against VREF through a transconductor with a negative slope, so a high FB lowers Io. The RANGE pin selects one of two ranges, and every current at the pins scales by 1/5 in the low range while the core keeps one operating point.
+zamar-mult is the current-reference multiplier of a boost PFC controller, built in IHP SG13G2 with sg13_hv devices for a 3.0 to 3.6 V supply from -40 to 125 °C. It delivers Io = k·Iin·IB from the IOUT pin into a next stage held at 1.5 V. Iin is the rectified-line sense current at the IIN pin. IB is set by the FB pin against VREF through a transconductor with a negative slope, so a high FB lowers Io. The RANGE pin selects one of two ranges. Every current at the pins scales by 1/5 in the low range, while the core keeps one operating point. The product is formed by an electronically tunable second-generation current conveyor with three OTAs, and a Verilog-A model of the conveyor is delivered with it.
 
-All figures here were simulated in ngspice with the kit's PSP models, with the three-OTA core drawn and extracted (capacitance only) and every other block as its schematic, with junction areas computed by the models and estimated wire loads. They were made by one run of `make check` (`signoff run signoff/multiplier.toml`) unless a row says otherwise.
+All figures here were simulated in ngspice with the kit's PSP models. The three-OTA core is drawn and extracted (capacitance only), and every other block is simulated as its schematic, with junction areas computed by the models and estimated wire loads. Unless a row says otherwise, the figures come from one run of `.ci/run` (`make check`, which runs `signoff run signoff/multiplier.toml`) on a clean clone with an empty HOME. In that run both configurations are SIGNOFF PASS. A figure marked model comes from the Verilog-A model, fitted at the same corner in the same run.
+
+## Pins
+
+| pin | direction | use |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| IIN | current in | rectified-line sense current, 0 to 100 uA (high) or 0 to 20 uA (low), returned to VMID |
+| FB | voltage in | voltage-loop feedback against VREF, a high FB lowers IB |
+| VREF | voltage in | 1.5 V reference of the transconductor |
+| VMID | voltage in | mid-rail reference at VDD/2, which sinks Iin and the conveyor's X current |
+| IREF | current in | 10 uA bias reference |
+| RANGE | logic in | VDD for the high range, VSS for the low range, held static |
+| IOUT | current out | Io into a next stage held at 1.5 V |
 
 ## Operating conditions
 
@@ -10,10 +23,10 @@ All figures here were simulated in ngspice with the kit's PSP models, with the t
 |---|---|
 | supply VDD | 3.0 to 3.6 V |
 | temperature | -40 to 125 °C |
-| VMID | VDD/2 |
+| VMID | VDD/2, driven through 100 ohm or less |
 | VREF | 1.5 V |
 | IREF | 10 uA into the pin |
-| IOUT load | next stage held at 1.5 V |
+| IOUT load | next stage held at 1.5 V (benches use 1 kohm and 1 pF) |
 | corners simulated | tt (3.3 V, 27 °C), ss_cold (3.0 V, -40 °C, wcs passives), ss_hot (3.0 V, 125 °C, wcs), ff_cold (3.6 V, -40 °C, bcs), ff_hot (3.6 V, 125 °C, bcs) |
 
 ## Ranges
@@ -23,63 +36,151 @@ All figures here were simulated in ngspice with the kit's PSP models, with the t
 | RANGE | VDD | VSS |
 | Iin | 0 to 100 uA | 0 to 20 uA |
 | IB | 20 to 100 uA | 4 to 20 uA |
-| full scale (FS), Io at full Iin and IB | 50 uA | 10 uA |
+| full scale (FS), Io at full-scale Iin and IB | 50 uA | 10 uA |
 | nominal k | 5000 1/A | 25000 1/A |
 | input resistor R | 497 ohm (R_H) | 2.49 kohm (5 R_H) |
 | tail current of OTA1 | IB + 5 uA | 5·(IB + 1 uA) |
 
 ## Characteristics
 
-| quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
-|---|---|---|---|---|---|---|
-| nonlinearity, high range | 0.27 | 0.40 | 0.60 | 0.63 | 0.27 | % FS |
-| nonlinearity, low range | 0.27 | 0.42 | 0.61 | 0.62 | 0.26 | % FS |
-| gain k over nominal, high range | 1.017 | 1.179 | 0.935 | 1.036 | 0.828 | |
-| k_low/k_high against 5 | -0.007 | -0.014 | 0.025 | -0.017 | 0.073 | % |
-| Io/Iin bandwidth, high range | 2.89 | 3.04 | 2.33 | 3.40 | 2.56 | MHz |
-| Io/Iin bandwidth, low range | 2.65 | 2.82 | 2.14 | 3.10 | 2.31 | MHz |
-| OTA2 loop phase margin, worse range | 70.7 | 74.1 | 73.0 | 68.0 | 67.6 | deg |
-| tail mirror loops, phase margin, worse loop and range | 68.9 | 69.0 | 69.8 | 67.6 | 69.8 | deg |
-| whole-channel error | 0.35 | 0.37 | 0.56 | 0.61 | 0.43 | % FS |
+Min and max are taken over the five corners, and typ is the tt figure. The netlist column says what was simulated: the core extracted with the other blocks as schematics, the schematic alone where no core is in the bench, or the model.
 
-The nonlinearity is the worst deviation of Io from the least-squares k·Iin·IB over a 21 × 17 grid of Iin and IB (5 % steps), in % of the range's FS, with Iin and Io taken as the currents measured at the pins. The whole-channel error is the same figure on a 1 ms transient with Iin a full-wave rectified 5 kHz sine of 100 uA peak and FB driven so that IB is a 1 kHz triangle from 20 to 100 uA.
+| quantity | range | min | typ | max | unit | limit | netlist |
+|---|---|---|---|---|---|---|---|
+| nonlinearity, 21 × 17 grid | high | 0.265 | 0.267 | 0.630 | % FS | ≤ 1.5 | core extracted |
+| nonlinearity, 21 × 17 grid | low | 0.259 | 0.266 | 0.620 | % FS | ≤ 2 | core extracted |
+| gain k over nominal | high | 0.828 | 1.017 | 1.179 | | 0.8 to 1.2 (stretch) | core extracted |
+| k_low/k_high against 5 | both | -0.017 | -0.007 | 0.073 | % | within ±3 | core extracted |
+| output at Iin = 0 and full-scale IB, mean of 30 samples ± 3σ | high | -3.98 | | 4.27 | % FS | within ±8 | core extracted, tt |
+| the same | low | -3.78 | | 4.26 | % FS | within ±8 | core extracted, tt |
+| Io/Iin bandwidth at mid-scale Iin and IB | high | 2.33 | 2.89 | 3.40 | MHz | ≥ 1 | core extracted |
+| Io/Iin bandwidth at mid-scale Iin and IB | low | 2.14 | 2.65 | 3.10 | MHz | ≥ 1 | core extracted |
+| OTA2 loop phase margin | high | 67.8 | 70.9 | 74.2 | deg | ≥ 60 | core extracted |
+| OTA2 loop phase margin | low | 67.6 | 70.7 | 74.1 | deg | ≥ 60 | core extracted |
+| tail mirror loops, phase margin, worse loop and IB end | high | 67.6 | 68.9 | 69.8 | deg | ≥ 60 | core extracted |
+| tail mirror loops, phase margin, worse loop and IB end | low | 80.0 | 86.4 | 87.9 | deg | ≥ 60 | core extracted |
+| whole-channel error | high | 0.348 | 0.348 | 0.614 | % FS | ≤ 3 | core extracted |
+| supply current at full-scale Iin and IB, tt | high | | 0.730 | | mA | ≤ 1.2 | core extracted |
+| Io 190 us after power-up, against the operating point | high | 3·10⁻⁷ | 3·10⁻⁴ | 3·10⁻⁴ | % FS | ≤ 0.5 | core extracted |
+| the same | low | 1·10⁻⁶ | 3·10⁻⁶ | 3·10⁻⁶ | % FS | ≤ 0.5 | core extracted |
+| model against the transistors, 21 × 17 grid | high | 0.122 | 0.149 | 0.167 | % FS | ≤ 0.5 | model, core extracted |
+| model against the transistors, 21 × 17 grid | low | 0.129 | 0.155 | 0.174 | % FS | | model, core extracted |
+| model's low-to-high gain ratio | both | 4.9991 | 4.9998 | 5.0000 | | 4.85 to 5.15 | model |
+| model's dominant pole | high | 2.33 | 2.89 | 3.40 | MHz | ≥ 1 | model |
+| model's dominant pole | low | 2.14 | 2.65 | 3.10 | MHz | ≥ 1 | model |
+| THD of Io, 50 uA sine on 50 uA at full-scale IB | high | -81.2 | -81.2 | -67.1 | dBc | ≤ -50 (stretch) | model |
+| quasi-static THD of the transistors' DC curve, same drive | high | -78.7 | -76.2 | -67.1 | dBc | | core extracted |
 
-| quantity | value | run |
-|---|---|---|
-| output offset at Iin = 0 and full-scale IB, \|mean\| + 3σ, high range | 5.10 % FS | 300 samples at tt, `signoff sim signoff/multiplier.toml offset --corner tt --samples 300` |
-| the same, low range | 5.45 % FS | same run |
-| the same over the 30 samples of the offset row, worse range | 4.27 % FS | `signoff run` |
-| supply current, high range, full-scale Iin and IB, tt | 0.730 mA | `signoff run` |
-| largest settled supply current while RANGE is stepped from 0 to VDD and back | 0.612 mA | `signoff run`, ff_cold |
+The nonlinearity is the worst deviation of Io from the least-squares k·Iin·IB over a 21 × 17 grid of Iin and IB (5 % steps), in % of the range's FS, with Iin, IB and Io taken as the currents measured at the pins. The whole-channel error is the same figure on a 1 ms transient with Iin a full-wave rectified 5 kHz sine of 100 uA peak and FB driven so that IB is a 1 kHz triangle from 20 to 100 uA. For the THD rows, min is the best figure and max the worst.
+
+The offset rows are untrimmed. One run of 300 samples at tt (`signoff sim signoff/multiplier.toml offset --corner tt --samples 300`, core extracted) gave |mean| + 3σ of 5.10 % FS in the high range and 5.45 % FS in the low range (doc/notes/offset.md).
 
 ## Transconductor
 
-IB = I_mid + B·(i_REF − i_FB), with I_mid = 65 uA and B·T = 50 uA in the high range and 1/5 of both in the low range. The input pair is built from five slices, and the low range keeps one, so the FB span is the same in both ranges.
+IB = I_mid + B·(i_REF − i_FB), with I_mid = 65 uA and B·T = 50 uA in the high range and 1/5 of both in the low range. The input pair is built from five slices, and the low range keeps one, so the FB span is the same in both ranges. These rows come from the transfer bench, which holds the bias block, the transconductor and the tail mirror as schematics.
 
-| quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
-|---|---|---|---|---|---|---|
-| floor margin under 20 uA (4 uA), worse range | 21.7 | 22.0 | 22.3 | 20.8 | 21.3 | % |
-| clamp margin over 100 uA (20 uA), worse range | 13.4 | 13.1 | 13.0 | 13.7 | 13.8 | % |
-| FB span, low range over high range | 0.985 | 0.987 | 0.982 | 0.987 | 0.981 | |
+| quantity | min | typ | max | unit | limit |
+|---|---|---|---|---|---|
+| floor margin under 20 uA (4 uA), worse range | 20.8 | 21.7 | 22.3 | % | ≥ 0 |
+| clamp margin over 100 uA (20 uA), worse range | 13.0 | 13.4 | 13.8 | % | ≥ 0 |
+| FB span, low range over high range | 0.981 | 0.985 | 0.987 | | 0.9 to 1.1 |
+| sign of dIB/dFB | -1 | -1 | -1 | | ≤ -0.5 |
 
 The FB span from IB = 100 uA to 20 uA is 0.42 V at tt and moves from 0.37 V (ff_cold) to 0.52 V (ss_hot), as the transfer bench prints. A PFC voltage loop that you design around this block sees that change of gain.
 
-## Curves
+## Sensitivities
 
-![Io against Iin, and the deviation from the fit at full-scale Iin](plots/linearity.png)
+The sensitivity bench drives the whole multiplier from its pins at mid-scale Iin, with FB held at VREF, which gives IB of 64.4 to 64.8 uA in the high range and 12.9 uA in the low range. The IREF figure therefore holds both paths from IREF to Io, through the conveyor's bias lines and through the transconductor's IB, and the two partly cancel. The supply figures step or modulate the VDD pin alone, with VMID and RANGE held at their own sources. The figures below come from `signoff sim signoff/multiplier.toml sensitivity --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_range=1,0`, with the core extracted. The bench is not part of `make check`, and no row holds these figures.
 
-![IB against FB in both ranges](plots/transconductor.png)
+| change of Io | range | min | typ | max | unit |
+|---|---|---|---|---|---|
+| per % of IREF | high | 0.137 | 0.163 | 0.182 | % FS |
+| per % of IREF | low | 0.137 | 0.162 | 0.181 | % FS |
+| per 100 mV of VMID | high | -0.239 | -0.124 | -0.052 | % FS |
+| per 100 mV of VMID | low | -0.238 | -0.124 | -0.052 | % FS |
+| per 100 mV of VDD, DC | high | 0.024 | 0.033 | 0.047 | % FS |
+| per 100 mV of VDD, DC | low | 0.026 | 0.033 | 0.047 | % FS |
+| per 100 mV of VDD ripple at 10 kHz | high | 0.078 | 0.086 | 0.100 | % FS |
+| per 100 mV of VDD ripple at 10 kHz | low | 0.082 | 0.090 | 0.103 | % FS |
+| per 100 mV of VDD ripple at 100 kHz | high | 0.73 | 0.80 | 0.88 | % FS |
+| per 100 mV of VDD ripple at 100 kHz | low | 0.76 | 0.83 | 0.92 | % FS |
+| per 100 mV of VDD ripple at 1 MHz | high | 7.0 | 7.6 | 8.2 | % FS |
+| per 100 mV of VDD ripple at 1 MHz | low | 7.3 | 7.8 | 8.4 | % FS |
 
-![The whole channel at tt](plots/channel.png)
-
-The plots are drawn by `make plots` from the data of the last `make check`.
+The supply coupling is flat up to about 1 kHz and rises at about 20 dB a decade above it. At the switching frequency of a PFC stage, 10 mV of ripple on VDD moves Io by about 0.1 % FS, so you should filter the multiplier's supply if your supply carries more ripple. The offset and the bias lines follow IREF, so a reference that drifts by 1 % moves Io by up to 0.18 % FS.
 
 ## Range pin
 
-RANGE passes through a Schmitt trigger, so every pin voltage selects exactly one range. The staircase bench steps RANGE through its 1 kohm from 0 to VDD and back, and RH switches on the way up at 65.6 to 68.7 % of VDD and on the way down at 31.3 to 34.4 % of VDD over the five corners (schematic of the bias block, doc/notes/range-pin.md). Hold RANGE at a rail in operation. Between the thresholds the trigger draws 5 to 20 uA more.
+RANGE passes through a Schmitt trigger, so every pin voltage selects exactly one range. The staircase bench steps RANGE through its 1 kohm from 0 to VDD and back. RH switches on the way up at 65.6 to 68.7 % of VDD and on the way down at 31.3 to 34.4 % of VDD over the five corners (schematic of the bias block, doc/notes/range-pin.md). Over the staircase the settled Io stays within 0.083 % FS of the nearer range's own reading, and the supply current stays at or under 0.612 mA. Hold RANGE at a rail in operation, because between the thresholds the trigger draws 5 to 20 uA more.
+
+## Model
+
+model/multiplier.va is a Verilog-A model of the conveyor for OpenVAF, and `make model` compiles it into build/model/multiplier.osdi. Its pins are those that the blocks around the conveyor see, so it can take the place of the conveyor instance of the multiplier, with the bias block and the transconductor kept as transistors, or be driven from your own IB source. The sign-off runs compare it with the transistors only from a bench IB source.
+
+| pin | use |
+|---|---|
+| vdd, vss | supply, which sets the range threshold at VDD/2 |
+| iin, vmid | input, a resistance rin from iin to vmid |
+| ib | IB into the pin, which sits at vib + rib·IB |
+| iout | Io out of the pin into the next stage |
+| rh | range line, high range above VDD/2 (the conveyor's RH line or the RANGE pin) |
+
+With x = Iin/Iin,FS and y = IB/IB,FS, each range writes
+
+Io = k·Iin·(IB·(1 + p1·x + p2·y + p3·x·y) + dIB) + a·y + b·√y
+
+behind a single pole. The offset a·y + b·√y scales with the tail current, as every offset of the circuit does, and √y is taken of a smooth max(y, 0) so that source stepping can pass y = 0. The model is continuous-time only.
+
+The model bench fits every parameter at its corner from simulations of the transistors with the extracted core: the surface and the pins on an 11 × 5 DC grid that includes Iin = 0, and the pole from the -3 dB point of Io/Iin at mid-scale. It writes the .model card into its run folder (build/signoff/multiplier/spec/model/CORNER/conveyor_fit.model), then compares the model with the transistors on the 21 × 17 grid. The high-range parameters from the run are listed below.
+
+| parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| k | 5087 | 5834 | 4836 | 5044 | 4199 | 1/A |
+| p1 | -0.0238 | -0.0312 | -0.0225 | -0.0244 | -0.0183 | |
+| p2 | -0.0035 | 0.0020 | -0.0411 | 0.0263 | -0.0093 | |
+| p3 | 0.0235 | 0.0331 | 0.0229 | 0.0240 | 0.0174 | |
+| dIB | 0.56 | 0.99 | 0.22 | 0.86 | -0.02 | % of IB,FS |
+| a | 0.054 | 0.127 | 0.112 | 0.036 | 0.005 | % FS |
+| b | -0.114 | -0.147 | -0.166 | -0.118 | -0.136 | % FS |
+| pole | 2.89 | 3.04 | 2.33 | 3.40 | 2.56 | MHz |
+| rin | 784 | 934 | 1100 | 614 | 726 | ohm |
+| vib | 1.552 | 1.764 | 1.468 | 1.538 | 1.244 | V |
+| rib | 1820 | 1623 | 2382 | 1540 | 2293 | ohm |
+
+The model's THD tracks the transistors' quasi-static THD within 5.3 dB at every corner, and is 5 dB optimistic at tt and ff_hot (doc/notes/model-terms.md). The model holds no mismatch, so its output at Iin = 0 is the mean offset only, and it does not model the supply current, the range pin's trigger or the transconductor.
 
 ## Area
 
-The three-OTA core is drawn in common centroid (doc/notes/core-layout.md). Its cell is 186.36 × 142.40 um, 26538 um² (core.area_um2 of `signoff run signoff/core.toml`). The other blocks are schematics only, and no area is given for them yet.
+The three-OTA core is drawn in common centroid (doc/notes/core-layout.md). Its cell is 186.36 × 142.40 um, 26538 um² (core.area_um2 of `signoff run signoff/core.toml` in the same run), with zero DRC errors and an LVS match.
+
+The other blocks are drawn only as schematics, so their areas below are estimates. `make area` (scripts/area_estimate.py, here on the same run) sums the device area of each block, with MOS devices counted as their active area and resistors and MIM capacitors as their body. It then scales every block by one layout factor of 3.12, which is the drawn core's area over its own device area. Wiring between the blocks is not included. The tail mirror's figure is mostly its 6 pF and 1 pF MIM capacitors, which can sit over other circuitry, so its estimate likely reads high.
+
+| block | cell area | from |
+|---|---|---|
+| core | 26538 um² | drawn layout |
+| tail mirror | 18016 um² | estimate |
+| output mirror | 13581 um² | estimate |
+| transconductor | 9677 um² | estimate |
+| bias | 6811 um² | estimate |
+| input network | 818 um² | estimate |
+| multiplier, total | 75441 um² (about 0.075 mm²) | drawn core and estimates |
 
 ![Layout of the core](plots/core_layout.png)
+
+## Curves
+
+The curves are drawn by `make plots` (scripts/plots.py) from the run folders of the same run. Each plot names its netlist in its corner.
+
+![Io − k·Iin·IB against Iin at the worst corner, high range](plots/residual.png)
+
+![Gain against IB at five corners, both ranges](plots/gain.png)
+
+![Io/Iin response at mid-scale, both ranges](plots/response.png)
+
+![Io against Iin, and the deviation from the fit at full-scale Iin](plots/linearity.png)
+
+![The whole channel at tt](plots/channel.png)
+
+![The model against the transistors at the worst corner](plots/model.png)
+
+![IB against FB in both ranges](plots/transconductor.png)
