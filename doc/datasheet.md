@@ -107,7 +107,7 @@ The sensitivity bench drives the whole multiplier from its pins at mid-scale Iin
 | per 100 mV of VDD ripple at 1 MHz | high | 7.0 | 7.6 | 8.2 | % FS |
 | per 100 mV of VDD ripple at 1 MHz | low | 7.3 | 7.8 | 8.4 | % FS |
 
-The supply coupling is flat up to about 1 kHz and rises at about 20 dB a decade above it. At the switching frequency of a PFC stage, 10 mV of ripple on VDD moves Io by about 0.1 % FS, so you should filter the multiplier's supply if your supply carries more ripple. The offset and the bias lines follow IREF, so a reference that drifts by 1 % moves Io by up to 0.18 % FS.
+The supply coupling is flat up to about 1 kHz and rises at about 20 dB a decade above it. At the switching frequency of a PFC stage, 10 mV of ripple on VDD moves Io by about 0.1 % FS, so you should filter the multiplier's supply if your supply carries more ripple. A reference that drifts by 1 % moves Io at mid-scale by up to 0.18 % FS.
 
 ## Range pin
 
