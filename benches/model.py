@@ -101,10 +101,10 @@ def transistor_runs(chosen, compare):
     return place / f"{name}_fit.txt", place / f"{name}_grid.txt", place / f"{name}_ac.txt"
 
 
-def fit_range(chosen, fit_table_path, ac_table):
+def fit_range(chosen, fit_path, ac_path):
     """Surface, pins and pole of one range from its transistor runs."""
-    fit = fit_table(fit_table_path, chosen.iin_full_scale, chosen.ib_high, chosen.full_scale)
-    ac = read_table(ac_table, ["frequency", "gain"])
+    fit = fit_table(fit_path, chosen.iin_full_scale, chosen.ib_high, chosen.full_scale)
+    ac = read_table(ac_path, ["frequency", "gain"])
     pole = corner_frequency(ac["frequency"], ac["gain"])
     progress(f"{chosen.name} range: k {fit.surface.k:.6g}, fit residual {fit.residual_pct_fs:.3g} % FS, "
              f"pole {pole / 1e6:.4g} MHz")
@@ -137,9 +137,9 @@ def characterise(compare=True):
         raise MeasureError(f"{MODEL.relative_to(ROOT)} is missing; run make model")
     fits, grids = [], {}
     for chosen in (HIGH, LOW):
-        fit_table, grid_table, ac_table = transistor_runs(chosen, compare)
-        fits.append(fit_range(chosen, fit_table, ac_table))
-        grids[chosen.name] = grid_table
+        fit_path, grid_path, ac_path = transistor_runs(chosen, compare)
+        fits.append(fit_range(chosen, fit_path, ac_path))
+        grids[chosen.name] = grid_path
     return fits, model_card(fits), grids
 
 
