@@ -50,6 +50,7 @@ Min and max are taken over the five corners, and typ is the tt figure. The netli
 | nonlinearity, 21 × 17 grid | high | 0.265 | 0.267 | 0.630 | % FS | ≤ 1.5 | core extracted |
 | nonlinearity, 21 × 17 grid | low | 0.259 | 0.266 | 0.620 | % FS | ≤ 2 | core extracted |
 | gain k over nominal | high | 0.828 | 1.017 | 1.179 | | 0.8 to 1.2 (stretch) | core extracted |
+| gain k over nominal | low | 0.829 | 1.017 | 1.179 | | | core extracted |
 | k_low/k_high against 5 | both | -0.017 | -0.007 | 0.073 | % | within ±3 | core extracted |
 | output at Iin = 0 and full-scale IB, mean of 30 samples ± 3σ | high | -3.98 | | 4.27 | % FS | within ±8 | core extracted, tt |
 | the same | low | -3.78 | | 4.26 | % FS | within ±8 | core extracted, tt |
