@@ -5,13 +5,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.runs import ROOT, folder, main, parents, progress, simulate
 from measure import MeasureError
-from measure.model import PIN_COLUMNS, VOLTAGE_COLUMNS, corner_frequency, fit_table, worst_difference_pct
+from measure.model import (PIN_COLUMNS, VOLTAGE_COLUMNS, corner_frequency, fit_table, same_points,
+                           worst_difference_pct)
 from measure.ranges import HIGH, LOW
 from measure.table import read_table
 
@@ -157,11 +156,7 @@ def compare(chosen, card, transistor_table):
     """Largest difference of model and transistors on one range's grid, in % FS."""
     model = read_table(model_grid(chosen, card), PIN_COLUMNS)
     transistors = read_table(transistor_table, PIN_COLUMNS)
-    for column in PIN_COLUMNS[:2]:
-        if len(model[column]) != len(transistors[column]):
-            raise MeasureError(f"grids differ in length: model {len(model[column])}, transistors {len(transistors[column])}")
-        if not np.allclose(model[column], transistors[column], rtol=0, atol=1e-3 * chosen.iin_full_scale):
-            raise MeasureError(f"the model and transistor grids do not meet at the same {column}")
+    same_points(model, transistors, 1e-3 * chosen.iin_full_scale, f"{chosen.name} range")
     io = PIN_COLUMNS[2]
     return worst_difference_pct(model[io], transistors[io], chosen.full_scale)
 

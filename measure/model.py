@@ -136,6 +136,16 @@ def corner_frequency(frequency, gain):
     return float(10.0 ** log_f)
 
 
+def same_points(model, transistors, tolerance, label):
+    """Fail unless the model and transistor grid tables step through the same Iin and IB."""
+    for column in PIN_COLUMNS[:2]:
+        if len(model[column]) != len(transistors[column]):
+            raise MeasureError(f"{label}: grids differ in length, model {len(model[column])}, "
+                               f"transistors {len(transistors[column])}")
+        if not np.allclose(model[column], transistors[column], rtol=0, atol=tolerance):
+            raise MeasureError(f"{label}: the model and transistor grids do not meet at the same {column}")
+
+
 def worst_difference_pct(model, transistors, full_scale):
     """Largest |model - transistors| in % of full scale."""
     if not full_scale > 0:

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.model import MID_SCALE
 from measure import MeasureError
 from measure.fit import nonlinearity, product_fit
-from measure.model import PIN_COLUMNS, worst_difference_pct
+from measure.model import PIN_COLUMNS, same_points, worst_difference_pct
 from measure.ranges import HIGH, LOW
 from measure.table import read_table
 from measure.transfer import read_sweeps
@@ -178,12 +178,7 @@ def model_tables(run, corner):
     model = read_table(run / f"model/{corner}/model_high_grid.txt", PIN_COLUMNS)
     transistors = read_table(run / f"model/{corner}/transistors_high_grid.txt", PIN_COLUMNS)
 
-    # Both grids must step through the same points
-    for column in PIN_COLUMNS[:2]:
-        if len(model[column]) != len(transistors[column]):
-            raise MeasureError(f"{corner}: model and transistor grids differ in length")
-        if not np.allclose(model[column], transistors[column], rtol=0, atol=1e-3 * HIGH.iin_full_scale):
-            raise MeasureError(f"{corner}: model and transistor grids differ in {column}")
+    same_points(model, transistors, 1e-3 * HIGH.iin_full_scale, corner)
     return model, transistors
 
 

@@ -5,7 +5,7 @@ import pytest
 
 from measure import MeasureError
 from measure.model import (PIN_COLUMNS, VOLTAGE_COLUMNS, Surface, corner_frequency, fit_line, fit_surface,
-                           fit_table, guarded_root, worst_difference_pct)
+                           fit_table, guarded_root, same_points, worst_difference_pct)
 
 FULL_SCALE = 100e-6
 OUTPUT_FULL_SCALE = 50e-6
@@ -200,3 +200,14 @@ def test_worst_difference_in_both_orders():
     assert worst_difference_pct(base, early, OUTPUT_FULL_SCALE) == pytest.approx(4.0)
     with pytest.raises(MeasureError):
         worst_difference_pct(base, base[:-1], OUTPUT_FULL_SCALE)
+
+
+def test_same_points_accepts_one_grid_and_refuses_another():
+    iin, ib = fit_grid()
+    model = {PIN_COLUMNS[0]: iin, PIN_COLUMNS[1]: ib}
+    same_points(model, {PIN_COLUMNS[0]: iin + 1e-8, PIN_COLUMNS[1]: ib}, 1e-7, "high range")
+
+    with pytest.raises(MeasureError, match="high range.*i\\(vib_sense\\)"):
+        same_points(model, {PIN_COLUMNS[0]: iin, PIN_COLUMNS[1]: ib[::-1]}, 1e-7, "high range")
+    with pytest.raises(MeasureError, match="differ in length"):
+        same_points(model, {PIN_COLUMNS[0]: iin[:-1], PIN_COLUMNS[1]: ib[:-1]}, 1e-7, "high range")
