@@ -13,6 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", re.I | re.M)
 
+# An operating point that only the transient fallback found can be wrong, and signoff notes it for decks only
+FALLBACK = re.compile(r"transient op started", re.I)
+
 
 def progress(message):
     print(f"{Path(sys.argv[0]).stem}: {message}", file=sys.stderr)
@@ -45,6 +48,8 @@ def simulate(name, body, output):
     if done.returncode != 0 or ERROR.search(log):
         found = ERROR.search(log)
         raise MeasureError(f"ngspice failed on {deck.name}: {found[0] if found else f'exit code {done.returncode}'}")
+    if FALLBACK.search(log):
+        raise MeasureError(f"{deck.name}: the operating point came from ngspice's transient fallback")
     if not (place / output).exists():
         raise MeasureError(f"{deck.name} wrote no {output}")
     return place / output

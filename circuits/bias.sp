@@ -63,6 +63,13 @@ xmsnf VDD trip trip_n VSS sg13_hv_nmos w=3u l=10u $ three times xmsn1, rising th
 xmsp1 trip_p RANGE VDD VDD sg13_hv_pmos w=3u l=10u $ three times the NMOS width, thresholds symmetric about VDD/2
 xmsp2 trip RANGE trip_p VDD sg13_hv_pmos w=3u l=0.4u $ switch, minimum hv length
 xmspf VSS trip trip_p VDD sg13_hv_pmos w=9u l=10u $ three times xmsp1, falling threshold near 1/3 VDD
+
+* Keep the trigger's idle stack nodes on a DC path
+* With RANGE at a rail the off side's middle node (trip_p high, trip_n low) was held only by
+* leakage, and ngspice's operating point then failed through gmin and source stepping. A trickle
+* current, some thousand times under the switching currents, leaves the thresholds in place.
+xmkp trip_p PB VDD VDD sg13_hv_pmos w=0.5u l=40u $ PU/60 density, about 40 nA into trip_p
+xmkn trip_n IREF VSS VSS sg13_hv_nmos w=0.5u l=40u $ NU/80 density, about 60 nA out of trip_n
 xmi1n RH trip VSS VSS sg13_hv_nmos w=2u l=0.45u $ static buffer, minimum hv size
 xmi1p RH trip VDD VDD sg13_hv_pmos w=4u l=0.4u $ static buffer, minimum hv size
 xmi2n RL RH VSS VSS sg13_hv_nmos w=2u l=0.45u $ static buffer, minimum hv size
