@@ -50,7 +50,7 @@ layout-rules: layout
 # Run the row and block benches at the crossing corners, outside CI
 CROSSINGS := ff_3v0_hot_bcs,ff_3v0_hot_wcs,ss_3v0_hot_bcs,ss_3v0_cold_bcs,ff_3v6_cold_wcs,sf_3v0_hot,fs_3v0_hot,tt_3v0_hot,tt_3v6_cold
 crossings: layout
-	signoff sim crossings/crossings.toml linearity ratio offset bandwidth stability channel supply transfer range startup \
+	signoff sim crossings/crossings.toml linearity ratio offset bandwidth stability channel supply transfer range startup gain_drift ripple \
 		bias_block core_block input_network_block output_mirror_block transconductor_block tail_mirror_block \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
 

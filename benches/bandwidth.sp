@@ -12,7 +12,7 @@
 .param ifs={high_range ? 100u : 20u}
 
 * Device under test
-xbias vdd 0 iref range pb vcn vcp vcpl tail2 vl0 vc rh rl bias
+xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
 xdut vdd 0 iin vmid ib iout pb vcn vcpl tail2 vl0 vc rh rl conveyor
 
 * Iin at mid-scale with the small signal on top

@@ -43,7 +43,7 @@ vib_sense ib_n ib 0
 
 TRANSISTORS = """
 {parents}
-xbias vdd 0 iref range pb vcn vcp vcpl tail2 vl0 vc rh rl bias
+xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
 xdut vdd 0 iin vmid ib iout pb vcn vcpl tail2 vl0 vc rh rl conveyor
 """
 

@@ -65,13 +65,14 @@ def multiplier_includes():
 
 
 def ib_source(name, supply, fb, vref, range_pin):
-    """Bias, transconductor and tail mirror with their own IREF, and IB sensed at the tail mirror as vib_NAME."""
+    """Bias, transconductor and tail mirror with their own IREF and VMID, and IB sensed at the tail mirror as vib_NAME."""
     return f"""iref_{name} 0 iref_{name}_n 10u
 rref_{name} iref_{name}_n 0 10meg
-xbias_{name} {supply} 0 iref_{name}_n {range_pin} pb_{name} vcn_{name} vcp_{name} vcpl_{name} tail2_{name} vl0_{name} vc_{name} rh_{name} rl_{name} bias
+vmid_{name} vmid_{name} 0 {{vdd/2}}
+xbias_{name} {supply} 0 iref_{name}_n {range_pin} vmid_{name} pb_{name} vcn_{name} vcp_{name} vcpl_{name} tail2_{name} vl0_{name} vc_{name} rh_{name} rl_{name} bias
 xgm_{name} {supply} 0 {fb} {vref} ib_{name} iref_{name}_n pb_{name} vcn_{name} vcp_{name} rh_{name} rl_{name} transconductor
 vib_{name} ib_{name} ib_{name}_load 0
-xtail_{name} {supply} 0 ib_{name}_load tail_{name} tail_{name} servo_{name} servo_{name} tail_{name} pb_{name} rh_{name} rl_{name} tail_mirror"""
+xtail_{name} {supply} 0 ib_{name}_load tail_{name} tail_{name} servo_{name} servo_{name} tail_{name} pb_{name} vc_{name} rh_{name} rl_{name} tail_mirror"""
 
 
 def fb_sweep(high_range):

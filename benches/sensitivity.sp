@@ -44,6 +44,7 @@ let iref_pin_ua = i(vref_sense) * 1e6
 print io_ua ib_ua iref_pin_ua
 
 * Sweep IREF through 9.5, 10 and 10.5 uA
+save all @n.xdut.xgm.xko.nsg13_hv_pmos[ids]
 dc iref_src 9.5u 10.5u 0.5u
 let full_scale = v(fs)[0]
 set full_scale_text = "$&full_scale"
@@ -55,7 +56,14 @@ if length(io) <> 3 | abs(iref_step_pct / 10 - 1) > 0.1
   quit 1
 end
 let iref_pct_fs_per_pct = (io[2] - io[0]) / full_scale * 100 / iref_step_pct
-print iref_pct_fs_per_pct
+
+* Split off k's own share, Io over Iin and IB at each step
+* IREF sets the OTA2 tail, whose square law makes k fall as IREF rises, while IB rises with I_mid.
+let k_step = io / (i(vin_sense) * @n.xdut.xgm.xko.nsg13_hv_pmos[ids])
+let k_pct_per_pct_iref = (k_step[2] - k_step[0]) / k_step[1] * 100 / iref_step_pct
+let ib_step = @n.xdut.xgm.xko.nsg13_hv_pmos[ids]
+let ib_pct_per_pct_iref = (ib_step[2] - ib_step[0]) / ib_step[1] * 100 / iref_step_pct
+print iref_pct_fs_per_pct k_pct_per_pct_iref ib_pct_per_pct_iref
 
 * Step VMID to 50 mV either side of VDD/2
 * Each step's stimulus is read back from its own sweep, because a failed sweep leaves the

@@ -13,9 +13,9 @@
 .param probe_v=1 probe_i=0 tail_v=0 tail_i=0 servo_v=0 servo_i=0
 
 * Conveyor built from its blocks, with a probe in each loop
-xbias vdd 0 iref range pb vcn vcp vcpl tail2 vl0 vc rh rl bias
+xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
 xinput vdd 0 iin vmid y rh rl input_network
-xtail vdd 0 ib tail tailf servo casc t1 pb rh rl tail_mirror
+xtail vdd 0 ib tail tailf servo casc t1 pb vc rh rl tail_mirror
 xcore vdd 0 y vmid vl vlfb vl0 tail tail2 vc vcpl vcn ga gb t1 core
 xout vdd 0 iout ga gb vcpl vcn rh rl output_mirror
 cw_ga ga 0 50f

@@ -1,7 +1,7 @@
 * Bias generator and range buffers
 
 * Junction areas are left at zero, so the kit's models compute them from w and ng.
-.subckt bias VDD VSS IREF RANGE PB VCN VCP VCPL TAIL2 VL0 VC RH RL
+.subckt bias VDD VSS IREF RANGE VMID PB VCN VCP VCPL TAIL2 VL0 VC RH RL
 
 * Reference diode, two NU units for IREF = 10 uA
 * the IREF node is the NB line; NU is w=4u l=8u at 5 uA, and every NB mirror copies it
@@ -35,23 +35,44 @@ xmclsrc VCPL IREF VSS VSS sg13_hv_nmos w=4u l=8u $ NU copy, 5 uA
 xmcl VCPL VCPL VDD VDD sg13_hv_pmos w=4u l=8u $ w/l 0.5
 cw_vcpl VCPL VSS 50f
 
-* OTA2 tail line, one TU diode on 20 uA from four PU units
-xmt2src1 t2a PB VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy, 5 uA
-xmt2src2 t2a PB VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy, 5 uA
-xmt2src3 t2a PB VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy, 5 uA
-xmt2src4 t2a PB VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy, 5 uA
+* Quiet PMOS line for the resistor string and the OTA2 tail generator
+* The PB line runs to every block and lags VDD at 1 MHz against its wiring, so its copies carry
+* the ripple; this short local diode line follows VDD closely.
+xmvsink1 vsp IREF VSS VSS sg13_hv_nmos w=4u l=8u $ NU copy, 5 uA
+xmvsink2 vsp IREF VSS VSS sg13_hv_nmos w=4u l=8u $ NU copy, 5 uA
+xmvd1 vsp vsp VDD VDD sg13_hv_pmos w=12u l=8u $ PU, a short local diode line
+xmvd2 vsp vsp VDD VDD sg13_hv_pmos w=12u l=8u $ PU
+cw_vsp vsp VSS 10f
+
+* OTA2 tail line, a square-law current on TAIL2, 20 uA at tt and 27 C
+* k follows gm1*gm3/(gm2*IB2); a fixed IB2 let k fall 13 % from -40 to 125 C, while a current
+* that follows the mobility as gm does holds it within about 1 %. IREF/2 through R_b sets the
+* overdrive of xmsq above a replica of its threshold, so IB2 ~ uCox*(IREF*R_b/2)^2; the rppd of R_b
+* also tracks the input network's R, which keeps k within 1 % over the three processes.
+* An open chain from IREF with no loop, so it needs no start-up circuit.
+xmsqsrc sqa vsp VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy, 5 uA, from the quiet line
+xrb sqa sqr VSS rppd w=1u l=230u $ R_b, 60 kohm, 0.3 V of overdrive at 5 uA
+xmsqr sqr sqr VSS VSS sg13_hv_nmos w=40u l=4u $ threshold replica, wide so its own overdrive is small; xmsq's length
+xmsq psq sqa VSS VSS sg13_hv_nmos w=13u l=4u $ square-law device, 20 uA at tt and 27 C
+xmsqd1 psq psq VDD VDD sg13_hv_pmos w=12u l=8u $ PU diode, two units share IB2
+xmsqd2 psq psq VDD VDD sg13_hv_pmos w=12u l=8u $ PU diode
+xmsqc1 t2a psq VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy
+xmsqc2 t2a psq VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy
 xmt2srcc TAIL2 VCP t2a VDD sg13_hv_pmos w=48u l=1u ng=4 $ cascode on VCP, TAIL2 is far below
 xmt2 TAIL2 TAIL2 VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU, the OTA2 tail units copy it
+cw_psq psq VSS 10f
 cw_tail2 TAIL2 VSS 50f
 
-* VL0 and VC divider, about 22 uA at 3.3 V
-* VL0 = 0.567 VDD and VC = 0.733 VDD follow VMID = VDD/2, which OTA1's cascodes stack on;
-* at 3.0 V VL0 still clears the OTA3 pair's floor at ss_hot
-xrvc VDD VC VSS rppd w=1u l=155u $ 40 kohm
-xrvcl VC VL0 VSS rppd w=1u l=97u $ 25 kohm
-xrvl VL0 VSS VSS rppd w=1u l=329u $ 85 kohm
-cw_vl0 VL0 VSS 50f
+* NMOS cascode level and OTA2 and OTA3 reference level, a resistor string on VMID
+* A divider of VDD put its ripple on VL0, where OTA2's loop cannot follow it above a few kHz, and
+* on VC, whose cascodes pass it on at ss_hot. A current into a string on VMID keeps the levels that
+* the divider gave at 3.3 V (VL0 = VMID + 0.22 V, VC = VMID + 0.77 V) and leaves the supply out.
+xmvsrc1 VC vsp VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy, 5 uA
+xmvsrc2 VC vsp VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy, 5 uA
+xrvc VC VL0 VSS rppd w=1u l=213u $ 55 kohm, 0.55 V at 10 uA
+xrvl VL0 VMID VSS rppd w=1u l=85u $ 22 kohm, 0.22 V at 10 uA
 cw_vc VC VSS 50f
+cw_vl0 VL0 VSS 50f
 
 * Range buffers, a Schmitt trigger into RH = RANGE and RL = not RANGE
 * The pin can sit at a mid-level during power-up or when the board leaves it open. Plain inverters

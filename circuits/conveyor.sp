@@ -6,7 +6,7 @@
 xinput VDD VSS IIN VMID y RH RL input_network
 
 * Tail mirror, its loops closed from TAILF to TAIL and from SERVO to CASC
-xtail VDD VSS IB tail tail servo servo t1 PB RH RL tail_mirror
+xtail VDD VSS IB tail tail servo servo t1 PB VC RH RL tail_mirror
 
 * Core, with OTA2's loop closed from VL to VLFB
 xcore VDD VSS y VMID vl vl VL0 tail TAIL2 VC VCPL VCN ga gb t1 core

@@ -3,7 +3,7 @@
 .subckt multiplier VDD VSS IIN FB VREF VMID IREF RANGE IOUT
 
 * Bias lines and range buffers, IREF is the NB line
-xbias VDD VSS IREF RANGE pb vcn vcp vcpl tail2 vl0 vc rh rl bias
+xbias VDD VSS IREF RANGE VMID pb vcn vcp vcpl tail2 vl0 vc rh rl bias
 
 * Voltage-error transconductor
 xgm VDD VSS FB VREF ib IREF pb vcn vcp rh rl transconductor

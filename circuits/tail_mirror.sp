@@ -1,7 +1,7 @@
 * Range-switched tail mirror with a regulated drain
 
 * Junction areas are left at zero, so the kit's models compute them from w and ng.
-.subckt tail_mirror VDD VSS IB TAIL TAILF SERVO CASC T1 PB RH RL
+.subckt tail_mirror VDD VSS IB TAIL TAILF SERVO CASC T1 PB VC RH RL
 
 * Carry IB and I0 in the unit banks, gates on TAIL
 * their common drain d is held at the OTA1 tail node T1
@@ -18,7 +18,8 @@ cib IB VSS 50f $ wire load estimate
 
 * Follower from IB onto the gate line
 * it lets IB sit above TAIL, so d can stand above TAIL by more than a Vdsat
-xfol VDD IB TAILF VSS sg13_hv_nmos w=20u l=1u ng=2 $ Vgs near its threshold at 40 uA
+xfol fold IB TAILF VSS sg13_hv_nmos w=20u l=1u ng=2 $ Vgs near its threshold at 40 uA
+xfolc VDD VC fold VSS sg13_hv_nmos w=20u l=1u ng=2 $ cascode on the quiet VC level; a drain on VDD let ripple into TAILF through gds
 xrfol TAILF VSS VSS rppd w=1u l=58u $ 15 kohm, about 45 uA at the TAIL level
 
 * Loop compensation, IB to the follower's output

@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from measure import MeasureError
+from measure.drift import gain_drift, worst
 from measure.fit import gain_ratio, nonlinearity, product_fit, ratio_error_pct
 from measure.ranges import HIGH, LOW, select
 from measure.staircase import departures, find_steps, staircase, switching_point
@@ -79,6 +80,30 @@ def run_ratio(args):
     report("ratio_error_pct", ratio_error_pct(k_low, k_high, args.design))
     report("k_high", k_high)
     report("k_low", k_low)
+    return 0
+
+
+def run_drift(args):
+    nominal = select(args.range).k_nominal if args.range is not None else None
+    drifts = []
+    for path in args.files:
+        data = signed_columns(path, args, ("temp", "level", "iin", "ib", "io"))
+        drift = gain_drift(data["temp"], data["level"], data["iin"], data["ib"], data["io"], args.reference)
+        progress(f"{len(drift.temp)} temperatures from {drift.temp[0]:.6g} to {drift.temp[-1]:.6g} C, "
+                 f"k {drift.k_reference:.6g} 1/A at {args.reference:.6g} C")
+        drifts.append(drift)
+
+    pct, temp, index = worst(drifts)
+    progress(f"worst drift in {args.files[index]}")
+
+    report("gain_drift_pct", pct)
+    report("drift_worst_temp", temp)
+    for number, drift in enumerate(drifts, start=1):
+        report(f"ib_{number}_ua", drift.ib_reference * 1e6)
+        report(f"ratio_cold_{number}", drift.ratio[0])
+        report(f"ratio_hot_{number}", drift.ratio[-1])
+        if nominal is not None:
+            report(f"gain_ratio_ref_{number}", drift.k_reference / nominal)
     return 0
 
 
@@ -228,6 +253,17 @@ def build_parser():
     add_current(ratio, "io", "Io pin current")
     ratio.add_argument("--design", type=float, required=True, help="design ratio k_low/k_high")
     ratio.set_defaults(run=run_ratio)
+
+    drift = commands.add_parser("drift", help="gain against temperature from sweeps at zero and full-scale Iin")
+    drift.add_argument("files", nargs="+", metavar="file", help="one temperature sweep for each IB")
+    drift.add_argument("--temp", required=True, help="temperature column (C)")
+    drift.add_argument("--level", required=True, help="column that tells the zero-Iin rows from the full-scale rows")
+    add_current(drift, "iin", "Iin pin current")
+    add_current(drift, "ib", "IB pin current")
+    add_current(drift, "io", "Io pin current")
+    drift.add_argument("--reference", type=float, required=True, help="temperature that k is compared with (C)")
+    drift.add_argument("--range", help="1 (high) or 0 (low): nominal k of that range")
+    drift.set_defaults(run=run_drift)
 
     transfer_parser = commands.add_parser("transfer", help="IB against FB from an FB sweep")
     transfer_parser.add_argument("files", nargs="+", metavar="file", help="one sweep, or its halves")

@@ -17,6 +17,10 @@ ROLES = [
     (re.compile(r"xtail\.xcas$"), "cascode"),
     (re.compile(r"xcore\.xm\d(c[ab]|q[ab]|r[ab]c|n[do]c)$"), "cascode"),
     (re.compile(r"xout\.x(pbc|pac|ndc|noc)\d$"), "cascode"),
+    (re.compile(r"xtail\.xfolc?$"), "follower"),
+    (re.compile(r"xbias\.xmvsrc\d$"), "level source"),
+    (re.compile(r"xbias\.xm(sqsrc|sq|sqc\d|t2srcc)$"), "OTA2 tail line"),
+    (re.compile(r"xcore\.xm\d[ab]$"), "pair"),
 ]
 
 DECK = """* Operating point at the clamp
@@ -24,7 +28,7 @@ DECK = """* Operating point at the clamp
 .param high_range={high_range}
 {includes}
 .include "{root}/benches/pins.sp"
-xbias vdd 0 iref range pb vcn vcp vcpl tail2 vl0 vc rh rl bias
+xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
 xdut vdd 0 iin vmid ib iout pb vcn vcpl tail2 vl0 vc rh rl conveyor
 iin_src vmid iin_n {iin}
 riin iin_n vmid 10meg

@@ -18,7 +18,7 @@ DECK = """* OTA1 tail against the tail mirror
 .param high_range=1
 {includes}
 .include "{root}/benches/pins.sp"
-xbias vdd 0 iref range pb vcn vcp vcpl tail2 vl0 vc rh rl bias
+xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
 xdut vdd 0 iin vmid ib iout pb vcn vcpl tail2 vl0 vc rh rl conveyor
 iin_src vmid iin_n 100u
 riin iin_n vmid 10meg

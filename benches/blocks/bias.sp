@@ -11,8 +11,10 @@ rref iref_src 0 10meg
 vref_pin iref_src iref 0
 vrange range_src 0 {high_range*vdd}
 rrange range_src range 1k
+vmid_src vmid_n 0 {vdd/2}
+rmid vmid_n vmid 100
 
-xbias vdd 0 iref range pb vcn vcp vcpl tail2 vl0 vc rh rl bias
+xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
 
 * Loads on the lines, one unit gate each
 xlnb 0 iref 0 0 sg13_hv_nmos w=4u l=8u

@@ -10,7 +10,7 @@
 vdd vdd 0 {vdd}
 iref_src 0 iref 10u
 vrange range 0 {vdd}
-xbias vdd 0 iref range pb vcn vcp vcpl tail2 vl0 vc rh rl bias
+xbias vdd 0 iref range vmid_n pb vcn vcp vcpl tail2 vl0 vc rh rl bias
 
 * Tail line from five TU diodes on IB plus the 5 uA pedestal
 vgrid_y grid_y 0 1

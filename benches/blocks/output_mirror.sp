@@ -9,7 +9,8 @@
 vdd vdd 0 {vdd}
 iref_src 0 iref 10u
 vrange range 0 {high_range*vdd}
-xbias vdd 0 iref range pb vcn vcp vcpl tail2 vl0 vc rh rl bias
+vmid_src vmid 0 {vdd/2}
+xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
 
 * OTA3-like loads, cascoded diodes on bench currents
 * A carries 31.5 - 8 uA and B 31.5 + 8 uA, as at the full-scale output

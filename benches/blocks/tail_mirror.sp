@@ -17,11 +17,14 @@ rrl rl_src rl 1k
 ipb pb 0 5u
 xpu pb pb vdd vdd sg13_hv_pmos w=12u l=8u
 
+* VC, the bias block's level of VMID + 0.77 V
+vvc vc 0 {vdd/2 + 0.77}
+
 * IB in uA of the high range, scaled by 1/5 in the low range
 vset set 0 60
 bib 0 ib i = v(set)*1e-6*(0.2 + 0.8*high_range)
 vib ib ib_pin 0
-xdut vdd 0 ib_pin tail tail servo servo copy pb rh rl tail_mirror
+xdut vdd 0 ib_pin tail tail servo servo copy pb vc rh rl tail_mirror
 
 * Core-like TU copy with its drain at 0.5 V
 vcopy copy 0 0.5

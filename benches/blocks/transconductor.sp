@@ -19,6 +19,9 @@ inb vdd nb 5u
 xnu nb nb 0 0 sg13_hv_nmos w=4u l=8u
 ipb pb 0 5u
 xpu pb pb vdd vdd sg13_hv_pmos w=12u l=8u
+
+* VC, the bias block's level of VMID + 0.77 V
+vvc vc 0 {vdd/2 + 0.77}
 ivcn vdd vcn 5u
 xvcn vcn vcn 0 0 sg13_hv_nmos w=1u l=10u
 ivcp vcp 0 5u
@@ -33,7 +36,7 @@ rref ref_src vref 1k
 * Device under test, IB measured into the tail mirror
 xdut vdd 0 fb vref ib nb pb vcn vcp rh rl transconductor
 vib ib ib_load 0
-xload vdd 0 ib_load tail tail servo servo tail pb rh rl tail_mirror
+xload vdd 0 ib_load tail tail servo servo tail pb vc rh rl tail_mirror
 
 * Twin at the floor with its IB pin held by a source
 vfbf fbf_src 0 2.1

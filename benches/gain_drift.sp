@@ -1,0 +1,48 @@
+* Gain of the conveyor against temperature
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.include ../circuits/bias.sp
+.include ../circuits/input_network.sp
+.include ../circuits/tail_mirror.sp
+.include ../circuits/core.sp
+.include ../circuits/output_mirror.sp
+.include ../circuits/conveyor.sp
+.include pins.sp
+.param vdd=3.3 high_range=1
+.param ifs={high_range ? 100u : 20u}
+.param ib_share=1
+
+* Device under test, IB from a bench source
+xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
+xdut vdd 0 iin vmid ib iout pb vcn vcpl tail2 vl0 vc rh rl conveyor
+
+* Iin, 10 Mohm and 2 pF returned to VMID, pin current sensed in series
+vgrid_x grid_x 0 0
+giin vmid iin_n grid_x 0 {ifs}
+riin iin_n vmid 10meg
+ciin iin_n vmid 2p
+vin_sense iin_n iin 0
+
+* IB, 10 Mohm to ground
+ib_src 0 ib_n {ib_share * ifs}
+rib ib_n 0 10meg
+vib_sense ib_n ib 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Sweep the temperature at zero and full-scale Iin, for each IB level
+dc temp -40 125 1 vgrid_x 0 1 1
+wrdata drift_100.txt v(grid_x) i(vin_sense) i(vib_sense) i(vout_sense)
+alterparam ib_share=0.6
+reset
+dc temp -40 125 1 vgrid_x 0 1 1
+wrdata drift_60.txt v(grid_x) i(vin_sense) i(vib_sense) i(vout_sense)
+alterparam ib_share=0.2
+reset
+dc temp -40 125 1 vgrid_x 0 1 1
+wrdata drift_20.txt v(grid_x) i(vin_sense) i(vib_sense) i(vout_sense)
+.endc
+.end
