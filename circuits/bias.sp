@@ -36,8 +36,8 @@ xmcl VCPL VCPL VDD VDD sg13_hv_pmos w=4u l=8u $ w/l 0.5
 cw_vcpl VCPL VSS 50f
 
 * Quiet PMOS line for the resistor string and the OTA2 tail generator
-* The PB line runs to every block and lags VDD at 1 MHz against its wiring, so its copies carry
-* the ripple; this short local diode line follows VDD closely.
+* PB runs to every block and lags VDD at 1 MHz against its wiring, so its copies carry the ripple.
+* This short local diode line follows VDD closely.
 xmvsink1 vsp IREF VSS VSS sg13_hv_nmos w=4u l=8u $ NU copy, 5 uA
 xmvsink2 vsp IREF VSS VSS sg13_hv_nmos w=4u l=8u $ NU copy, 5 uA
 xmvd1 vsp vsp VDD VDD sg13_hv_pmos w=12u l=8u $ PU, a short local diode line
@@ -45,14 +45,13 @@ xmvd2 vsp vsp VDD VDD sg13_hv_pmos w=12u l=8u $ PU
 cw_vsp vsp VSS 10f
 
 * OTA2 tail line, a square-law current on TAIL2, 20 uA at tt and 27 C
-* k follows gm1*gm3/(gm2*IB2); a fixed IB2 let k fall 13 % from -40 to 125 C, while a current
-* that follows the mobility as gm does holds it within about 1 %. IREF/2 through R_b sets the
-* overdrive of xmsq above a replica of its threshold, so IB2 ~ uCox*(IREF*R_b/2)^2; the rppd of R_b
-* also tracks the input network's R, which keeps k within 1 % over the three processes.
-* An open chain from IREF with no loop, so it needs no start-up circuit.
+* k follows gm1*gm3/(gm2*IB2). A fixed IB2 let k fall 13 % from -40 to 125 C, and a current that
+* follows the mobility holds it within 2 %. IREF/2 through R_b sets the overdrive of xmsq above a
+* replica of its threshold, so IB2 is about uCox*(IREF*R_b/2)^2.
+* The chain is open from IREF, so it needs no start-up circuit.
 xmsqsrc sqa vsp VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy, 5 uA, from the quiet line
 xrb sqa sqr VSS rppd w=1u l=230u $ R_b, 60 kohm, 0.3 V of overdrive at 5 uA
-xmsqr sqr sqr VSS VSS sg13_hv_nmos w=40u l=4u $ threshold replica, wide so its own overdrive is small; xmsq's length
+xmsqr sqr sqr VSS VSS sg13_hv_nmos w=40u l=4u $ threshold replica at xmsq's length, wide for a small overdrive
 xmsq psq sqa VSS VSS sg13_hv_nmos w=13u l=4u $ square-law device, 20 uA at tt and 27 C
 xmsqd1 psq psq VDD VDD sg13_hv_pmos w=12u l=8u $ PU diode, two units share IB2
 xmsqd2 psq psq VDD VDD sg13_hv_pmos w=12u l=8u $ PU diode

@@ -19,7 +19,7 @@ cib IB VSS 50f $ wire load estimate
 * Follower from IB onto the gate line
 * it lets IB sit above TAIL, so d can stand above TAIL by more than a Vdsat
 xfol fold IB TAILF VSS sg13_hv_nmos w=20u l=1u ng=2 $ Vgs near its threshold at 40 uA
-xfolc VDD VC fold VSS sg13_hv_nmos w=20u l=1u ng=2 $ cascode on the quiet VC level; a drain on VDD let ripple into TAILF through gds
+xfolc VDD VC fold VSS sg13_hv_nmos w=20u l=1u ng=2 $ cascode on VC, keeps supply ripple off the follower's drain
 xrfol TAILF VSS VSS rppd w=1u l=58u $ 15 kohm, about 45 uA at the TAIL level
 
 * Loop compensation, IB to the follower's output

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the multiplier was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second review of the plan and the specification added one case on the low range. The first circuit was then measured at its corners, at crossing corners and in abuse cases, and the plan for the layout, the model and the faults was reviewed again, which gave H1 to H6. Building the model gave H7. The table keeps each finding with its failing case, the fix that the design carries, and the test or run that covers it. Figures in the test column come from ``signoff run signoff/multiplier.toml`` with the core drawn and extracted, unless the entry names another run or says schematic.
+The plan of the multiplier was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second review of the plan and the specification added one case on the low range. The first circuit was then measured at its corners, at crossing corners and in abuse cases, and the plan for the layout, the model and the faults was reviewed again, which gave H1 to H6. Building the model gave H7. The design with the core drawn was then measured past the specification, at ten crossing corners, in abuse cases and on its supply paths, which gave G1 to G3. The table keeps each finding with its failing case, the fix that the design carries, and the test or run that covers it. Figures in the test column come from ``signoff run signoff/multiplier.toml`` with the core drawn and extracted, unless the entry names another run or says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +47,7 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - k follows R·√(μCox) and moves from 0.73 to 1.34 of nominal, so drive levels sized at nominal overdrive OTA3 at the ss_cold full-scale output.
      - serious
      - R_H is 510 ohm, OTA3's tail is 0.6 of OTA1's and N = 3, sized at ss_cold. There the gain is 1.15 of nominal, and OTA3's drive (Io/N over its tail) comes to about 0.30.
-     - nl_high at ss_cold (0.39 % FS). The gain stretch row is printed at every corner (0.83 to 1.18 with R_H at 497 ohm).
+     - nl_high at ss_cold (0.39 % FS). The gain stretch row is printed at every corner (0.83 to 1.18 with R_H at 497 ohm and a fixed OTA2 tail, 0.994 to 1.016 since G1).
      - yes
    * - R7
      - With IB = I_mid + B·(i_FB − i_REF) a rising FB raises IB, which is positive feedback around a PFC voltage loop, and the channel bench's calibration would hide it.
@@ -125,5 +125,23 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - The five-term surface Iin·IB·(c0 + c1·x + c2·y) + a·y + b·√y met the model row at every corner, but its THD at full-scale IB was -58.7 to -60.2 dBc, while the transistors' quasi-static THD was -67.1 to -78.7 dBc.
      - minor
      - The surface gained an x·y term and a fixed current dIB beside IB, Io = k·Iin·(IB·(1 + p1·x + p2·y + p3·x·y) + dIB) + a·y + b·√y.
-     - THD bench, which prints the model's THD and the transistors' quasi-static THD (within 5.3 dB at every corner). doc/notes/model-terms.md.
+     - THD bench, which prints the model's THD and the transistors' quasi-static THD (within 5.3 dB at every corner, 3.1 dB since G1). doc/notes/model-terms.md.
+     - yes
+   * - G1
+     - With OTA2's tail a fixed copy of IREF, k at tt and full-scale IB was 1.093 of its 27 °C value at -40 °C and 0.866 at 125 °C, a 13.4 % drift on the gain drift bench, and the untrimmed gain left its window at two crossing corners. A start-up trim cannot follow the temperature after start-up.
+     - serious
+     - OTA2's tail follows the mobility. A square-law device biased IREF·R_b/2 above a threshold replica sets IB2, 20 uA at tt and 27 °C. In transistors that current alone holds k, where the plan had expected to blend it with a fixed copy (doc/notes/gain-drift.md).
+     - Row gain_drift, 1.30 to 1.60 % over the corners and both ranges (limit 3 %). Gain stretch row 0.994 to 1.016. Sensitivity bench: k -1.00 to -1.11 % per % of IREF.
+     - yes
+   * - G2
+     - With 1 V of AC on VDD, Iin at mid-scale and FB at VREF, Io moved by 0.80 % FS per 100 mV at 100 kHz and 7.6 % FS at 1 MHz at tt, through the VDD divider that made VL0 and VC.
+     - serious
+     - VL0 and VC come from a current into an rppd string on VMID, fed from a short local diode line. The tail mirror's follower drains into a cascode on VC (doc/notes/supply-ripple.md, five attempts).
+     - Rows supply_100k, 0.030 to 0.057 % FS (limit 0.1), and supply_1m, 0.13 to 0.83 % FS (limit 1), from the ripple bench in both ranges. doc/plots/ripple.png.
+     - yes
+   * - G3
+     - With RANGE at a rail, the operating point of the whole multiplier at tt was found only by ngspice's transient fallback, which gives no sign when it lands wrong. A sweep of Iin with IB on its clamp read its first point 0.057 % FS off the line through the next two.
+     - serious
+     - Long devices on PB and NB give the Schmitt trigger's idle stack nodes about 50 nA, which leaves the thresholds in place (doc/notes/op-convergence.md).
+     - No deck of any configuration reaches the fallback at any corner, so signoff's run notes list none. benches/runs.py fails a command bench on a fallback in its log (tests/test_bench_runs.py). benches/clamp_sweep.sp reads its first point 0.002 to 0.015 % FS from the line over the five corners and both ranges, all without the fallback.
      - yes

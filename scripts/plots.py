@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.model import MID_SCALE
 from measure import MeasureError
+from measure.drift import gain_drift
 from measure.fit import nonlinearity, product_fit
 from measure.model import PIN_COLUMNS, same_points, worst_difference_pct
 from measure.ranges import HIGH, LOW
@@ -24,6 +25,7 @@ from scripts import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/signoff/multiplier/spec"
+CONFIG = ROOT / "signoff/multiplier.toml"
 OUT = ROOT / "doc/plots"
 CORNERS = list(kit.corners())
 SOURCE = "signoff run signoff/multiplier.toml (make check)"
@@ -46,10 +48,10 @@ def label(corner):
 
 
 def limit(name):
-    rows = tomllib.loads(kit.LIMITS.read_text())["spec"]
+    rows = [row for path in (kit.LIMITS, CONFIG) for row in tomllib.loads(path.read_text()).get("spec", [])]
     chosen = [row for row in rows if row["name"] == name]
     if len(chosen) != 1 or "max" not in chosen[0]:
-        raise MeasureError(f"{kit.LIMITS.name}: no single row {name} with a max")
+        raise MeasureError(f"{kit.LIMITS.name} and {CONFIG.name}: no single row {name} with a max")
     return chosen[0]["max"]
 
 
@@ -244,8 +246,50 @@ def channel(run):
     return figure
 
 
+def drift(run):
+    names = ["temp-sweep", "v(grid_x)", "i(vin_sense)", "i(vib_sense)", "i(vout_sense)"]
+    figure, panels = plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=True)
+    for axes, chosen, flag in zip(panels, (HIGH, LOW), (1, 0)):
+        for corner in CORNERS:
+            # Mark the corner's own temperature on its process, supply and passives' sweep
+            table = read_table(run / f"gain_drift/{corner}_high_range_{flag}/drift_100.txt", names)
+            sweep = gain_drift(*(table[name] for name in names), reference=27)
+            line, = axes.plot(sweep.temp, sweep.k / chosen.k_nominal, linewidth=1, label=corner)
+            own = kit.corners()[corner][2]
+            axes.plot(own, np.interp(own, sweep.temp, sweep.k) / chosen.k_nominal, "o", markersize=4, color=line.get_color())
+        axes.axhline(1, color="0.6", linewidth=0.6)
+        axes.set_xlabel("temperature (\u00b0C)")
+        axes.set_title(f"{chosen.name} range, IB {chosen.ib_high * 1e6:g} uA, k nominal {chosen.k_nominal:g} 1/A", fontsize=9)
+        axes.grid(True, color="0.9", linewidth=0.5)
+    panels[0].set_ylabel("k over k nominal")
+    panels[1].legend(fontsize=7)
+    note(figure, f"{EXTRACTED}; dot at the corner's own temperature")
+    figure.tight_layout()
+    return figure
+
+
+def ripple(run):
+    figure, panels = plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=True)
+    for axes, chosen, flag in zip(panels, (HIGH, LOW), (1, 0)):
+        for corner in CORNERS:
+            table = read_table(run / f"ripple/{corner}_high_range_{flag}/ripple.txt", ["frequency", "coupling_ua_per_v"])
+            # Scale uA per V of ripple to % FS per 100 mV
+            share = table["coupling_ua_per_v"] * 1e-6 * 0.1 / chosen.full_scale * 100
+            axes.loglog(table["frequency"], share, linewidth=1, label=corner)
+        for name, frequency in (("supply_100k", 1e5), ("supply_1m", 1e6)):
+            axes.plot(frequency, limit(name), "v", color="black", markersize=5)
+        axes.set_xlabel("frequency (Hz)")
+        axes.set_title(f"{chosen.name} range, Iin {chosen.iin_full_scale * 0.5e6:g} uA, FB at VREF", fontsize=9)
+        axes.grid(True, which="both", color="0.9", linewidth=0.5)
+    panels[0].set_ylabel("Io per 100 mV on VDD (% FS)")
+    panels[1].legend(fontsize=7, loc="upper left")
+    note(figure, f"{EXTRACTED}; triangles at the row limits")
+    figure.tight_layout()
+    return figure
+
+
 DRAWINGS = {"linearity": linearity, "residual": residual, "gain": gain, "response": response, "model": model_difference,
-            "transconductor": transconductor, "channel": channel}
+            "transconductor": transconductor, "channel": channel, "drift": drift, "ripple": ripple}
 
 
 def main(arguments=None):

@@ -14,10 +14,11 @@ zamar-mult is the current-reference multiplier of a boost power-factor-correctio
         └───────────────┘
  IREF ─►┌──────┐  PB, VCN, VCP, VCPL, TAIL2, VL0, VC, RH, RL to every block
  RANGE ►│ bias │  RANGE through a Schmitt trigger
+ VMID ─►│      │  VL0 and VC on a resistor string from VMID
         └──────┘
 ```
 
-Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-rail, so OTA1 sees Iin·R whatever the impedance of the mid-rail reference. OTA2 is diode-connected through VL and VLFB and turns OTA1's output current into a voltage on VL. OTA3 converts it back into a current, which it returns to M and which the output mirror copies to IOUT. Every OTA output is cascoded. The tail mirror's units feed the OTA1 and OTA3 tails through the TAIL line, and their common drain is held at OTA1's tail node, which the core brings out as T1, so the tails copy IB at the same drain voltage over the whole span. The range pin switches unit devices only, so the core runs at the same operating point in both ranges, and a Schmitt trigger gives every RANGE voltage exactly one range.
+Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-rail, so OTA1 sees Iin·R whatever the impedance of the mid-rail reference. OTA2 is diode-connected through VL and VLFB and turns OTA1's output current into a voltage on VL. OTA3 converts it back into a current, which it returns to M and which the output mirror copies to IOUT. Every OTA output is cascoded. The tail mirror's units feed the OTA1 and OTA3 tails through the TAIL line, and their common drain is held at OTA1's tail node, which the core brings out as T1, so the tails copy IB at the same drain voltage over the whole span. The range pin switches unit devices only, so the core runs at the same operating point in both ranges, and a Schmitt trigger gives every RANGE voltage exactly one range. OTA2's tail current TAIL2 is a square-law current of IREF, so that gm2 follows the mobility as gm1·gm3 does and k holds over temperature. The cascode levels VL0 and VC stand on VMID through a resistor string, which keeps supply ripple off the OTA inputs.
 
 | range | RANGE | Iin | IB | full scale (FS) | k |
 |---|---|---|---|---|---|
@@ -26,26 +27,26 @@ Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone with an empty HOME, with the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run both signoff/multiplier.toml and signoff/core.toml are SIGNOFF PASS, and signoff/pending holds no item.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone with an empty HOME, with the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run signoff/multiplier.toml and signoff/core.toml are SIGNOFF PASS. The five configurations of the blocks that are still schematics are SIGNOFF OPEN, each with one row that the block's own capacitance moves once it is drawn, and signoff/pending lists those five rows and the two parts of the later work.
 
 | row | limit | figure | where | netlist |
 |---|---|---|---|---|
-| nl_high, high-range nonlinearity, 21 × 17 grid | ≤ 1.5 % FS (extracted) | 0.630 % FS | ff_cold | core extracted |
-| nl_low, low-range nonlinearity, 21 × 17 grid | ≤ 2 % FS (extracted) | 0.620 % FS | ff_cold | core extracted |
-| offset, \|mean\| + 3σ at Iin = 0, 30 samples | ≤ 8 % FS | 4.27 % FS | tt, high range | core extracted |
-| offset, the same over 300 samples | ≤ 8 % FS | 5.45 % FS | tt, low range | core extracted, doc/notes/offset.md |
-| ratio, k_low/k_high against 5 | within ±3 % | 0.073 % | ff_hot | core extracted |
-| bandwidth, Io/Iin at mid-scale | ≥ 1 MHz (extracted) | 2.14 MHz | ss_hot, low range | core extracted |
-| stability, OTA2 loop phase margin | ≥ 60° | 67.6° | ff_hot, low range | core extracted |
+| nl_high, high-range nonlinearity, 21 × 17 grid | ≤ 1.5 % FS (extracted) | 0.572 % FS | ff_cold | core extracted |
+| nl_low, low-range nonlinearity, 21 × 17 grid | ≤ 2 % FS (extracted) | 0.565 % FS | ff_cold | core extracted |
+| offset, \|mean\| + 3σ at Iin = 0, 30 samples | ≤ 8 % FS | 4.86 % FS | tt, low range | core extracted |
+| offset, the same over 300 samples | ≤ 8 % FS | 5.69 % FS | tt, low range | core extracted, doc/notes/offset.md |
+| ratio, k_low/k_high against 5 | within ±3 % | 0.057 % | ff_hot | core extracted |
+| bandwidth, Io/Iin at mid-scale | ≥ 1 MHz (extracted) | 2.05 MHz | ss_hot, low range | core extracted |
+| stability, OTA2 loop phase margin | ≥ 60° | 71.0° | ff_cold, low range | core extracted |
 | channel_typical, whole channel at tt | ≤ 3 % FS | 0.35 % FS | tt | core extracted |
-| channel, whole channel | ≤ 3 % FS | 0.61 % FS | ff_cold | core extracted |
-| supply, high range at full scale | ≤ 1.2 mA | 0.730 mA | tt | core extracted |
-| gain (stretch), k over 5000 1/A | 0.8 to 1.2 | 0.828 to 1.179 | ff_hot, ss_cold | core extracted |
-| model, Verilog-A model against the transistors, 21 × 17 high-range grid | ≤ 0.5 % FS | 0.167 % FS | ss_cold | model fitted at each corner on the core extracted |
-| thd (stretch), 50 uA sine on 50 uA at full-scale IB | ≤ -50 dBc | -67.1 dBc | ss_cold | model |
-| core's own configuration, nl_high | ≤ 1.5 % FS | 0.630 % FS, DRC clean, LVS match | ff_cold | core extracted |
+| channel, whole channel | ≤ 3 % FS | 0.58 % FS | ff_cold | core extracted |
+| supply, high range at full scale | ≤ 1.2 mA | 0.754 mA | tt | core extracted |
+| gain (stretch), k over 5000 1/A | 0.8 to 1.2 | 0.994 to 1.016 | ss_cold, ss_hot | core extracted |
+| model, Verilog-A model against the transistors, 21 × 17 high-range grid | ≤ 0.5 % FS | 0.157 % FS | ff_hot | model fitted at each corner on the core extracted |
+| thd (stretch), 50 uA sine on 50 uA at full-scale IB | ≤ -50 dBc | -56.6 dBc | ff_hot | model |
+| core's own configuration, nl_high | ≤ 1.5 % FS | 0.572 % FS, DRC clean, LVS match | ff_cold | core extracted |
 
-The project adds rows of its own: four on the transconductor from the transfer bench, which sweeps FB in both ranges, two on the range pin from a staircase of RANGE, one on the tail mirror's two loops, one on power-up, and two on the fitted model, so that a circuit fault that the model refits still shows.
+The project adds rows of its own: four on the transconductor from the transfer bench, which sweeps FB in both ranges, two on the range pin from a staircase of RANGE, one on the tail mirror's two loops, one on power-up, two on the fitted model, so that a circuit fault that the model refits still shows, one on the gain over temperature and two on supply ripple.
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -53,19 +54,28 @@ The project adds rows of its own: four on the transconductor from the transfer b
 | ib_clamp, clamp over 100 uA (20 uA low) | ≥ 0 % | 13.0 % | ss_hot |
 | ib_sign, sign of dIB/dFB | ≤ -0.5 | -1 | every corner |
 | fb_span_match, low-range FB span over high-range | 0.9 to 1.1 | 0.981 | ff_hot |
-| range_departure, worst settled Io over the RANGE staircase from the nearer range | ≤ 1 % FS | 0.083 % FS | ss_hot |
-| range_idd, largest settled IDD over the staircase | ≤ 1.2 mA | 0.612 mA | ff_cold |
-| servo_stability, phase margin of the tail mirror's follower and drain loops | ≥ 60° | 67.6° | ff_cold, high range |
-| startup, Io after power-up against the operating point | ≤ 0.5 % FS | 0.0003 % FS | tt, high range |
-| model_gain_ratio, low-to-high gain ratio of the fitted model | 4.85 to 5.15 | 4.9991 | ff_hot |
-| model_pole, dominant pole of the fitted model, lower range | ≥ 1 MHz | 2.14 MHz | ss_hot |
+| range_departure, worst settled Io over the RANGE staircase from the nearer range | ≤ 1 % FS | 0.013 % FS | ss_hot |
+| range_idd, largest settled IDD over the staircase | ≤ 1.2 mA | 0.643 mA | ss_cold |
+| servo_stability, phase margin of the tail mirror's follower and drain loops | ≥ 60° | 67.8° | ff_cold, high range |
+| startup, Io after power-up against the operating point | ≤ 0.5 % FS | 0.00001 % FS | ss_hot, high range |
+| model_gain_ratio, low-to-high gain ratio of the fitted model | 4.85 to 5.15 | 4.9992 | ff_hot |
+| model_pole, dominant pole of the fitted model, lower range | ≥ 1 MHz | 2.05 MHz | ss_hot |
+| gain_drift, worst \|k(T)/k(27 °C) − 1\| from -40 to 125 °C, IB at 20, 60 and 100 % | ≤ 3 % | 1.60 % | ss, low range |
+| supply_100k, Io per 100 mV of VDD ripple at 100 kHz | ≤ 0.1 % FS | 0.057 % FS | ss_cold, low range |
+| supply_1m, the same at 1 MHz | ≤ 1 % FS | 0.83 % FS | ss_hot, low range |
 
-The THD figure comes from the model, not from a transient of the transistors. The THD bench also reads the transistors' DC curve at full-scale IB along the same sine. That quasi-static THD is -67.1 to -78.7 dBc over the corners, and the model stays within 5.3 dB of it at every corner (doc/notes/model-terms.md).
+The THD figure comes from the model, not from a transient of the transistors. The THD bench also reads the transistors' DC curve at full-scale IB along the same sine. That quasi-static THD is -57.6 to -72.7 dBc over the corners, and the model stays within 3.1 dB of it at every corner (doc/notes/model-terms.md).
+k holds over temperature, because OTA2's tail current follows the mobility. The gain_drift row sweeps -40 to 125 °C inside one run at each corner's process, supply and passives and reads at most 1.60 % from k at 27 °C (doc/notes/gain-drift.md). Supply ripple on VDD moves Io by at most 0.057 % FS per 100 mV at 100 kHz and 0.83 % FS at 1 MHz, both in the low range (doc/notes/supply-ripple.md). No deck of any configuration reaches ngspice's transient operating point at any corner in either range, and the command benches fail if one does (doc/notes/op-convergence.md). The plots below are from the same run, core extracted.
+
+![k against temperature](doc/plots/drift.png)
+
+![Io per 100 mV of VDD ripple against frequency](doc/plots/ripple.png)
+
 The drawn core is 186.36 × 142.40 um, 26538 um² (core.area_um2 of `signoff run signoff/core.toml`). Its floorplan is in doc/notes/core-layout.md.
 
 ![Layout of the core](doc/plots/core_layout.png)
 
-The row benches were also run at nine crossing corners outside CI (`make crossings`, doc/notes/crossings.md). Every binding row holds there, and the gain stretch row leaves its window at two of them.
+The row benches were also run at nine crossing corners outside CI (`make crossings`, doc/notes/crossings.md). Every row holds there, and the untrimmed gain stays within 0.953 to 1.036 of nominal.
 
 ## Pins
 
@@ -82,7 +92,7 @@ The row benches were also run at nine crossing corners outside CI (`make crossin
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the build machine (`signoff help`). It runs the benches of signoff/multiplier.toml at every corner and holds each figure to the locked rows of signoff/multiplier.limits.toml. signoff/core.toml, of kind analog, runs DRC and LVS on the drawn core and holds the linearity of its extraction to signoff/core.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make check` prints at the end.
+The project needs `signoff`, the sign-off tool installed on the build machine (`signoff help`). It runs the benches of signoff/multiplier.toml at every corner and holds each figure to the locked rows of signoff/multiplier.limits.toml. signoff/core.toml, of kind analog, runs DRC and LVS on the drawn core and holds the linearity of its extraction to signoff/core.limits.toml. Each block that is still a schematic has a configuration of kind analog of its own (signoff/bias.toml, transconductor.toml, tail_mirror.toml, input_network.toml and output_mirror.toml), with the one locked row that its capacitance moves once it is drawn. Until then that row runs on the schematic and fails as not drawn, and it stands in signoff/pending. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make check` prints at the end.
 
 The model is Verilog-A, and `make model` compiles it with OpenVAF (`openvaf`, installed on the build machine) into build/model/multiplier.osdi, which the [spice] section of signoff/multiplier.toml loads into every simulation.
 
@@ -93,7 +103,7 @@ export PDK_ROOT=/opt/pdk
 python3 -m pip install pytest numpy klayout
 ```
 
-Then `make check` compiles the model, runs the tests, draws the core with KLayout, runs `signoff run` whole on each configuration in signoff/ (the multiplier, and the drawn core of kind analog), and prints signoff/pending. The whole of `.ci/run` took 3 minutes 54 seconds on 8 cores.
+Then `make check` compiles the model, runs the tests, draws the core with KLayout, runs `signoff run` whole on each configuration in signoff/ (the multiplier, the drawn core and the five undrawn blocks), and prints signoff/pending. The whole of `.ci/run` took 3 minutes 54 seconds on 8 cores.
 
 | target | what it does |
 |---|---|
@@ -101,7 +111,7 @@ Then `make check` compiles the model, runs the tests, draws the core with KLayou
 | `make layout` | draws the core into build/layout/core.gds |
 | `make model` | compiles model/multiplier.va into build/model/multiplier.osdi |
 | `make check` | tests, the layout, every configuration, then the open items |
-| `make op` | Vds - Vdsat of every tail and cascode at the 115 uA clamp, five corners, both ranges |
+| `make op` | Vds - Vdsat of every tail, cascode, follower and OTA2 tail source at the 115 uA clamp, five corners, both ranges |
 | `make tail-ratio` | OTA1's tail current against the tail mirror's units over the IB span, five corners |
 | `make layout-rules` | latch-up distance and wide-line spacing of the drawn core, measured by scripts/layout_rules.py |
 | `make crossings` | the row and block benches at the nine crossing corners, outside CI |
@@ -120,7 +130,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | benches/ | the decks and command benches of the rows, and in benches/blocks/ a bench for each block |
 | measure/ | the fit, nonlinearity, ratio, transfer, waveform, model-fit and THD code that the benches print through |
 | scripts/ | the operating-point and tail-ratio tables, the layout measurements and the plots |
-| signoff/ | the two configurations, their locked limits and the open items |
+| signoff/ | the configurations, their locked limits and the open items |
 | crossings/ | the configuration of the crossing corners, outside CI |
 | doc/ | the datasheet, the design review and the design notes |
 | tests/ | pytest tests of measure/, scripts/ and the compiled model, their own cases in tests/cases/, and the planted faults in tests/faults/ |

@@ -16,31 +16,32 @@ The five locked corners pair slow devices with low supply and fast devices with 
 
 ## Results
 
-The table gives the worst figure of each row over both ranges and, where a row has them, both IB ends, from one run of `make crossings` (build/crossings/spec/values.csv) on the extracted core. Units are those of the rows in the README.
+The table gives the worst figure of each row over both ranges and, where a row has them, both IB ends, from one run of `make crossings` (build/crossings/spec/values.csv, 4 minutes on 8 cores) on the extracted core, with the square-law OTA2 tail and the string on VMID. Units are those of the rows in the README.
 
 | row | limit | ff_3v0_hot_bcs | ff_3v0_hot_wcs | ss_3v0_hot_bcs | ss_3v0_cold_bcs | ff_3v6_cold_wcs | sf_3v0_hot | fs_3v0_hot | tt_3v0_hot | tt_3v6_cold |
 |---|---|---|---|---|---|---|---|---|---|---|
-| nl_high | ≤ 1.5 | 0.266 | 0.366 | 0.184 | 0.687 | 0.454 | 0.34 | 0.237 | 0.297 | 0.417 |
-| nl_low | ≤ 2 | 0.261 | 0.392 | 0.195 | 0.672 | 0.488 | 0.363 | 0.244 | 0.311 | 0.415 |
-| gain | 0.8 to 1.2 (stretch) | 0.83 | 0.974 | 0.796 | 1.01 | 1.21 | 0.875 | 0.894 | 0.884 | 1.1 |
-| ratio | ±3 | 0.0612 | 0.0572 | 0.0195 | -0.0283 | -0.00491 | 0.0532 | 0.0188 | 0.0346 | -0.00992 |
-| bandwidth | ≥ 1 | 2.29 | 2.16 | 2.28 | 3.05 | 2.88 | 2.21 | 2.24 | 2.22 | 2.98 |
-| stability | ≥ 60 | 68.2 | 71.8 | 69.5 | 69.8 | 72.5 | 70.9 | 70.3 | 70.6 | 70.8 |
-| channel | ≤ 3 | 0.415 | 0.472 | 0.377 | 0.659 | 0.386 | 0.426 | 0.407 | 0.412 | 0.414 |
-| supply | ≤ 1.2 | 0.725 | 0.713 | 0.733 | 0.745 | 0.727 | 0.724 | 0.72 | 0.722 | 0.737 |
+| nl_high | ≤ 1.5 | 0.414 | 0.181 | 0.197 | 0.734 | 0.414 | 0.16 | 0.236 | 0.179 | 0.335 |
+| nl_low | ≤ 2 | 0.409 | 0.21 | 0.191 | 0.717 | 0.443 | 0.179 | 0.235 | 0.179 | 0.343 |
+| gain | 0.8 to 1.2 (stretch) | 1.02 | 1.01 | 1.02 | 1.04 | 0.953 | 1.02 | 1.02 | 1.02 | 0.986 |
+| ratio | ±3 | 0.0428 | 0.0506 | 0.00948 | -0.0289 | -0.00149 | 0.0392 | 0.0105 | 0.0239 | -0.00833 |
+| bandwidth | ≥ 1 | 2.1 | 2.1 | 2.05 | 3.02 | 3.04 | 2.06 | 2.1 | 2.08 | 3.03 |
+| stability | ≥ 60 | 72.5 | 74.9 | 73.9 | 72.8 | 75.6 | 74.6 | 74 | 74.3 | 73.8 |
+| channel | ≤ 3 | 0.511 | 0.455 | 0.522 | 0.681 | 0.333 | 0.475 | 0.46 | 0.467 | 0.354 |
+| supply | ≤ 1.2 | 0.724 | 0.736 | 0.728 | 0.764 | 0.789 | 0.731 | 0.729 | 0.73 | 0.773 |
 | ib_floor | ≥ 0 | 22 | 22.6 | 21.6 | 21.5 | 21.3 | 22 | 22.3 | 22.2 | 21 |
 | ib_clamp | ≥ 0 | 13.6 | 13.6 | 13 | 13 | 13.7 | 13.2 | 13.4 | 13.3 | 13.5 |
 | ib_sign | ≤ -0.5 | -1 | -1 | -1 | -1 | -1 | -1 | -1 | -1 | -1 |
 | fb_span_match | 0.9 to 1.1 | 0.98 | 0.981 | 0.981 | 0.987 | 0.986 | 0.982 | 0.981 | 0.981 | 0.987 |
-| range_departure | ≤ 1 | 0.0724 | 0.0627 | 0.0482 | 0.000813 | 0.000922 | 0.0117 | 0.0312 | 0.165 | 0.000846 |
-| range_idd | ≤ 1.2 | 0.585 | 0.573 | 0.589 | 0.605 | 0.598 | 0.582 | 0.579 | 0.581 | 0.605 |
-| servo_stability | ≥ 60 | 68.6 | 70.7 | 67.6 | 66.1 | 70.4 | 69.1 | 69.4 | 69.3 | 69 |
-| startup | ≤ 0.5 | 7e-06 | 7.8e-06 | 9.1e-06 | 4.1e-06 | 2.7e-06 | 2.8e-06 | 8.1e-06 | 1.9e-06 | 4e-06 |
+| range_departure | ≤ 1 | 0.00602 | 0.00504 | 0.00854 | 0.000833 | 0.000796 | 0.00591 | 0.00705 | 0.00759 | 0.000863 |
+| range_idd | ≤ 1.2 | 0.584 | 0.596 | 0.584 | 0.624 | 0.659 | 0.589 | 0.588 | 0.589 | 0.642 |
+| servo_stability | ≥ 60 | 68.8 | 70.8 | 68.4 | 69.3 | 70.5 | 69.4 | 69.6 | 69.5 | 69.2 |
+| startup | ≤ 0.5 | 6.1e-06 | 8.4e-06 | 9.8e-06 | 8.8e-06 | 5.8e-06 | 4.6e-06 | 7.4e-07 | 4.9e-06 | 7.6e-06 |
+| gain_drift | ≤ 3 | 0.956 | 2.37 | 1.47 | 1.47 | 2.71 | 1.11 | 1.48 | 1.29 | 1.63 |
+| supply_100k | ≤ 0.1 | 0.0451 | 0.0504 | 0.0475 | 0.0543 | 0.0539 | 0.0452 | 0.054 | 0.0491 | 0.0511 |
+| supply_1m | ≤ 1 | 0.76 | 0.762 | 0.827 | 0.659 | 0.615 | 0.75 | 0.839 | 0.789 | 0.612 |
 
-Every binding row holds at every crossing. The nominal offset at Iin = 0 lies between -0.03 and -0.13 % FS; the offset row itself needs mismatch samples, which this run leaves out. The offset row's mismatch samples and the model row, which is not built yet, were not run at the crossings.
-
-The untrimmed gain, a stretch row, leaves its ±20 % window at two crossings: 0.796 at ss_3v0_hot_bcs and 1.205 at ff_3v6_cold_wcs. k follows R·√(μCox), so devices and resistors at opposite corners move it furthest, and the start-up gain trim of the later work is what can hold it there. It gates nothing and stays listed as a miss.
+Every row holds at every crossing, and no deck reached ngspice's transient operating point. The untrimmed gain stays within 0.953 to 1.036 of nominal, inside the design target of 0.9 to 1.1. With the first circuit's fixed OTA2 tail it left its ±20 % window at two crossings (0.796 at ss_3v0_hot_bcs and 1.205 at ff_3v6_cold_wcs), because k followed R·√(μCox) and devices and resistors at opposite corners moved it furthest. The gain drift is largest where fast devices meet high-resistance passives (2.71 % at ff_3v6_cold_wcs and 2.37 % at ff_3v0_hot_wcs). The offset row's mismatch samples and the model row were not run at the crossings.
 
 ## Block benches
 
-The six block benches ran at every crossing without an ngspice error, in a run of the same command split off for them (`signoff sim crossings/crossings.toml bias_block core_block input_network_block output_mirror_block transconductor_block tail_mirror_block --corner ... --samples 0`). The tail mirror's unit copy stays within 0.05 % of its input, and the output mirror's ratio N within 0.05 % of 3. The core block bench, which feeds the core from ideal diodes and an ideal input, reads 0.34 to 0.87 % FS of nonlinearity, the most at ff_3v6_cold_wcs; no row reads that bench.
+The six block benches ran at every crossing in the same run without an ngspice error. The tail mirror's unit copy stays within 0.05 % of its input, and the output mirror's ratio N within 0.05 % of 3. The core block bench, which feeds the core from ideal diodes and an ideal input, reads 0.31 to 0.77 % FS of nonlinearity, the most at ff_3v6_cold_wcs; no row reads that bench.

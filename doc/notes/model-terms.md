@@ -25,3 +25,17 @@ and fits seven terms on the 11 × 5 grid. The table below compares both surfaces
 | ff_hot | 0.167 % FS | -59.7 dBc | 0.121 % FS | -72.3 dBc | -67.1 dBc |
 
 The seven-term model follows the transistors' THD within 5.3 dB and halves the worst model error. It is 5 dB optimistic at tt and ff_hot, and the transistors' distortion there is mostly second harmonic. The THD bench therefore prints the transistors' quasi-static THD beside the model's.
+
+## After the square-law OTA2 tail
+
+With OTA2's tail following the mobility (doc/notes/gain-drift.md), the refit by the model bench in `signoff run signoff/multiplier.toml` (core extracted) gives:
+
+| corner | seven terms, error | seven terms, THD | transistors, quasi-static THD |
+|---|---|---|---|
+| tt | 0.150 % FS | -75.8 dBc | -72.7 dBc |
+| ss_cold | 0.144 % FS | -59.7 dBc | -59.2 dBc |
+| ss_hot | 0.131 % FS | -69.1 dBc | -71.0 dBc |
+| ff_cold | 0.149 % FS | -69.9 dBc | -68.0 dBc |
+| ff_hot | 0.157 % FS | -56.6 dBc | -57.6 dBc |
+
+The model follows the transistors' THD within 3.1 dB at every corner. The transistors' distortion grew at ss_cold and ff_hot and is almost all second harmonic there (HD2 -59.2 and -57.6 dBc). The THD stretch row of -50 dBc still holds.

@@ -8,8 +8,10 @@ The offset row takes 30 fixed-seed samples at tt, and its 3-sigma estimate scatt
 | first circuit, schematic | low | -0.14 | 2.22 | -6.78 | 6.50 |
 | OTA2 and OTA3 pairs at 400 um², core extracted | high | 0.07 | 1.68 | -4.97 | 5.10 |
 | OTA2 and OTA3 pairs at 400 um², core extracted | low | 0.04 | 1.80 | -5.36 | 5.45 |
+| square-law OTA2 tail, string on VMID, core extracted | high | 0.09 | 1.67 | -4.93 | 5.11 |
+| square-law OTA2 tail, string on VMID, core extracted | low | 0.07 | 1.87 | -5.54 | 5.69 |
 
-Both ranges meet the limit of 8 % FS with margin. The high range meets the plan's target of 5.3 % FS, and the low range misses it by 0.15 % FS. The low range is the worse one because a single output unit carries Io there, where the high range averages five. Growing unit 1 of the output mirror would close the target, and it was not tried.
+Both ranges meet the limit of 8 % FS with margin. The last two rows are the present design, run with `-j 4` into build/offset300, and none of their 600 runs reached ngspice's transient operating point. The high range meets the plan's target of 5.3 % FS, and the low range misses it by 0.39 % FS, 0.24 % FS more than the run before. Each run draws new samples, and the 3σ estimate of 300 samples scatters by about 0.23 % FS (one sigma), so the two runs do not show a change of the circuit's offset.
 
 ## Fallback samples
 

@@ -14,4 +14,12 @@ scripts/kit.py reads the options from signoff/multiplier.toml and writes them in
 
 ## Whole-multiplier decks at tt
 
-After the tail mirror's drain regulation replaced the servo on TAIL (doc/notes/tail-servo.md), the only decks that still reach ngspice's transient operating point are the startup deck in the high range and the range staircase, both at tt. With the first circuit's plain inverters in place of the Schmitt trigger on RANGE, the startup deck converges directly, so the trigger's positive feedback is what the homotopy fails on. RANGE sits at a rail in both decks, where the trigger has one stable state. The startup bench compares that operating point with the end of a 190 us power-up transient and finds it within 0.0003 % FS, and the staircase reads every figure from settled steps of its transient, so neither figure rests on an unsettled fallback.
+After the tail mirror's drain regulation replaced the servo on TAIL (doc/notes/tail-servo.md), the startup deck in the high range and the range staircase, both at tt, still reached ngspice's transient operating point, and so did a DC sweep of Iin from 100 to 150 uA with FB at 1.0 V, which holds IB on its clamp (benches/clamp_sweep.sp). With the first circuit's plain inverters in place of the Schmitt trigger on RANGE, the startup deck converged directly, so the trigger was what the homotopy failed on. In the clamp sweep at tt the fallback's first point read 57.752 uA where the line through the next two points gave 57.723 uA, 0.057 % FS off. A fallback that does not settle can land much further off, and nothing in a deck tells you when it does.
+
+### Cause
+
+With RANGE at a rail, the middle node of the trigger's off stack (trip_p with RANGE at VDD, trip_n with RANGE at VSS) connects only to off devices. It was held by leakage alone, so Newton, gmin stepping and source stepping all failed on it.
+
+### Fix
+
+A long PMOS on PB feeds about 40 nA into trip_p and a long NMOS on the NB line draws about 60 nA from trip_n, some thousand times less than the switching currents, so the trigger's thresholds stay at 2.22 and 1.08 V at tt. The clamp sweep then converges directly, and its first point lies 0.002 to 0.015 % FS from the line over the five corners and both ranges (`signoff sim signoff/multiplier.toml clamp_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_range=1,0`). No deck of signoff/multiplier.toml, of the five block configurations or of signoff/core.toml reaches the fallback at any corner in either range, in the last whole run of each. signoff notes a fallback for decks only, so benches/runs.py fails a command bench (channel, supply, model, thd) whose ngspice log shows one.

@@ -12,4 +12,6 @@ Five devices stack between VSS and VDD on the OTA2 and OTA3 side: tail, pair, NM
 
 The bias block takes VL0 and VC from an rppd divider, VL0 = 0.567·VDD and VC = 0.733·VDD (1.70 and 2.20 V at 3.0 V). VL0 then tracks VMID, and at 3.0 V it still clears the OTA3 tail's floor at ss_hot. One line VC serves the NMOS cascodes of all three OTAs. `make op` prints the margins that result, all positive at the 115 uA clamp. The lowest is 69 mV, on the OTA1 tail at ss_hot.
 
+The divider later gave way to an rppd string on VMID with the same levels at 3.3 V, because it coupled supply ripple into Io (doc/notes/supply-ripple.md).
+
 To repeat the failure, tie VL0 and VC in circuits/bias.sp to 2.2 V and 2.6 V sources and run `signoff sim signoff/multiplier.toml linearity --corner ss_hot`.
