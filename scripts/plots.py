@@ -81,6 +81,11 @@ def ib_bar(figure, axes, mapping):
     bar.ax.tick_params(labelsize=7)
 
 
+def range_panels():
+    """A figure of two panels side by side, the high range left and the low range right."""
+    return plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=True)
+
+
 def linearity(run):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
 
@@ -136,7 +141,7 @@ def residual(run):
 
 
 def gain(run):
-    figure, panels = plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=True)
+    figure, panels = range_panels()
     for axes, chosen, flag in zip(panels, (HIGH, LOW), (1, 0)):
         for corner in CORNERS:
             # Slope of Io over the Iin sweep at each IB, so the offset drops out
@@ -155,7 +160,7 @@ def gain(run):
 
 
 def response(run):
-    figure, panels = plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=True)
+    figure, panels = range_panels()
     for axes, chosen in zip(panels, (HIGH, LOW)):
         for corner in CORNERS:
             table = read_table(run / f"model/{corner}/transistors_{chosen.name}_ac.txt", ["frequency", "gain"])
@@ -248,7 +253,7 @@ def channel(run):
 
 def drift(run):
     names = ["temp-sweep", "v(grid_x)", "i(vin_sense)", "i(vib_sense)", "i(vout_sense)"]
-    figure, panels = plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=True)
+    figure, panels = range_panels()
     for axes, chosen, flag in zip(panels, (HIGH, LOW), (1, 0)):
         for corner in CORNERS:
             # Mark the corner's own temperature on its process, supply and passives' sweep
@@ -269,7 +274,7 @@ def drift(run):
 
 
 def ripple(run):
-    figure, panels = plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=True)
+    figure, panels = range_panels()
     for axes, chosen, flag in zip(panels, (HIGH, LOW), (1, 0)):
         for corner in CORNERS:
             table = read_table(run / f"ripple/{corner}_high_range_{flag}/ripple.txt", ["frequency", "coupling_ua_per_v"])

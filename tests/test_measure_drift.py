@@ -6,6 +6,7 @@ import pytest
 from measure import MeasureError
 from measure.__main__ import main
 from measure.drift import gain_drift, worst
+from tests.tables import figures, write_table
 
 K0 = 5500.0
 NAMES = ["temp-sweep", "v(grid_x)", "i(vin_sense)", "i(vib_sense)", "i(vout_sense)"]
@@ -33,15 +34,9 @@ def sweep(gain, temp=SPAN, ib=100e-6):
                                               (iin_low, iin_high), (ib_low, ib_high), (io_low, io_high))]
 
 
-def write_table(path, columns, names=NAMES):
-    lines = [" ".join(f"{name:<17}" for name in names)]
-    lines += [" ".join(f"{value: .14e}" for value in row) for row in zip(*columns)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+def drift_table(path, columns, names=NAMES):
+    return write_table(path, names, columns)
 
-
-def figures(text):
-    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
 
 
 def command(*paths, reference="27", extra=()):
@@ -92,7 +87,7 @@ def test_reference_between_grid_temperatures():
 
 
 def test_drift_cli(tmp_path, capsys):
-    paths = [write_table(tmp_path / f"drift_{share}.txt", sweep(linear(slope), ib=share * 1e-6))
+    paths = [drift_table(tmp_path / f"drift_{share}.txt", sweep(linear(slope), ib=share * 1e-6))
              for share, slope in ((100, -0.5e-3), (60, -1e-3), (20, 0.2e-3))]
 
     code = main(command(*paths, extra=("--range", "1")))
@@ -110,7 +105,7 @@ def test_drift_cli(tmp_path, capsys):
 
 
 def test_drift_cli_low_range(tmp_path, capsys):
-    path = write_table(tmp_path / "drift.txt", sweep(linear(-1e-3), ib=20e-6))
+    path = drift_table(tmp_path / "drift.txt", sweep(linear(-1e-3), ib=20e-6))
 
     code = main(command(path, extra=("--range", "0")))
     result = figures(capsys.readouterr().out)
@@ -120,7 +115,7 @@ def test_drift_cli_low_range(tmp_path, capsys):
 
 
 def test_drift_cli_without_range(tmp_path, capsys):
-    path = write_table(tmp_path / "drift.txt", sweep(linear(-1e-3)))
+    path = drift_table(tmp_path / "drift.txt", sweep(linear(-1e-3)))
 
     assert main(command(path)) == 0
     assert list(figures(capsys.readouterr().out)) == [
@@ -137,19 +132,19 @@ def garbled(path):
 def one_level(path):
     columns = sweep(linear(-1e-3))
     columns[1][:] = 1.0
-    return write_table(path, columns)
+    return drift_table(path, columns)
 
 
 @pytest.mark.parametrize("make, reference, message", [
     (lambda path: path, "27", "file not found"),
-    (lambda path: garbled(write_table(path, sweep(linear(-1e-3)))), "27", "is not a number"),
-    (lambda path: write_table(path, sweep(linear(-1e-3)), NAMES[:4] + ["i(vother)"]), "27", "no column"),
+    (lambda path: garbled(drift_table(path, sweep(linear(-1e-3)))), "27", "is not a number"),
+    (lambda path: drift_table(path, sweep(linear(-1e-3)), NAMES[:4] + ["i(vother)"]), "27", "no column"),
     (one_level, "27", "exactly two"),
-    (lambda path: write_table(path, sweep(linear(-1e-3))), "130", "outside the swept span"),
-    (lambda path: write_table(path, sweep(linear(-1e-3))), "-41", "outside the swept span"),
+    (lambda path: drift_table(path, sweep(linear(-1e-3))), "130", "outside the swept span"),
+    (lambda path: drift_table(path, sweep(linear(-1e-3))), "-41", "outside the swept span"),
 ], ids=["missing file", "garbled line", "missing column", "one level", "reference hot", "reference cold"])
 def test_drift_cli_failures(tmp_path, capsys, make, reference, message):
-    good = write_table(tmp_path / "good.txt", sweep(linear(-1e-3)))
+    good = drift_table(tmp_path / "good.txt", sweep(linear(-1e-3)))
     bad = make(tmp_path / "bad.txt")
 
     code = main(command(good, bad, reference=reference))

@@ -6,6 +6,7 @@ import pytest
 from measure import MeasureError
 from measure.__main__ import main
 from measure.fit import gain_ratio, nonlinearity, product_fit, ratio_error_pct
+from tests.tables import figures, write_table
 
 K_HIGH = 5000.0
 FULL_SCALE_HIGH = 50e-6
@@ -22,17 +23,6 @@ def high_grid():
 
 def index_of(iin, ib, iin_point, ib_point):
     return int(np.flatnonzero(np.isclose(iin, iin_point, atol=1e-12) & np.isclose(ib, ib_point, atol=1e-12))[0])
-
-
-def write_table(path, names, columns):
-    lines = [" ".join(f"{name:<22}" for name in names)]
-    lines += [" ".join(f"{value: .14e}" for value in row) for row in zip(*columns)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def figures(text):
-    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
 
 
 def test_exact_product_fits_exactly():
