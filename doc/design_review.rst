@@ -23,7 +23,7 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - Uncascoded OTA outputs put 0.4 to 0.9 V between the diode and output sides of each load, which leaves an offset proportional to IB of 3 to 7 % FS at Iin = 0 that no fit removes.
      - serious
      - Every OTA has NMOS cascodes on its pair drains (VC) and cascoded PMOS loads (VCPL), so each matched pair sees drain voltages within tens of millivolts.
-     - The linearity bench prints io_zero_pct_fs at every corner (−0.03 to −0.16 % FS). The offset row's mean at tt is within 0.15 % FS in both ranges, over 30 and over 300 samples.
+     - The linearity bench prints io_zero_pct_fs at every corner (−0.02 to −0.18 % FS). The offset row's mean at tt is within 0.15 % FS in both ranges, over 30 and over 300 samples.
      - yes
    * - R3
      - A 10 Mohm IIN source impedance to ground draws 0.18 uA from a pin at mid-rail, which the fit would book as 0.9 % FS of nonlinearity and a −0.95 % ratio error in the low range.
@@ -101,7 +101,7 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - RANGE held at VDD/2 through its 1 kohm left RH and RL both part-way on, so Io was 70 uA where the high range gives 14 uA (ff_hot) and IDD reached 0.9 mA.
      - serious
      - A CMOS Schmitt trigger on RANGE in the bias block, with thresholds near 2/3 and 1/3 of VDD, drives full-swing RH and RL.
-     - The range bench ramps RANGE as a staircase from 0 to VDD and back; rows range_departure (0.08 % FS at worst) and range_idd (0.61 mA at worst). doc/notes/range-pin.md.
+     - The range bench ramps RANGE as a staircase from 0 to VDD and back; rows range_departure (0.013 % FS at worst) and range_idd (0.64 mA at worst). doc/notes/range-pin.md.
      - yes
    * - H4
      - A fresh draw of the 30 offset samples could fail the met offset row, because the OTA2 and OTA3 pairs took 4.7 % FS of the 3σ where the plan gave them 2.
