@@ -81,6 +81,17 @@ def ib_bar(figure, axes, mapping):
     bar.ax.tick_params(labelsize=7)
 
 
+def against_iin(figure, axes, levels, ylabel):
+    """One curve against Iin for each (IB, Iin, value) level, shaded by IB, with a zero line and a colour bar."""
+    shades, mapping = shading([level for level, _, _ in levels])
+    for (_, current, value), shade in zip(levels, shades):
+        axes.plot(current * 1e6, value, linewidth=1, color=shade)
+    axes.axhline(0, color="0.6", linewidth=0.6)
+    ib_bar(figure, axes, mapping)
+    axes.set_xlabel("Iin (uA)")
+    axes.set_ylabel(ylabel)
+
+
 def range_panels():
     """A figure of two panels side by side, the high range left and the low range right."""
     return plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=True)
@@ -126,14 +137,9 @@ def residual(run):
     figure, axes = plt.subplots(figsize=(5.5, 3.4))
     iin, ib, io = grid(run, corner, 1)
     k = worst[corner].k
-    levels = curves(iin, ib, io)
-    shades, mapping = shading([level for level, _, _ in levels])
-    for (level, current, output), shade in zip(levels, shades):
-        axes.plot(current * 1e6, (output - k * current * level) / HIGH.full_scale * 100, linewidth=1, color=shade)
-    axes.axhline(0, color="0.6", linewidth=0.6)
-    ib_bar(figure, axes, mapping)
-    axes.set_xlabel("Iin (uA)")
-    axes.set_ylabel("Io - k Iin IB (% FS)")
+    levels = [(level, current, (output - k * current * level) / HIGH.full_scale * 100)
+              for level, current, output in curves(iin, ib, io)]
+    against_iin(figure, axes, levels, "Io - k Iin IB (% FS)")
     axes.set_title(f"high range at {label(corner)}, the worst corner, {worst[corner].worst_pct_fs:.2f} % FS", fontsize=9)
     note(figure, EXTRACTED)
     figure.tight_layout()
@@ -201,15 +207,9 @@ def model_difference(run):
     model, transistors = tables[corner]
     difference = (model[PIN_COLUMNS[2]] - transistors[PIN_COLUMNS[2]]) / HIGH.full_scale * 100
     levels = curves(transistors[PIN_COLUMNS[0]], transistors[PIN_COLUMNS[1]], difference)
-    shades, mapping = shading([level for level, _, _ in levels])
-    for (_, current, error), shade in zip(levels, shades):
-        axes.plot(current * 1e6, error, linewidth=1, color=shade)
+    against_iin(figure, axes, levels, "Io(model) - Io(transistors) (% FS)")
     for sign in (1, -1):
         axes.axhline(sign * bound, color="firebrick", linewidth=0.8, linestyle="--")
-    axes.axhline(0, color="0.6", linewidth=0.6)
-    ib_bar(figure, axes, mapping)
-    axes.set_xlabel("Iin (uA)")
-    axes.set_ylabel("Io(model) - Io(transistors) (% FS)")
     axes.set_title(f"high range at {label(corner)}, the worst corner, {worst[corner]:.2f} % FS", fontsize=9)
     note(figure, MODEL)
     figure.tight_layout()
