@@ -13,7 +13,7 @@
 
 * Device under test
 xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
-xdut vdd 0 iin vmid ib iout pb vcn vcpl tail2 vl0 vc rh rl conveyor
+xdut vdd 0 iin vmid ib iout pb vcn iref vcpl tail2 vl0 vc rh rl conveyor
 
 * Iin at mid-scale with the small signal on top
 vdrive drive 0 dc 0.5 ac 1

@@ -13,7 +13,7 @@
 
 * Device under test, IB from a bench source
 xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
-xdut vdd 0 iin vmid ib iout pb vcn vcpl tail2 vl0 vc rh rl conveyor
+xdut vdd 0 iin vmid ib iout pb vcn iref vcpl tail2 vl0 vc rh rl conveyor
 
 * Iin, 10 Mohm and 2 pF returned to VMID, pin current sensed in series
 vgrid_x grid_x 0 0

@@ -44,7 +44,7 @@ vib_sense ib_n ib 0
 TRANSISTORS = """
 {parents}
 xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
-xdut vdd 0 iin vmid ib iout pb vcn vcpl tail2 vl0 vc rh rl conveyor
+xdut vdd 0 iin vmid ib iout pb vcn iref vcpl tail2 vl0 vc rh rl conveyor
 """
 
 FITTED = """

@@ -13,8 +13,9 @@ vrange_src range_n 0 {high_range*vdd}
 rrange range_n range 1k
 
 * Mid-rail reference through 100 ohm
+.param rmid=100
 vmid_src vmid_n 0 {vdd/2}
-rmid vmid_n vmid 100
+rmid vmid_n vmid {rmid}
 
 * Next stage, held at 1.5 V through 1 kohm and 1 pF
 vout_sense iout out_n 0

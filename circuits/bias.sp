@@ -52,7 +52,7 @@ cw_vsp vsp VSS 10f
 xmsqsrc sqa vsp VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy, 5 uA, from the quiet line
 xrb sqa sqr VSS rppd w=1u l=230u $ R_b, 60 kohm, 0.3 V of overdrive at 5 uA
 xmsqr sqr sqr VSS VSS sg13_hv_nmos w=40u l=4u $ threshold replica at xmsq's length, wide for a small overdrive
-xmsq psq sqa VSS VSS sg13_hv_nmos w=13u l=4u $ square-law device, 20 uA at tt and 27 C
+xmsq psq sqa VSS VSS sg13_hv_nmos w=13.6u l=4u $ square-law device, 21 uA at tt and 27 C, centres k with the cascoded OTA2 tail
 xmsqd1 psq psq VDD VDD sg13_hv_pmos w=12u l=8u $ PU diode, two units share IB2
 xmsqd2 psq psq VDD VDD sg13_hv_pmos w=12u l=8u $ PU diode
 xmsqc1 t2a psq VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy

@@ -1,7 +1,7 @@
 * Three-OTA conveyor core
 
 * Junction areas are left at zero, so the kit's models compute them from w and ng.
-.subckt core VDD VSS Y M VL VLFB VL0 TAIL TAIL2 VC VCPL VCN GA GB T1
+.subckt core VDD VSS Y M VL VLFB VL0 TAIL TAIL2 VC VCPL VCN NB GA GB T1
 
 * OTA1 input pair, Y against M
 * w/l 5 keeps Vgs under VMID at the ss_hot clamp, 500 um2 a device holds the offset
@@ -24,6 +24,13 @@ xm1t5 T1 TAIL VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
 xm1ca VL VC d1a VSS sg13_hv_nmos w=20u l=1u ng=2 $ narrow enough to hold d1a near VC - 1.1 V
 xm1cb x1b VC d1b VSS sg13_hv_nmos w=20u l=1u ng=2 $ matches xm1ca
 
+* VMID follower current for VL
+* When VMID moves, VL must follow VL0. The gates of xm3a and xm2b, whose sources follow at about
+* 0.8 through the body effect, and the wiring then draw current from VL, which OTA2 could only
+* supply through an error on VL. This capacitor draws the same current through the diode side of
+* OTA1's load, whose copy supplies VL. It is sized on the extracted core.
+xcn VSS d1b cap_cmim w=23.5u l=23.5u $ about 0.85 pF, bottom plate on d1b
+
 * OTA1 load, diode on the M side
 * w/l 12 keeps Vsg near 1.2 V at the 60 uA clamp
 xm1pb p1b x1b VDD VDD sg13_hv_pmos w=60u l=5u ng=6 $ 300 um2, Vsg 1.2 V at 60 uA
@@ -37,8 +44,13 @@ xm2a d2a VL0 t2 VSS sg13_hv_nmos w=40u l=10u ng=4 $ 400 um2 for the offset, w/l 
 xm2b d2b VLFB t2 VSS sg13_hv_nmos w=40u l=10u ng=4 $ matches xm2a
 
 * OTA2 tail, two TU units on TAIL2 for 40 uA
-xm2t1 t2 TAIL2 VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
-xm2t2 t2 TAIL2 VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
+xm2t1 t2c TAIL2 VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
+xm2t2 t2c TAIL2 VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
+
+* OTA2 tail cascode on the NB line
+* t2 follows VMID, and the bare tail's output conductance moved IB2, and so k, by 4.5 % per volt
+* of VMID. The NB line holds the tail drains about 0.1 V over their Vdsat at every corner.
+xm2tc t2 NB t2c VSS sg13_hv_nmos w=60u l=0.5u ng=6 $ w/l 120, a low Vgs leaves the tail its room
 
 * OTA2 drain cascodes
 xm2ca x2a VC d2a VSS sg13_hv_nmos w=10u l=1u ng=2 $ w/l 10 at 30 uA
@@ -88,7 +100,8 @@ xm3no n3o x3n VSS VSS sg13_hv_nmos w=28u l=8u ng=4 $ matches xm3nd
 xm3noc M VCN n3o VSS sg13_hv_nmos w=20u l=1u ng=2 $ matches xm3ndc
 
 * OTA2 loop compensation
-* the lead resistor puts a zero near 19 MHz, against the low fT of the 400 um2 OTA2 pair
+* the lead resistor puts a zero near 19 MHz, against the low fT of the 400 um2 OTA2 pair.
+* It returns to M, because VL must follow VMID: returned to VSS it made Io follow VMID ripple.
 xcc VL vcc cap_cmim w=36u l=36u $ about 2 pF
-xrcc vcc VSS VSS rppd w=1u l=16u $ about 4.2 kohm
+xrcc vcc M VSS rppd w=1u l=16u $ about 4.2 kohm
 .ends core

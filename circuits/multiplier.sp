@@ -9,7 +9,7 @@ xbias VDD VSS IREF RANGE VMID pb vcn vcp vcpl tail2 vl0 vc rh rl bias
 xgm VDD VSS FB VREF ib IREF pb vcn vcp rh rl transconductor
 
 * Conveyor
-xconv VDD VSS IIN VMID ib IOUT pb vcn vcpl tail2 vl0 vc rh rl conveyor
+xconv VDD VSS IIN VMID ib IOUT pb vcn IREF vcpl tail2 vl0 vc rh rl conveyor
 
 * Wire load estimates
 cw_ib ib VSS 50f

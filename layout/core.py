@@ -73,12 +73,13 @@ ROWS = [
      + dummy(16, 6.4, "VSS")
      + split(("d3a", "VL", "s3a"), ("d3b", "VL0", "s3b"), 16, 6.4, "ABBAABBA")
      + dummy(16, 6.4, "VSS")),
-    ("ota2_pair", "nmosHV", {"VL0", "TAIL2"}, ["x2a", "VL", "d2a", "d2b", "t2", "VSS"],
+    ("ota2_pair", "nmosHV", {"VL0", "TAIL2"}, ["x2a", "VL", "d2a", "d2b", "t2", "t2c", "VSS"],
      split(("x2a", "VC", "d2a"), ("VL", "VC", "d2b"), 5, 1, "ABBA")
      + dummy(10, 10, "VSS")
      + shared(("d2a", "VL0"), ("d2b", "VLFB"), "t2", 10, 10, 8)
      + dummy(10, 10, "VSS")
-     + tail("AAAA", {"A": "t2"}, "TAIL2", "VSS", 10, 2)),
+     + tail("AAAA", {"A": "t2c"}, "TAIL2", "VSS", 10, 2)
+     + tail("AAA", {"A": "t2"}, "NB", "t2c", 10, 0.5)),
     ("ota2_load", "pmosHV", {"x2a"}, ["x2a", "VL", "p2a", "p2b", "VDD"],
      split(("x2a", "VCPL", "p2a"), ("VL", "VCPL", "p2b"), 12, 1, "ABBA")
      + dummy(12, 3, "VDD")
@@ -251,20 +252,45 @@ nwell_top = ntap_rows[-1] + 1.7
 nmos_right = max(row["right"] for row in rows if row["device"] == "nmosHV")
 pmos_right = max(row["right"] for row in rows if row["device"] == "pmosHV")
 
-# Place the compensation capacitor and its lead resistor beside the OTA2 row
+# Take the cascode gate bar's column down the middle of its fingers, and d1b's up beside the capacitors
 ota2 = rows[4]
+cascode = [x for x1, x2, net, _ in ota2["fingers"] if net == "NB" for x in (x1, x2)]
+COLUMNS["NB"] = (round((min(cascode) + max(cascode)) / 2, 2), "bottom")
+COLUMNS["d1b"] = (round(ota2["right"] + 2.5, 2), None)
+
+# Place the compensation capacitor and its lead resistor beside the OTA2 row
 link_y = round((ota2["y"] + ota2["top"]) / 2, 2)
 cap_x, cap_y = ota2["right"] + 4.5, link_y - 18
 lead_x, lead_y = cap_x + 38.0, cap_y + 10
 place("cmim", cap_x, cap_y, w=36, l=36)
 place("rppd", lead_x, lead_y, w=1, l=16, b=0)
-core_right = lead_x + 3.5
-core_top = max(nwell_top, cap_y + 37) + 2.0
 
-# Join the bottom plate to the lead resistor, and the resistor to the ring
+# Place the VMID follower capacitor above them, clear of the n-well
+follow_x, follow_y, follow_side = cap_x, cap_y + 40, 23.5
+place("cmim", follow_x, follow_y, w=follow_side, l=follow_side)
+core_right = lead_x + 3.5
+core_top = max(nwell_top, follow_y + follow_side + 1) + 2.0
+
+# Join the bottom plate to the lead resistor, and the resistor's foot to M below the capacitor
 via(lead_x + 0.5, lead_y + 16 + HEAD, 1, 5)
 box("M5", cap_x + 35, lead_y + 15.8, lead_x + 0.8, lead_y + 16.8)
-box("M1", lead_x + 0.02, lead_y - 0.43, core_right - 0.5, lead_y - 0.13)
+foot_y = round(cap_y - 2.0, 2)
+via(lead_x + 0.5, lead_y - HEAD, 1, 4)
+box("M4", lead_x + 0.35, foot_y - 0.15, lead_x + 0.65, lead_y - HEAD)
+box("M4", COLUMNS["M"][0] - 0.15, foot_y - 0.15, lead_x + 0.65, foot_y + 0.15)
+via(COLUMNS["M"][0], foot_y, 3, 4)
+links.setdefault("M", []).append(foot_y)
+
+# Join the follower capacitor's bottom plate to d1b and its top plate to the ring
+plate_y = round(follow_y + follow_side / 2, 2)
+via(COLUMNS["d1b"][0], plate_y, 3, 5)
+box("M5", COLUMNS["d1b"][0] - 0.3, plate_y - 0.5, follow_x + 1.0, plate_y + 0.5)
+links.setdefault("d1b", []).append(plate_y)
+place("via_stack", follow_x + follow_side + 2.5, plate_y, b_layer="Metal4", t_layer="TopMetal1",
+      vn_columns=2, vn_rows=2)
+box("TM1", follow_x + follow_side - 2.0, plate_y - 0.82, follow_x + follow_side + 3.32, plate_y + 0.82)
+box("M4", follow_x + follow_side + 2.5, plate_y - 0.15, core_right - 0.5, plate_y + 0.15)
+via(core_right - 0.5, plate_y, 1, 4)
 
 # Take the top plate out on TopMetal1 and down to VL on Metal4
 place("via_stack", cap_x - 2.5, link_y, b_layer="Metal4", t_layer="TopMetal1",

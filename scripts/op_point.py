@@ -15,7 +15,7 @@ ROLES = [
     (re.compile(r"xcore\.xm\dt\d?$"), "tail"),
     (re.compile(r"xtail\.xu\d$"), "tail"),
     (re.compile(r"xtail\.xcas$"), "cascode"),
-    (re.compile(r"xcore\.xm\d(c[ab]|q[ab]|r[ab]c|n[do]c)$"), "cascode"),
+    (re.compile(r"xcore\.xm\d(c[ab]|q[ab]|r[ab]c|n[do]c|tc)$"), "cascode"),
     (re.compile(r"xout\.x(pbc|pac|ndc|noc)\d$"), "cascode"),
     (re.compile(r"xtail\.xfolc?$"), "follower"),
     (re.compile(r"xbias\.xmvsrc\d$"), "level source"),
@@ -29,7 +29,7 @@ DECK = """* Operating point at the clamp
 {includes}
 .include "{root}/benches/pins.sp"
 xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
-xdut vdd 0 iin vmid ib iout pb vcn vcpl tail2 vl0 vc rh rl conveyor
+xdut vdd 0 iin vmid ib iout pb vcn iref vcpl tail2 vl0 vc rh rl conveyor
 iin_src vmid iin_n {iin}
 riin iin_n vmid 10meg
 vin_sense iin_n iin 0

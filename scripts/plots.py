@@ -273,22 +273,30 @@ def drift(run):
     return figure
 
 
+# Ripple runs of the ripple deck: data file, pin driven, row limits drawn
+RIPPLE_RUNS = [("ripple.txt", "VDD, VMID held", ("supply_100k", "supply_1m")),
+               ("ripple_vmid.txt", "VMID, VDD held", ()),
+               ("ripple_mid.txt", "VDD, VMID as VDD/2", ("supply_mid_100k", "supply_mid_1m"))]
+
+
 def ripple(run):
-    figure, panels = range_panels()
-    for axes, chosen, flag in zip(panels, (HIGH, LOW), (1, 0)):
-        for corner in CORNERS:
-            table = read_table(run / f"ripple/{corner}_high_range_{flag}/ripple.txt", ["frequency", "coupling_ua_per_v"])
-            # Scale uA per V of ripple to % FS per 100 mV
-            share = table["coupling_ua_per_v"] * 1e-6 * 0.1 / chosen.full_scale * 100
-            axes.loglog(table["frequency"], share, linewidth=1, label=corner)
-        for name, frequency in (("supply_100k", 1e5), ("supply_1m", 1e6)):
-            axes.plot(frequency, limit(name), "v", color="black", markersize=5)
+    figure, grid_axes = plt.subplots(len(RIPPLE_RUNS), 2, figsize=(7.5, 8.4), sharex=True, sharey=True)
+    for row, (data, driven, rows) in zip(grid_axes, RIPPLE_RUNS):
+        for axes, chosen, flag in zip(row, (HIGH, LOW), (1, 0)):
+            for corner in CORNERS:
+                table = read_table(run / f"ripple/{corner}_high_range_{flag}/{data}", ["frequency", "coupling_ua_per_v"])
+                # Scale uA per V of ripple to % FS per 100 mV
+                share = table["coupling_ua_per_v"] * 1e-6 * 0.1 / chosen.full_scale * 100
+                axes.loglog(table["frequency"], share, linewidth=1, label=corner)
+            for name, frequency in zip(rows, (1e5, 1e6)):
+                axes.plot(frequency, limit(name), "v", color="black", markersize=5)
+            axes.set_title(f"{chosen.name} range, ripple on {driven}", fontsize=9)
+            axes.grid(True, which="both", color="0.9", linewidth=0.5)
+        row[0].set_ylabel("Io per 100 mV (% FS)")
+    for axes in grid_axes[-1]:
         axes.set_xlabel("frequency (Hz)")
-        axes.set_title(f"{chosen.name} range, Iin {chosen.iin_full_scale * 0.5e6:g} uA, FB at VREF", fontsize=9)
-        axes.grid(True, which="both", color="0.9", linewidth=0.5)
-    panels[0].set_ylabel("Io per 100 mV on VDD (% FS)")
-    panels[1].legend(fontsize=7, loc="upper left")
-    note(figure, f"{EXTRACTED}; triangles at the row limits")
+    grid_axes[0][1].legend(fontsize=7, loc="upper left")
+    note(figure, f"{EXTRACTED}; Iin at mid-scale, FB at VREF; triangles at the row limits")
     figure.tight_layout()
     return figure
 

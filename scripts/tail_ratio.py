@@ -19,7 +19,7 @@ DECK = """* OTA1 tail against the tail mirror
 {includes}
 .include "{root}/benches/pins.sp"
 xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
-xdut vdd 0 iin vmid ib iout pb vcn vcpl tail2 vl0 vc rh rl conveyor
+xdut vdd 0 iin vmid ib iout pb vcn iref vcpl tail2 vl0 vc rh rl conveyor
 iin_src vmid iin_n 100u
 riin iin_n vmid 10meg
 vin_sense iin_n iin 0
