@@ -11,6 +11,7 @@
 .param ifs={high_range ? 100u : 20u}
 .param ib_share=1
 .param probe_v=1 probe_i=0 tail_v=0 tail_i=0 servo_v=0 servo_i=0
+.param step_i={0.01 * ifs}
 
 * Conveyor built from its blocks, with a probe in each loop
 xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
@@ -22,8 +23,9 @@ cw_ga ga 0 50f
 cw_gb gb 0 50f
 
 * OTA2 probe, voltage in series from VL to VLFB and current into VL
+* The post's --edge must match the pulse's delay
 vprobe vlfb vl dc 0 ac {probe_v}
-iprobe 0 vl dc 0 ac {probe_i}
+iprobe 0 vl dc 0 ac {probe_i} pulse(0 {step_i} 1u 1n 1n 1 2)
 
 * Follower probe, voltage in series from TAILF to TAIL and current into TAILF
 vtail tail tailf dc 0 ac {tail_v}
@@ -44,8 +46,15 @@ vib_sense ib_n ib 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Step 1 % of full-scale Iin into VL with every loop closed
+tran 1n 4u 0 1n
+wrdata step_ota2.txt v(vl)
 
 * Inject voltage, then current, into the OTA2 loop
+reset
 ac dec 40 1 10g
 let loop_v = -v(vl) / v(vlfb)
 alterparam probe_v=0
@@ -55,23 +64,14 @@ ac dec 40 1 10g
 let into_b = -i(vprobe)
 let loop_i = (1 - into_b) / into_b
 let loop = (ac1.loop_v * loop_i - 1) / (ac1.loop_v + loop_i + 2)
-
-* Read the phase where the loop gain crosses unity
-let loop_mag = mag(loop)
-let loop_phase = cph(loop) * 180 / pi
-meas ac f_unity when loop_mag=1 fall=1
-meas ac phase_unity find loop_phase at=f_unity
-let phase_dc = loop_phase[0]
-let phase_margin_deg = 180 + phase_unity - 360 * floor(phase_dc / 360 + 0.5)
-let loop_gain_db = db(loop_mag[0])
-let f_unity_mhz = f_unity / 1e6
-print phase_margin_deg loop_gain_db f_unity_mhz phase_dc
+let gain_re = real(loop)
+let gain_im = imag(loop)
+wrdata loop_ota2.txt gain_re gain_im
+alterparam probe_i=0
 
 * Follower loop at the bottom of the IB span
-alterparam probe_i=0
 alterparam ib_share=0.2
 alterparam tail_v=1
-alterparam tail_i=0
 reset
 ac dec 40 1 10g
 let run_v = -v(tailf) / v(tail)
@@ -82,18 +82,14 @@ ac dec 40 1 10g
 let run_into = -i(vtail)
 let run_i = (1 - run_into) / run_into
 let run_loop = (ac3.run_v * run_i - 1) / (ac3.run_v + run_i + 2)
-let run_mag = mag(run_loop)
-let run_phase = cph(run_loop) * 180 / pi
-meas ac unity_follower_bottom when run_mag=1 fall=1
-meas ac phase_follower_bottom find run_phase at=unity_follower_bottom
-let margin_follower_bottom_deg = 180 + phase_follower_bottom - 360 * floor(run_phase[0] / 360 + 0.5)
-let unity_follower_bottom_mhz = unity_follower_bottom / 1e6
+let gain_re = real(run_loop)
+let gain_im = imag(run_loop)
+wrdata loop_follower_bottom.txt gain_re gain_im
 alterparam tail_i=0
 
 * Follower loop at full-scale IB
 alterparam ib_share=1
 alterparam tail_v=1
-alterparam tail_i=0
 reset
 ac dec 40 1 10g
 let run_v = -v(tailf) / v(tail)
@@ -104,18 +100,14 @@ ac dec 40 1 10g
 let run_into = -i(vtail)
 let run_i = (1 - run_into) / run_into
 let run_loop = (ac5.run_v * run_i - 1) / (ac5.run_v + run_i + 2)
-let run_mag = mag(run_loop)
-let run_phase = cph(run_loop) * 180 / pi
-meas ac unity_follower_top when run_mag=1 fall=1
-meas ac phase_follower_top find run_phase at=unity_follower_top
-let margin_follower_top_deg = 180 + phase_follower_top - 360 * floor(run_phase[0] / 360 + 0.5)
-let unity_follower_top_mhz = unity_follower_top / 1e6
+let gain_re = real(run_loop)
+let gain_im = imag(run_loop)
+wrdata loop_follower_top.txt gain_re gain_im
 alterparam tail_i=0
 
 * Servo loop at the bottom of the IB span
 alterparam ib_share=0.2
 alterparam servo_v=1
-alterparam servo_i=0
 reset
 ac dec 40 1 10g
 let run_v = -v(servo) / v(casc)
@@ -126,18 +118,14 @@ ac dec 40 1 10g
 let run_into = -i(vservo)
 let run_i = (1 - run_into) / run_into
 let run_loop = (ac7.run_v * run_i - 1) / (ac7.run_v + run_i + 2)
-let run_mag = mag(run_loop)
-let run_phase = cph(run_loop) * 180 / pi
-meas ac unity_servo_bottom when run_mag=1 fall=1
-meas ac phase_servo_bottom find run_phase at=unity_servo_bottom
-let margin_servo_bottom_deg = 180 + phase_servo_bottom - 360 * floor(run_phase[0] / 360 + 0.5)
-let unity_servo_bottom_mhz = unity_servo_bottom / 1e6
+let gain_re = real(run_loop)
+let gain_im = imag(run_loop)
+wrdata loop_servo_bottom.txt gain_re gain_im
 alterparam servo_i=0
 
 * Servo loop at full-scale IB
 alterparam ib_share=1
 alterparam servo_v=1
-alterparam servo_i=0
 reset
 ac dec 40 1 10g
 let run_v = -v(servo) / v(casc)
@@ -148,23 +136,9 @@ ac dec 40 1 10g
 let run_into = -i(vservo)
 let run_i = (1 - run_into) / run_into
 let run_loop = (ac9.run_v * run_i - 1) / (ac9.run_v + run_i + 2)
-let run_mag = mag(run_loop)
-let run_phase = cph(run_loop) * 180 / pi
-meas ac unity_servo_top when run_mag=1 fall=1
-meas ac phase_servo_top find run_phase at=unity_servo_top
-let margin_servo_top_deg = 180 + phase_servo_top - 360 * floor(run_phase[0] / 360 + 0.5)
-let unity_servo_top_mhz = unity_servo_top / 1e6
+let gain_re = real(run_loop)
+let gain_im = imag(run_loop)
+wrdata loop_servo_top.txt gain_re gain_im
 alterparam servo_i=0
-
-* Collect the tail mirror's margins
-let margin_follower_bottom_deg = ac4.margin_follower_bottom_deg
-let unity_follower_bottom_mhz = ac4.unity_follower_bottom_mhz
-let margin_follower_top_deg = ac6.margin_follower_top_deg
-let unity_follower_top_mhz = ac6.unity_follower_top_mhz
-let margin_servo_bottom_deg = ac8.margin_servo_bottom_deg
-let unity_servo_bottom_mhz = ac8.unity_servo_bottom_mhz
-let servo_phase_margin_deg = min(min(margin_follower_bottom_deg, margin_follower_top_deg), min(margin_servo_bottom_deg, margin_servo_top_deg))
-print servo_phase_margin_deg margin_follower_bottom_deg margin_follower_top_deg margin_servo_bottom_deg margin_servo_top_deg
-print unity_follower_bottom_mhz unity_follower_top_mhz unity_servo_bottom_mhz unity_servo_top_mhz
 .endc
 .end

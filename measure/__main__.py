@@ -8,6 +8,7 @@ import numpy as np
 from measure import MeasureError
 from measure.drift import gain_drift, worst
 from measure.fit import gain_ratio, nonlinearity, product_fit, ratio_error_pct
+from measure.loop import loop_margin, read_loop, step_response
 from measure.ranges import HIGH, LOW, select
 from measure.staircase import departures, find_steps, staircase, switching_point
 from measure.table import read_table
@@ -104,6 +105,48 @@ def run_drift(args):
         report(f"ratio_hot_{number}", drift.ratio[-1])
         if nominal is not None:
             report(f"gain_ratio_ref_{number}", drift.k_reference / nominal)
+    return 0
+
+
+def read_margin(path):
+    margin = loop_margin(*read_loop(path))
+    progress(f"{path}: {margin.crossings} unity crossing(s), {-margin.encirclements} counter-clockwise turn(s) "
+             f"around -1, T(0) {margin.gain_dc_db:.4g} dB at {margin.phase_dc_deg:.6g} deg")
+    return margin
+
+
+def named_file(text):
+    name, separator, path = text.partition("=")
+    if not (separator and name and path):
+        raise argparse.ArgumentTypeError(f"expected NAME=FILE, not {text}")
+    return name, path
+
+
+def run_loop(args):
+    primary = read_margin(args.file)
+    report("phase_margin_deg", primary.margin_deg)
+    report("loop_gain_db", primary.gain_dc_db)
+    report("f_unity_mhz", primary.unity_hz / 1e6)
+    report("phase_unity", primary.phase_unity_deg)
+    report("phase_dc", primary.phase_dc_deg)
+
+    # Take the worst of the servo loops
+    servo = {}
+    for name, path in args.servo:
+        if name in servo:
+            raise MeasureError(f"servo loop {name} is given twice")
+        servo[name] = read_margin(path)
+        report(f"margin_{name}_deg", servo[name].margin_deg)
+        report(f"unity_{name}_mhz", servo[name].unity_hz / 1e6)
+    report("servo_phase_margin_deg", min(margin.margin_deg for margin in servo.values()))
+
+    # Read the closed-loop step
+    data = signed_columns(args.step, args, ("time", "node"))
+    step = step_response(data["time"], data["node"], args.edge)
+    progress(f"step settles to {step.shift * 1e3:.4g} mV with a peak excursion of {step.peak * 1e3:.4g} mV")
+    report("step_undershoot_pct", step.undershoot_pct)
+    report("step_settling_ns", step.settling_s * 1e9)
+    report("step_shift_mv", step.shift * 1e3)
     return 0
 
 
@@ -264,6 +307,16 @@ def build_parser():
     drift.add_argument("--reference", type=float, required=True, help="temperature that k is compared with (C)")
     drift.add_argument("--range", help="1 (high) or 0 (low): nominal k of that range")
     drift.set_defaults(run=run_drift)
+
+    loop = commands.add_parser("loop", help="phase margins of broken loops and a closed-loop step")
+    loop.add_argument("file", help="loop gain of the main loop: frequency, gain_re and gain_im")
+    loop.add_argument("--servo", type=named_file, nargs="+", required=True, metavar="NAME=FILE",
+                      help="loop gains whose least margin is the servo margin")
+    loop.add_argument("--step", required=True, help="closed-loop step record")
+    loop.add_argument("--time", default="time", help="time column of the step record")
+    loop.add_argument("--node", required=True, help="stepped node column of the step record")
+    loop.add_argument("--edge", type=float, required=True, help="time of the step edge (s)")
+    loop.set_defaults(run=run_loop)
 
     transfer_parser = commands.add_parser("transfer", help="IB against FB from an FB sweep")
     transfer_parser.add_argument("files", nargs="+", metavar="file", help="one sweep, or its halves")

@@ -46,7 +46,7 @@ Every figure below comes from one whole run of `.ci/run` (`make check`) on a cle
 | thd (stretch), 50 uA sine on 50 uA at full-scale IB | ≤ -50 dBc | -56.6 dBc | ff_hot | model |
 | core's own configuration, nl_high | ≤ 1.5 % FS | 0.572 % FS, DRC clean, LVS match | ff_cold | core extracted |
 
-The project adds rows of its own: four on the transconductor from the transfer bench, which sweeps FB in both ranges, two on the range pin from a staircase of RANGE, one on the tail mirror's two loops, one on power-up, two on the fitted model, so that a circuit fault that the model refits still shows, one on the gain over temperature and two on supply ripple.
+The project adds rows of its own: four on the transconductor from the transfer bench, which sweeps FB in both ranges, two on the range pin from a staircase of RANGE, one on the tail mirror's two loops, one on a closed-loop step of OTA2's loop, one on power-up, two on the fitted model, so that a circuit fault that the model refits still shows, one on the gain over temperature and two on supply ripple.
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -57,12 +57,15 @@ The project adds rows of its own: four on the transconductor from the transfer b
 | range_departure, worst settled Io over the RANGE staircase from the nearer range | ≤ 1 % FS | 0.013 % FS | ss_hot |
 | range_idd, largest settled IDD over the staircase | ≤ 1.2 mA | 0.643 mA | ss_cold |
 | servo_stability, phase margin of the tail mirror's follower and drain loops | ≥ 60° | 67.8° | ff_cold, high range |
+| ota2_step, undershoot of VL after a closed-loop current step into VL | ≤ 15 % | 9.2 % | ff_cold, low range |
 | startup, Io after power-up against the operating point | ≤ 0.5 % FS | 0.00001 % FS | ss_hot, high range |
 | model_gain_ratio, low-to-high gain ratio of the fitted model | 4.85 to 5.15 | 4.9992 | ff_hot |
 | model_pole, dominant pole of the fitted model, lower range | ≥ 1 MHz | 2.05 MHz | ss_hot |
 | gain_drift, worst \|k(T)/k(27 °C) − 1\| from -40 to 125 °C, IB at 20, 60 and 100 % | ≤ 3 % | 1.60 % | ss, low range |
 | supply_100k, Io per 100 mV of VDD ripple at 100 kHz | ≤ 0.1 % FS | 0.057 % FS | ss_cold, low range |
 | supply_1m, the same at 1 MHz | ≤ 1 % FS | 0.83 % FS | ss_hot, low range |
+
+The ota2_step figure comes from `signoff sim signoff/multiplier.toml stability --at high_range=1,0` at the five corners with the core extracted, not from the whole run. The stability bench reads OTA2's margin as the distance of the phase from ±180° at unity gain, and refuses a loop gain that turns clockwise around -1 (doc/notes/ota2-phase-margin.md).
 
 The THD figure comes from the model, not from a transient of the transistors. The THD bench also reads the transistors' DC curve at full-scale IB along the same sine. That quasi-static THD is -57.6 to -72.7 dBc over the corners, and the model stays within 3.1 dB of it at every corner (doc/notes/model-terms.md).
 k holds over temperature, because OTA2's tail current follows the mobility. The gain_drift row sweeps -40 to 125 °C inside one run at each corner's process, supply and passives and reads at most 1.60 % from k at 27 °C (doc/notes/gain-drift.md). Supply ripple on VDD moves Io by at most 0.057 % FS per 100 mV at 100 kHz and 0.83 % FS at 1 MHz, both in the low range (doc/notes/supply-ripple.md). No deck of any configuration reaches ngspice's transient operating point at any corner in either range, and the command benches fail if one does (doc/notes/op-convergence.md). The plots below are from the same run, core extracted.
@@ -128,7 +131,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | layout/ | the klayout.db script that draws the core |
 | model/ | the Verilog-A model of the conveyor |
 | benches/ | the decks and command benches of the rows, and in benches/blocks/ a bench for each block |
-| measure/ | the fit, nonlinearity, ratio, transfer, waveform, model-fit and THD code that the benches print through |
+| measure/ | the fit, nonlinearity, ratio, transfer, waveform, model-fit, loop-margin and THD code that the benches print through |
 | scripts/ | the operating-point and tail-ratio tables, the layout measurements and the plots |
 | signoff/ | the configurations, their locked limits and the open items |
 | crossings/ | the configuration of the crossing corners, outside CI |

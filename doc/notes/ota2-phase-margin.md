@@ -14,7 +14,21 @@ The OTA2 loads are now w=24u l=3u at the same w/l, which moves the mirror pole t
 
 ## Bench
 
-The first version of the stability bench started its sweep at 1 kHz and took the phase there as its reference. The loop's dominant pole lies near 1 kHz, so that reference was already -30 degrees and the margin read 98 degrees. The sweep now starts at 1 Hz, and the margin is taken against the nearest multiple of 360 degrees to the phase there.
+The first version of the stability bench started its sweep at 1 kHz and took the phase there as its reference. The loop's dominant pole lies near 1 kHz, so that reference was already -30 degrees and the margin read 98 degrees. The sweep now starts at 1 Hz.
+
+Breaking the loop between VL and VLFB leaves a second loop closed, through OTA3's return into M, the VMID source's resistance and the string to VL0. The broken loop then has a pole in the right half-plane, and its phase reads ±180° at DC. The bench used to take the margin against the multiple of 360° nearest to that DC phase. With the compensation's foot on VL0 (a scratch copy of the core, schematic, tt, high range) the DC phase came out at +180° and that reading printed 406.5°, for a loop that had 46.5°.
+
+The deck now writes each loop gain to a table, and `python3 -m measure loop` reads the margin as the distance of the phase at unity gain from ±180°, with the phase wrapped into (-180°, 180°]. It fails on a loop that never crosses unity. It also counts the turns of the loop gain around -1 and refuses a clockwise turn, because that leaves a closed-loop pole in the right half-plane whatever the open loop holds. A latch that reads a good margin by phase alone is refused this way. The counter-clockwise turn of the OTA2 loop is taken to stand for exactly one open-loop pole in the right half-plane.
+
+A closed-loop step stands beside the margin, because it does not depend on the sign in which the loop is read. The deck steps 1 % of full-scale Iin into VL with every loop closed, at mid-scale Iin and full-scale IB. The undershoot is the largest excursion past the settled value on the far side from the peak excursion, in % of that peak. For a response that rises to its final value, this is the overshoot in % of the step. The ota2_step row holds it to 15 %.
+
+| circuit | margin | crossing | step undershoot | settling to 1 % |
+|---|---|---|---|---|
+| present core, extracted, tt, high range | 73.8° | 5.11 MHz | 6.4 % | 175 ns |
+| present core, schematic, tt, high range | 73.8° | 5.39 MHz | 6.7 % | 165 ns |
+| foot on VL0, schematic, tt, high range | 46.5° | 8.60 MHz | 53 % | 168 ns |
+
+Over the five corners and both ranges (`signoff sim signoff/multiplier.toml stability --at high_range=1,0`, core extracted) the margin is 71.0° or more, and the step undershoot is at most 9.2 % (ff_cold, low range) and settles within 218 ns.
 
 ## Larger OTA2 and OTA3 pairs
 
