@@ -7,7 +7,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.drift import gain_drift, worst
-from measure.fit import gain_ratio, nonlinearity, product_fit, ratio_error_pct
+from measure.fit import check_grid, gain_ratio, nonlinearity, product_fit, ratio_error_pct
 from measure.loop import loop_margin, read_loop, step_response
 from measure.ranges import HIGH, LOW, select
 from measure.staircase import departures, find_steps, staircase, switching_point
@@ -37,21 +37,26 @@ def signed_columns(path, args, roles):
 
 
 def scale(args):
-    """Fill full scale and nominal gain from --range where they are not given."""
+    """Fill full scale, nominal gain and the grid's spans from --range where they are not given."""
+    needed = [name for name in ("full_scale", "k_nominal", "iin_span", "ib_span") if hasattr(args, name)]
     if args.range is not None:
         chosen = select(args.range)
-        if args.full_scale is None:
-            args.full_scale = chosen.full_scale
-        if getattr(args, "k_nominal", 0.0) is None:
-            args.k_nominal = chosen.k_nominal
-    if args.full_scale is None or getattr(args, "k_nominal", 0.0) is None:
-        raise MeasureError("give --range, or --full-scale and --k-nominal")
+        values = {"full_scale": chosen.full_scale, "k_nominal": chosen.k_nominal,
+                  "iin_span": (0.0, chosen.iin_full_scale), "ib_span": (chosen.ib_low, chosen.ib_high)}
+        for name in needed:
+            if getattr(args, name) is None:
+                setattr(args, name, values[name])
+    missing = [name for name in needed if getattr(args, name) is None]
+    if missing:
+        options = ", ".join("--" + name.replace("_", "-") for name in needed)
+        raise MeasureError(f"give --range, or {options}")
 
 
 def run_linearity(args):
     scale(args)
     data = signed_columns(args.file, args, ("iin", "ib", "io"))
     iin, ib, io = data["iin"], data["ib"], data["io"]
+    check_grid(iin, ib, args.grid, args.iin_span, args.ib_span)
 
     result = nonlinearity(iin, ib, io, args.full_scale)
 
@@ -75,6 +80,11 @@ def run_linearity(args):
 def run_ratio(args):
     high = signed_columns(args.file_high, args, ("iin", "ib", "io"))
     low = signed_columns(args.file_low, args, ("iin", "ib", "io"))
+    for path, data, chosen in ((args.file_high, high, HIGH), (args.file_low, low, LOW)):
+        try:
+            check_grid(data["iin"], data["ib"], args.grid, (0.0, chosen.iin_full_scale), (chosen.ib_low, chosen.ib_high))
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
     k_high = product_fit(high["iin"], high["ib"], high["io"])
     k_low = product_fit(low["iin"], low["ib"], low["io"])
 
@@ -274,6 +284,11 @@ def add_current(parser, role, help_text):
                         help="+1 or -1, applied to the column as read")
 
 
+def add_grid(parser):
+    parser.add_argument("--grid", type=int, nargs=2, required=True, metavar=("IIN_LEVELS", "IB_LEVELS"),
+                        help="number of Iin and of IB settings that the deck's sweep asks for")
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="python3 -m measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -286,6 +301,11 @@ def build_parser():
     linearity.add_argument("--range", help="1 (high) or 0 (low): full scale and nominal k of that range")
     linearity.add_argument("--full-scale", type=float, help="Io full scale (A)")
     linearity.add_argument("--k-nominal", type=float, help="nominal k (1/A)")
+    add_grid(linearity)
+    linearity.add_argument("--iin-span", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                           help="lowest and highest Iin of the sweep (A), 0 to full scale of --range if not given")
+    linearity.add_argument("--ib-span", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                           help="lowest and highest IB of the sweep (A), the IB span of --range if not given")
     linearity.set_defaults(run=run_linearity)
 
     ratio = commands.add_parser("ratio", help="gain ratio between the two ranges")
@@ -295,6 +315,7 @@ def build_parser():
     add_current(ratio, "ib", "IB pin current")
     add_current(ratio, "io", "Io pin current")
     ratio.add_argument("--design", type=float, required=True, help="design ratio k_low/k_high")
+    add_grid(ratio)
     ratio.set_defaults(run=run_ratio)
 
     drift = commands.add_parser("drift", help="gain against temperature from sweeps at zero and full-scale Iin")

@@ -6,6 +6,8 @@ import numpy as np
 
 from measure import MeasureError
 
+SPAN_TOLERANCE = 0.01
+
 
 @dataclass
 class Nonlinearity:
@@ -22,6 +24,27 @@ def _vectors(iin, ib, io):
     if len(iin) == 0:
         raise MeasureError("no points to fit")
     return iin, ib, io
+
+
+def check_grid(iin, ib, levels, iin_span, ib_span):
+    """Fail unless a DC grid holds every point that its sweep asks for and reaches both ends of each span.
+
+    levels is the number of Iin and IB settings, and each span is the (lowest, highest) current
+    that the sweep sets, within SPAN_TOLERANCE of the highest.
+    """
+    iin = np.asarray(iin, dtype=float).ravel()
+    ib = np.asarray(ib, dtype=float).ravel()
+    columns, rows = levels
+    if len(iin) != columns * rows or len(ib) != columns * rows:
+        raise MeasureError(f"the grid holds {len(iin)} points, the sweep asks for {columns} x {rows} = {columns * rows}")
+
+    # Check that each input reaches both ends of its span
+    for name, values, (lowest, highest) in (("Iin", iin, iin_span), ("IB", ib, ib_span)):
+        tolerance = SPAN_TOLERANCE * abs(highest)
+        if abs(np.min(values) - lowest) > tolerance or abs(np.max(values) - highest) > tolerance:
+            raise MeasureError(
+                f"{name} runs from {np.min(values) * 1e6:.4g} to {np.max(values) * 1e6:.4g} uA, "
+                f"the sweep asks for {lowest * 1e6:.4g} to {highest * 1e6:.4g} uA")
 
 
 def product_fit(iin, ib, io):

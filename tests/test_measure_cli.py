@@ -20,7 +20,7 @@ def run(*arguments):
 def test_figures_on_stdout_progress_on_stderr():
     completed = run("linearity", str(CASES / "dc_grid_small.txt"), "--iin", "i(vmeas_in)",
                     "--ib", "i(vmeas_ib)", "--io", "i(vmeas_out)", "--io-sign", "-1",
-                    "--full-scale", "50e-6", "--k-nominal", "5000")
+                    "--full-scale", "50e-6", "--k-nominal", "5000", "--grid", "3", "2", "--iin-span", "0", "100e-6", "--ib-span", "50e-6", "100e-6")
 
     assert completed.returncode == 0, completed.stderr
     lines = completed.stdout.splitlines()

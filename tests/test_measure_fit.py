@@ -137,7 +137,7 @@ def test_linearity_cli(tmp_path, capsys):
                        [iin, iin, ib, -io])
 
     code = main(["linearity", str(path), "--iin", "i(vmin)", "--ib", "I(VMIB)", "--io", "i(vmout)",
-                 "--io-sign", "-1", "--full-scale", "50e-6", "--k-nominal", "4000"])
+                 "--io-sign", "-1", "--full-scale", "50e-6", "--k-nominal", "4000", "--range", "1", "--grid", "11", "5"])
     result = figures(capsys.readouterr().out)
 
     assert code == 0
@@ -153,10 +153,10 @@ def test_linearity_cli_needs_zero_input(tmp_path, capsys):
                        [iin, iin, ib, K_HIGH * iin * ib])
 
     code = main(["linearity", str(path), "--iin", "i(vmin)", "--ib", "i(vmib)", "--io", "i(vmout)",
-                 "--full-scale", "50e-6", "--k-nominal", "5000"])
+                 "--range", "1", "--grid", "10", "5"])
 
     assert code != 0
-    assert "near zero" in capsys.readouterr().err
+    assert "Iin runs from 10 to 100 uA" in capsys.readouterr().err
 
 
 def test_ratio_cli(tmp_path, capsys):
@@ -167,10 +167,97 @@ def test_ratio_cli(tmp_path, capsys):
     low = write_table(tmp_path / "low.txt", names, [iin_low, iin_low, ib_low, 5 * K_HIGH * 1.02 * iin_low * ib_low])
 
     code = main(["ratio", str(high), str(low), "--iin", "i(vmin)", "--ib", "i(vmib)", "--io", "i(vmout)",
-                 "--design", "5"])
+                 "--design", "5", "--grid", "11", "5"])
     result = figures(capsys.readouterr().out)
 
     assert code == 0
     assert result["ratio_error_pct"] == pytest.approx(2.0, rel=1e-6)
     assert result["k_high"] == pytest.approx(K_HIGH, rel=1e-9)
     assert result["k_low"] == pytest.approx(25500.0, rel=1e-9)
+
+
+def sweep_grid(iin_full_scale, ib_low, ib_high):
+    """The 21 x 17 grid of the linearity deck, Iin stepped inside IB as ngspice writes it."""
+    ib, iin = np.meshgrid(np.linspace(ib_low, ib_high, 17), np.linspace(0, iin_full_scale, 21), indexing="ij")
+    return iin.ravel(), ib.ravel()
+
+
+def write_grid(path, iin, ib, k, rows=None, bump=0.0):
+    io = k * iin * ib
+    io[index_of(iin, ib, 0.5 * np.max(iin), np.max(ib))] += bump
+    table = write_table(path, ["v-sweep", "i(vmin)", "i(vmib)", "i(vmout)"], [iin, iin, ib, io])
+    if rows is not None:
+        lines = table.read_text().splitlines()
+        table.write_text("\n".join(lines[:rows + 1]) + "\n")
+    return table
+
+
+def linearity_command(path):
+    return ["linearity", str(path), "--iin", "i(vmin)", "--ib", "i(vmib)", "--io", "i(vmout)",
+            "--range", "1", "--grid", "21", "17"]
+
+
+def test_linearity_of_the_whole_grid(tmp_path, capsys):
+    iin, ib = sweep_grid(100e-6, 20e-6, 100e-6)
+    path = write_grid(tmp_path / "grid.txt", iin, ib, K_HIGH, bump=0.5e-6)
+
+    assert main(linearity_command(path)) == 0
+    result = figures(capsys.readouterr().out)
+
+    # The bump pulls k up by 0.5 uA * 5e-9 over the sum of (Iin IB)^2
+    shift = 0.5e-6 * 5e-9 / np.sum((iin * ib) ** 2)
+    assert result["k"] == pytest.approx(K_HIGH + shift, rel=1e-9)
+    assert result["nl_pct_fs"] == pytest.approx((0.5e-6 - shift * 5e-9) / FULL_SCALE_HIGH * 100, rel=1e-6)
+
+
+def test_linearity_refuses_a_truncated_grid(tmp_path, capsys):
+    iin, ib = sweep_grid(100e-6, 20e-6, 100e-6)
+    path = write_grid(tmp_path / "grid.txt", iin, ib, K_HIGH, rows=60)
+
+    assert main(linearity_command(path)) != 0
+    captured = capsys.readouterr()
+    assert "60 points, the sweep asks for 21 x 17 = 357" in captured.err
+    assert "nl_pct_fs" not in captured.out
+
+
+@pytest.mark.parametrize("iin_full_scale, ib_low, ib_high, named", [
+    (95e-6, 20e-6, 100e-6, "Iin runs from 0 to 95 uA"),
+    (100e-6, 20e-6, 90e-6, "IB runs from 20 to 90 uA"),
+    (100e-6, 25e-6, 100e-6, "IB runs from 25 to 100 uA"),
+])
+def test_linearity_refuses_a_grid_short_of_its_span(tmp_path, capsys, iin_full_scale, ib_low, ib_high, named):
+    iin, ib = sweep_grid(iin_full_scale, ib_low, ib_high)
+    path = write_grid(tmp_path / "grid.txt", iin, ib, K_HIGH)
+
+    assert main(linearity_command(path)) != 0
+    assert named in capsys.readouterr().err
+
+
+def ratio_files(tmp_path, high_rows=None, low_rows=None):
+    high = write_grid(tmp_path / "high.txt", *sweep_grid(100e-6, 20e-6, 100e-6), K_HIGH, high_rows)
+    low = write_grid(tmp_path / "low.txt", *sweep_grid(20e-6, 4e-6, 20e-6), 5 * K_HIGH * 1.02, low_rows)
+    return ["ratio", str(high), str(low), "--iin", "i(vmin)", "--ib", "i(vmib)", "--io", "i(vmout)",
+            "--design", "5", "--grid", "21", "17"]
+
+
+def test_ratio_of_whole_grids(tmp_path, capsys):
+    assert main(ratio_files(tmp_path)) == 0
+
+    assert figures(capsys.readouterr().out)["ratio_error_pct"] == pytest.approx(2.0, abs=0.01)
+
+
+@pytest.mark.parametrize("high_rows, low_rows, named", [(60, None, "high.txt"), (None, 60, "low.txt")])
+def test_ratio_refuses_a_truncated_grid(tmp_path, capsys, high_rows, low_rows, named):
+    assert main(ratio_files(tmp_path, high_rows, low_rows)) != 0
+
+    captured = capsys.readouterr()
+    assert f"{named}: the grid holds 60 points" in captured.err
+    assert captured.out == ""
+
+
+def test_ratio_refuses_ranges_swapped(tmp_path, capsys):
+    command = ratio_files(tmp_path)
+    command[1], command[2] = command[2], command[1]
+
+    assert main(command) != 0
+    assert "Iin runs from 0 to 20 uA, the sweep asks for 0 to 100 uA" in capsys.readouterr().err

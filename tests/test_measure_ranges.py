@@ -132,17 +132,22 @@ def test_linearity_range_sets_full_scale(tmp_path):
     io[-1, -1] += 0.1e-6
     lines = [" iin ib io"] + [f" {a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(iin.ravel(), ib.ravel(), io.ravel())]
     (tmp_path / "grid.txt").write_text("\n".join(lines) + "\n")
+    command = ["linearity", str(tmp_path / "grid.txt"), "--iin", "iin", "--ib", "ib", "--io", "io", "--grid", "11", "5"]
 
-    low = figures(run("linearity", str(tmp_path / "grid.txt"), "--iin", "iin", "--ib", "ib", "--io", "io", "--range", "0").stdout)
-    high = figures(run("linearity", str(tmp_path / "grid.txt"), "--iin", "iin", "--ib", "ib", "--io", "io", "--range", "1").stdout)
+    low = figures(run(*command, "--range", "0").stdout)
+    scaled = figures(run(*command, "--full-scale", "50e-6", "--k-nominal", "5000",
+                         "--iin-span", "0", "20e-6", "--ib-span", "4e-6", "20e-6").stdout)
+    high = run(*command, "--range", "1")
 
-    assert low["nl_pct_fs"] == pytest.approx(5 * high["nl_pct_fs"], rel=1e-9)
-    assert high["gain_ratio"] == pytest.approx(5 * low["gain_ratio"], rel=1e-9)
+    assert low["nl_pct_fs"] == pytest.approx(5 * scaled["nl_pct_fs"], rel=1e-9)
+    assert scaled["gain_ratio"] == pytest.approx(5 * low["gain_ratio"], rel=1e-9)
     assert low["gain_ratio"] == pytest.approx(1.0, abs=2e-3)
+    assert high.returncode != 0
+    assert "Iin runs from 0 to 20 uA, the sweep asks for 0 to 100 uA" in high.stderr
 
 
 def test_linearity_needs_a_scale(tmp_path):
-    completed = run("linearity", str(tmp_path / "grid.txt"), "--iin", "iin", "--ib", "ib", "--io", "io")
+    completed = run("linearity", str(tmp_path / "grid.txt"), "--iin", "iin", "--ib", "ib", "--io", "io", "--grid", "11", "5")
 
     assert completed.returncode != 0
     assert "--range" in completed.stderr

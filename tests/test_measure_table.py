@@ -28,7 +28,7 @@ def test_reads_fixed_case_case_insensitive():
 def test_fixed_case_through_cli(capsys):
     code = main(["linearity", str(CASES / "dc_grid_small.txt"),
                  "--iin", "i(vmeas_in)", "--ib", "i(vmeas_ib)", "--io", "i(vmeas_out)", "--io-sign", "-1",
-                 "--full-scale", "50e-6", "--k-nominal", "5000"])
+                 "--full-scale", "50e-6", "--k-nominal", "5000", "--grid", "3", "2", "--iin-span", "0", "100e-6", "--ib-span", "50e-6", "100e-6"])
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
     assert code == 0
