@@ -133,27 +133,26 @@ def named_file(text):
 
 
 def run_loop(args):
+    # Read every loop and the step before printing, so that a failed reading prints no figure
     primary = read_margin(args.file)
-    report("phase_margin_deg", primary.margin_deg)
-    report("loop_gain_db", primary.gain_dc_db)
-    report("f_unity_mhz", primary.unity_hz / 1e6)
-    report("phase_unity", primary.phase_unity_deg)
-    report("phase_dc", primary.phase_dc_deg)
-
-    # Take the worst of the servo loops
     servo = {}
     for name, path in args.servo:
         if name in servo:
             raise MeasureError(f"servo loop {name} is given twice")
         servo[name] = read_margin(path)
-        report(f"margin_{name}_deg", servo[name].margin_deg)
-        report(f"unity_{name}_mhz", servo[name].unity_hz / 1e6)
-    report("servo_phase_margin_deg", min(margin.margin_deg for margin in servo.values()))
-
-    # Read the closed-loop step
     data = signed_columns(args.step, args, ("time", "node"))
     step = step_response(data["time"], data["node"], args.edge)
     progress(f"step settles to {step.shift * 1e3:.4g} mV with a peak excursion of {step.peak * 1e3:.4g} mV")
+
+    report("phase_margin_deg", primary.margin_deg)
+    report("loop_gain_db", primary.gain_dc_db)
+    report("f_unity_mhz", primary.unity_hz / 1e6)
+    report("phase_unity", primary.phase_unity_deg)
+    report("phase_dc", primary.phase_dc_deg)
+    for name, margin in servo.items():
+        report(f"margin_{name}_deg", margin.margin_deg)
+        report(f"unity_{name}_mhz", margin.unity_hz / 1e6)
+    report("servo_phase_margin_deg", min(margin.margin_deg for margin in servo.values()))
     report("step_undershoot_pct", step.undershoot_pct)
     report("step_settling_ns", step.settling_s * 1e9)
     report("step_shift_mv", step.shift * 1e3)

@@ -293,3 +293,14 @@ def test_loop_table_cut_before_unity_fails(tmp_path):
 
     with pytest.raises(MeasureError, match="under unity"):
         loop_margin(*read_loop(path))
+
+
+def test_loop_command_prints_nothing_when_the_step_fails(tmp_path, capsys):
+    ota2, *servo, step = loop_files(tmp_path)
+    elapsed = np.clip(TIME - EDGE, 0.0, None)
+    write_step(step, 1e-3 * np.sin(2 * np.pi * 5e6 * elapsed))
+
+    assert main(loop_command(ota2, servo, step)) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "does not settle" in captured.err
