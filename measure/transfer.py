@@ -7,6 +7,9 @@ import numpy as np
 from measure import MeasureError
 from measure.table import read_table
 
+END_SHARE = 0.05
+FLAT_SHARE = 0.02
+
 
 @dataclass
 class Transfer:
@@ -43,6 +46,7 @@ class Transfer:
 
 
 def transfer(fb, ib):
+    """IB against a rising FB, with the floor and the clamp that IB flattens to at the two ends of the sweep."""
     fb = np.asarray(fb, dtype=float).ravel()
     ib = np.asarray(ib, dtype=float).ravel()
     if len(fb) != len(ib):
@@ -66,6 +70,20 @@ def transfer(fb, ib):
     slope = np.polyfit(fb[middle], ib[middle], 1)[0]
     if slope == 0:
         raise MeasureError("IB has zero slope in the middle of its swing")
+
+    # Report a floor and a clamp only where IB has flattened at that end of the sweep
+    reach = END_SHARE * (fb[-1] - fb[0])
+    ends = [fb <= fb[0] + reach, fb >= fb[-1] - reach]
+    for end in ends:
+        if np.count_nonzero(end) < 3:
+            raise MeasureError(f"fewer than three points in the last {END_SHARE * 100:g} % of the FB sweep")
+    low_end, high_end = sorted(ends, key=lambda end: float(np.mean(ib[end])))
+    for name, end in (("floor", low_end), ("clamp", high_end)):
+        tilt = abs(np.polyfit(fb[end], ib[end], 1)[0] / slope)
+        if tilt > FLAT_SHARE:
+            raise MeasureError(
+                f"no {name}: IB has not flattened at FB {fb[end][0]:.4g} to {fb[end][-1]:.4g} V, where its slope "
+                f"is {tilt * 100:.3g} % of the mid-swing slope")
 
     return Transfer(fb=fb, ib=ib, floor=floor, clamp=clamp, slope_sign=1 if slope > 0 else -1)
 

@@ -151,3 +151,22 @@ def test_linearity_needs_a_scale(tmp_path):
 
     assert completed.returncode != 0
     assert "--range" in completed.stderr
+
+
+@pytest.mark.parametrize("high_ok", [True, False])
+def test_transconductor_fails_when_one_range_never_clamps(tmp_path, high_ok):
+    # Keep the tanh's floor and continue its slope past the middle instead of the clamp
+    def unclamped(middle, half_swing, width):
+        x = (FB - 1.5) / width
+        return middle - half_swing * np.where(x < 0, x, np.tanh(x))
+
+    flat = (falling(65e-6, 50e-6, 0.15), falling(12e-6, 9.5e-6, 0.075))
+    steep = (unclamped(65e-6, 50e-6, 0.15), unclamped(12e-6, 9.5e-6, 0.075))
+    high, low = (flat[0], steep[1]) if high_ok else (steep[0], flat[1])
+    path = write_two_ranges(tmp_path / "transfer.txt", high, low)
+    completed = run("transconductor", str(path), "--fb", "v(fb)", "--ib-high", "i(vib_h_sense)",
+                    "--ib-low", "i(vib_l_sense)")
+
+    assert completed.returncode != 0
+    assert "no clamp" in completed.stderr
+    assert "clamp_margin_pct" not in completed.stdout

@@ -143,3 +143,43 @@ def test_read_sweeps_fails_on_a_shuffled_sweep(tmp_path):
 
     with pytest.raises(MeasureError, match="monotonic"):
         read_sweeps([tmp_path / "shuffled.txt"], "v(fb)", ["i(vmib)"])
+
+
+def ramp_with_one_end(keep):
+    """A falling line from 120 to 0 uA over FB, cut to 15 uA as a floor or to 110 uA as a clamp."""
+    line = 120e-6 - 100e-6 * FB
+    return np.maximum(line, 15e-6) if keep == "floor" else np.minimum(line, 110e-6)
+
+
+@pytest.mark.parametrize("rising", [False, True])
+@pytest.mark.parametrize("keep, missing", [("floor", "no clamp"), ("clamp", "no floor")])
+def test_transfer_that_never_flattens_fails(keep, missing, rising):
+    ib = ramp_with_one_end(keep)
+
+    with pytest.raises(MeasureError, match=missing):
+        transfer(FB, ib[::-1] if rising else ib)
+
+
+def test_transfer_cut_before_its_clamp_fails():
+    short = FB >= 0.5
+
+    with pytest.raises(MeasureError, match="no clamp"):
+        transfer(FB[short], falling()[short])
+
+
+def test_flat_ends_keep_the_floor_and_clamp():
+    result = transfer(FB, np.clip(120e-6 - 100e-6 * FB, 15e-6, 110e-6))
+
+    assert result.floor == pytest.approx(15e-6, abs=1e-15)
+    assert result.clamp == pytest.approx(110e-6, abs=1e-15)
+
+
+def test_transfer_cli_fails_without_a_clamp(tmp_path, capsys):
+    path = write_sweep(tmp_path / "fb.txt", ramp_with_one_end("floor"))
+
+    code = main(["transfer", str(path), "--fb", "v(fb)", "--ib", "i(vmib)", "--low", "20e-6", "--high", "100e-6"])
+    captured = capsys.readouterr()
+
+    assert code != 0
+    assert "no clamp" in captured.err
+    assert "ib_clamp_ua" not in captured.out
