@@ -29,14 +29,12 @@ vib_sense ib_n ib 0
 
 .control
 set num_threads=1
-ac dec 40 10k 1g
+set wr_singlescale
+set wr_vecnames
 
-* Find where the pin-to-pin gain falls 3 dB below its low-frequency value
+* Sweep from a decade under the post's 100 Hz reference, so it can show the gain flat there
+ac dec 40 10 1g
 let gain = mag(i(vout_sense) / i(vin_sense))
-let corner_gain = gain * 0 + gain[0] / sqrt(2)
-meas ac f3db_hz when gain=corner_gain fall=1
-let f3db_mhz = f3db_hz / 1e6
-let gain_low = gain[0]
-print f3db_mhz gain_low
+wrdata bandwidth.txt gain
 .endc
 .end

@@ -20,7 +20,10 @@ CARD = "conveyor_fit"
 # Fit grid 11 x 5 with Iin = 0, compare grid 21 x 17 as the linearity bench
 FIT_SWEEP = "dc vgrid_x 0 1 0.1 vgrid_y 0.2 1 0.2"
 GRID_SWEEP = "dc vgrid_x 0 1 0.05 vgrid_y 0.2 1 0.05"
-AC_SWEEP = "ac dec 40 10k 1g"
+
+# The pole's reference is 100 Hz, with the decade under it swept to show it flat
+AC_SWEEP = "ac dec 40 10 1g"
+REFERENCE_HZ = 100.0
 
 SOURCES = """
 .param high_range={high_range}
@@ -104,7 +107,7 @@ def fit_range(chosen, fit_path, ac_path):
     """Surface, pins and pole of one range from its transistor runs."""
     fit = fit_table(fit_path, chosen.iin_full_scale, chosen.ib_high, chosen.full_scale)
     ac = read_table(ac_path, ["frequency", "gain"])
-    pole = corner_frequency(ac["frequency"], ac["gain"])
+    pole = corner_frequency(ac["frequency"], ac["gain"], REFERENCE_HZ)
     progress(f"{chosen.name} range: k {fit.surface.k:.6g}, fit residual {fit.residual_pct_fs:.3g} % FS, "
              f"pole {pole / 1e6:.4g} MHz")
     return Fitted(chosen, fit, pole)

@@ -9,6 +9,7 @@ from measure import MeasureError
 from measure.drift import gain_drift, worst
 from measure.fit import check_grid, gain_ratio, nonlinearity, product_fit, ratio_error_pct
 from measure.loop import loop_margin, read_loop, step_response
+from measure.model import corner_frequency, reference_gain
 from measure.ranges import HIGH, LOW, select
 from measure.staircase import departures, find_steps, staircase, switching_point
 from measure.table import read_table
@@ -156,6 +157,18 @@ def run_loop(args):
     report("step_undershoot_pct", step.undershoot_pct)
     report("step_settling_ns", step.settling_s * 1e9)
     report("step_shift_mv", step.shift * 1e3)
+    return 0
+
+
+def run_bandwidth(args):
+    data = signed_columns(args.file, args, ("frequency", "gain"))
+    level = reference_gain(data["frequency"], data["gain"], args.reference)
+    corner = corner_frequency(data["frequency"], data["gain"], args.reference)
+    progress(f"gain {level:.6g} at {args.reference:.6g} Hz, flat within the decade under it")
+
+    report("f3db_mhz", corner / 1e6)
+    report("f3db_hz", corner)
+    report("gain_low", level)
     return 0
 
 
@@ -337,6 +350,14 @@ def build_parser():
     loop.add_argument("--node", required=True, help="stepped node column of the step record")
     loop.add_argument("--edge", type=float, required=True, help="time of the step edge (s)")
     loop.set_defaults(run=run_loop)
+
+    bandwidth = commands.add_parser("bandwidth", help="-3 dB frequency of an AC sweep against a flat reference")
+    bandwidth.add_argument("file")
+    bandwidth.add_argument("--frequency", default="frequency", help="frequency column")
+    bandwidth.add_argument("--gain", required=True, help="gain magnitude column")
+    bandwidth.add_argument("--reference", type=float, required=True,
+                           help="reference frequency (Hz), a decade above the start of the sweep")
+    bandwidth.set_defaults(run=run_bandwidth)
 
     transfer_parser = commands.add_parser("transfer", help="IB against FB from an FB sweep")
     transfer_parser.add_argument("files", nargs="+", metavar="file", help="one sweep, or its halves")

@@ -8,6 +8,7 @@ from measure import MeasureError
 from measure.table import read_table
 
 ROOT_GUARD = 1e-3
+FLAT_DB = 0.1
 PIN_COLUMNS = ["i(vin_sense)", "i(vib_sense)", "i(vout_sense)"]
 VOLTAGE_COLUMNS = ["v(iin)", "v(vmid)", "v(ib)"]
 
@@ -111,26 +112,54 @@ def fit_line(current, voltage):
     return float(offset), float(slope)
 
 
-def corner_frequency(frequency, gain):
-    """Frequency where |gain| first falls 3 dB below its lowest-frequency value, log-interpolated."""
+def reference_gain(frequency, gain, reference):
+    """|gain| at the reference frequency, log-interpolated, once the decade under it is shown flat.
+
+    Every point from a tenth of the reference up to the reference must lie within FLAT_DB of that
+    value, so that the reference sits under every pole of the path and a droop at low frequency
+    cannot move it.
+    """
     frequency, gain = _finite_vectors(frequency=frequency, gain=gain)
     if len(frequency) < 2:
         raise MeasureError("an AC sweep needs at least two points")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasureError("AC frequencies must be positive and increasing")
+    if not reference > 0:
+        raise MeasureError(f"reference frequency must be positive, got {reference}")
+    if frequency[0] > reference / 10 * (1 + 1e-9) or frequency[-1] <= reference:
+        raise MeasureError(
+            f"the sweep from {frequency[0]:.6g} to {frequency[-1]:.6g} Hz must start a decade under the reference "
+            f"{reference:.6g} Hz and pass it")
     magnitude = np.abs(gain)
-    if magnitude[0] == 0.0:
-        raise MeasureError("the gain is zero at the lowest frequency")
+    if np.any(magnitude == 0.0):
+        raise MeasureError("the gain is zero at some frequency")
 
-    # Find the first point under the corner level
-    level = magnitude[0] / np.sqrt(2.0)
-    below = np.flatnonzero(magnitude < level)
+    # Check the decade under the reference against the reference gain
+    level = 10.0 ** np.interp(np.log10(reference), np.log10(frequency), np.log10(magnitude))
+    decade = (frequency >= reference / 10 * (1 - 1e-9)) & (frequency <= reference)
+    spread = np.max(np.abs(20.0 * np.log10(magnitude[decade] / level)))
+    if spread > FLAT_DB:
+        raise MeasureError(
+            f"the gain moves by {spread:.3g} dB in the decade under {reference:.6g} Hz, so the reference "
+            f"is not under every pole")
+    return float(level)
+
+
+def corner_frequency(frequency, gain, reference):
+    """Frequency where |gain| first falls 3 dB below its value at the reference, log-interpolated."""
+    corner_level = reference_gain(frequency, gain, reference) / np.sqrt(2.0)
+    frequency, gain = _finite_vectors(frequency=frequency, gain=gain)
+    magnitude = np.abs(gain)
+
+    # Find the first point past the reference under the corner level
+    below = np.flatnonzero((magnitude < corner_level) & (frequency > reference))
     if len(below) == 0:
-        raise MeasureError(f"the gain never falls 3 dB below its value at {frequency[0]:.6g} Hz")
+        raise MeasureError(f"the gain never falls 3 dB below its value at {reference:.6g} Hz")
+
     # Interpolate in log frequency and dB between the straddling points
     high = int(below[0])
     low = high - 1
-    db = 20.0 * np.log10(magnitude[[low, high]] / level)
+    db = 20.0 * np.log10(magnitude[[low, high]] / corner_level)
     share = db[0] / (db[0] - db[1])
     log_f = np.log10(frequency[low]) + share * (np.log10(frequency[high]) - np.log10(frequency[low]))
     return float(10.0 ** log_f)

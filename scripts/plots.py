@@ -13,11 +13,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.model import MID_SCALE
+from benches.model import MID_SCALE, REFERENCE_HZ
 from measure import MeasureError
 from measure.drift import gain_drift
 from measure.fit import nonlinearity, product_fit
-from measure.model import PIN_COLUMNS, same_points, worst_difference_pct
+from measure.model import PIN_COLUMNS, reference_gain, same_points, worst_difference_pct
 from measure.ranges import HIGH, LOW
 from measure.table import read_table
 from measure.transfer import read_sweeps
@@ -171,16 +171,15 @@ def response(run):
         for corner in CORNERS:
             table = read_table(run / f"model/{corner}/transistors_{chosen.name}_ac.txt", ["frequency", "gain"])
             magnitude = np.abs(table["gain"])
-            if magnitude[0] == 0:
-                raise MeasureError(f"{corner} {chosen.name}: zero gain at the lowest frequency")
-            axes.semilogx(table["frequency"], 20 * np.log10(magnitude / magnitude[0]), linewidth=1, label=corner)
+            level = reference_gain(table["frequency"], magnitude, REFERENCE_HZ)
+            axes.semilogx(table["frequency"], 20 * np.log10(magnitude / level), linewidth=1, label=corner)
         axes.axhline(-3, color="0.5", linewidth=0.6, linestyle="--")
         axes.set_ylim(-30, 3)
         axes.set_xlim(1e4, 1e8)
         axes.set_xlabel("frequency (Hz)")
         axes.set_title(f"{chosen.name} range, mid-scale Iin, IB {MID_SCALE[1] * chosen.iin_full_scale * 1e6:g} uA", fontsize=9)
         axes.grid(True, which="both", color="0.9", linewidth=0.5)
-    panels[0].set_ylabel("|Io/Iin| over its 10 kHz value (dB)")
+    panels[0].set_ylabel(f"|Io/Iin| over its {REFERENCE_HZ:g} Hz value (dB)")
     panels[1].legend(fontsize=7, loc="lower left")
     note(figure, EXTRACTED)
     figure.tight_layout()

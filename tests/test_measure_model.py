@@ -4,8 +4,10 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
+from measure.__main__ import main
 from measure.model import (PIN_COLUMNS, VOLTAGE_COLUMNS, Surface, corner_frequency, fit_line, fit_surface,
-                           fit_table, guarded_root, same_points, worst_difference_pct)
+                           fit_table, guarded_root, reference_gain, same_points, worst_difference_pct)
+from tests.tables import figures
 
 FULL_SCALE = 100e-6
 OUTPUT_FULL_SCALE = 50e-6
@@ -155,26 +157,57 @@ def test_line_fit():
         fit_line(current, 1.4 - 1800.0 * current)
 
 
+SWEEP = np.logspace(1, 9, 321)
+
+
 def first_order(frequency, pole):
     return 5.0 / (1.0 + 1j * frequency / pole)
 
 
+def droop(frequency, zero, pole):
+    """A pole-zero pair that lowers the gain by pole/zero between them."""
+    return (1.0 + 1j * frequency / zero) / (1.0 + 1j * frequency / pole)
+
+
 def test_corner_of_a_single_pole():
-    frequency = np.logspace(4, 9, 201)
-    assert corner_frequency(frequency, np.abs(first_order(frequency, 2.5e6))) == pytest.approx(2.5e6, rel=2e-3)
-    assert corner_frequency(frequency, np.abs(first_order(frequency, 1.25e6))) == pytest.approx(1.25e6, rel=2e-3)
+    assert corner_frequency(SWEEP, np.abs(first_order(SWEEP, 2.5e6)), 100.0) == pytest.approx(2.5e6, rel=2e-3)
+    assert corner_frequency(SWEEP, np.abs(first_order(SWEEP, 1.25e6)), 100.0) == pytest.approx(1.25e6, rel=2e-3)
 
 
 def test_corner_takes_the_first_crossing():
-    frequency = np.logspace(4, 9, 201)
-    gain = np.abs(first_order(frequency, 2e6))
-    gain[frequency > 1e8] = 5.0
-    assert corner_frequency(frequency, gain) == pytest.approx(2e6, rel=2e-3)
+    gain = np.abs(first_order(SWEEP, 2e6))
+    gain[SWEEP > 1e8] = 5.0
+    assert corner_frequency(SWEEP, gain, 100.0) == pytest.approx(2e6, rel=2e-3)
+
+
+def test_droop_above_the_reference_counts():
+    # 2 dB of droop near 3 kHz leaves 1 dB for the pole; a reference above the droop would read about 2 MHz
+    ratio = 10 ** (-2 / 20)
+    gain = np.abs(first_order(SWEEP, 2e6) * droop(SWEEP, 3e3 / ratio, 3e3))
+    corner = corner_frequency(SWEEP, gain, 100.0)
+
+    assert reference_gain(SWEEP, gain, 100.0) == pytest.approx(5.0, rel=1e-3)
+    assert corner == pytest.approx(2e6 * np.sqrt(2 * ratio**2 - 1), rel=5e-3)
+    assert corner < 1.1e6
+
+
+def test_droop_under_the_reference_fails():
+    gain = np.abs(first_order(SWEEP, 2e6) * droop(SWEEP, 50.0, 30.0))
+
+    with pytest.raises(MeasureError, match="decade under"):
+        corner_frequency(SWEEP, gain, 100.0)
+
+
+def test_sweep_that_starts_at_the_reference_fails():
+    frequency = np.logspace(2, 9, 281)
+
+    with pytest.raises(MeasureError, match="start a decade under"):
+        corner_frequency(frequency, np.abs(first_order(frequency, 2e6)), 100.0)
 
 
 @pytest.mark.parametrize("case", ["flat", "decreasing_frequency", "zero", "short"])
 def test_bad_sweeps_fail(case):
-    frequency = np.logspace(4, 9, 201)
+    frequency = SWEEP
     gain = np.abs(first_order(frequency, 2e6))
     if case == "flat":
         gain = np.full_like(frequency, 5.0)
@@ -185,7 +218,7 @@ def test_bad_sweeps_fail(case):
     elif case == "short":
         frequency, gain = frequency[:1], gain[:1]
     with pytest.raises(MeasureError):
-        corner_frequency(frequency, gain)
+        corner_frequency(frequency, gain, 100.0)
 
 
 def test_worst_difference_in_both_orders():
@@ -211,3 +244,37 @@ def test_same_points_accepts_one_grid_and_refuses_another():
         same_points(model, {PIN_COLUMNS[0]: iin, PIN_COLUMNS[1]: ib[::-1]}, 1e-7, "high range")
     with pytest.raises(MeasureError, match="differ in length"):
         same_points(model, {PIN_COLUMNS[0]: iin[:-1], PIN_COLUMNS[1]: ib[:-1]}, 1e-7, "high range")
+
+
+def write_sweep(path, gain):
+    return write_table(path, ["frequency", "gain"], [SWEEP, gain])
+
+
+def test_bandwidth_command(tmp_path, capsys):
+    path = write_sweep(tmp_path / "bandwidth.txt", np.abs(first_order(SWEEP, 2.5e6)))
+
+    assert main(["bandwidth", str(path), "--gain", "gain", "--reference", "100"]) == 0
+    printed = figures(capsys.readouterr().out)
+
+    assert printed["f3db_mhz"] == pytest.approx(2.5, rel=2e-3)
+    assert printed["f3db_hz"] == pytest.approx(2.5e6, rel=2e-3)
+    assert printed["gain_low"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_bandwidth_command_fails_on_a_droop_under_the_reference(tmp_path, capsys):
+    path = write_sweep(tmp_path / "bandwidth.txt", np.abs(first_order(SWEEP, 2.5e6) * droop(SWEEP, 50.0, 30.0)))
+
+    assert main(["bandwidth", str(path), "--gain", "gain", "--reference", "100"]) != 0
+    captured = capsys.readouterr()
+    assert "decade under" in captured.err
+    assert captured.out == ""
+
+
+def test_bandwidth_command_fails_on_a_garbled_table(tmp_path, capsys):
+    path = write_sweep(tmp_path / "bandwidth.txt", np.abs(first_order(SWEEP, 2.5e6)))
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100][:15]
+    path.write_text("\n".join(lines) + "\n")
+
+    assert main(["bandwidth", str(path), "--gain", "gain", "--reference", "100"]) != 0
+    assert "fields" in capsys.readouterr().err

@@ -78,6 +78,6 @@ def test_pole_of_each_range(tmp_path):
     for range_name, rh in (("high", 3.3), ("low", 0.0)):
         place = tmp_path / range_name
         place.mkdir()
-        analysis = "ac dec 40 10k 1g\nlet gain = mag(i(vout))\nwrdata ac.txt gain"
+        analysis = "ac dec 40 10 1g\nlet gain = mag(i(vout))\nwrdata ac.txt gain"
         table = read_table(simulate(place, rh, 50e-6, 60e-6, analysis, "ac.txt"), ["frequency", "gain"])
-        assert corner_frequency(table["frequency"], table["gain"]) == pytest.approx(POLES[range_name], rel=5e-3)
+        assert corner_frequency(table["frequency"], table["gain"], 100.0) == pytest.approx(POLES[range_name], rel=5e-3)
