@@ -148,7 +148,7 @@ Io = k·Iin·(IB·(1 + p1·x + p2·y + p3·x·y) + dIB) + a·y + b·√y
 
 behind a single pole. The offset a·y + b·√y scales with the tail current, as every offset of the circuit does, and √y is taken of a smooth max(y, 0) so that source stepping can pass y = 0. The model is continuous-time only.
 
-The model bench fits every parameter at its corner from simulations of the transistors with the extracted core: the surface and the pins on an 11 × 5 DC grid that includes Iin = 0, and the pole from the -3 dB point of Io/Iin at mid-scale. It writes the .model card into its run folder (build/signoff/multiplier/spec/model/CORNER/conveyor_fit.model), then compares the model with the transistors on the 21 × 17 grid. The high-range parameters from the run are listed below.
+The model bench fits every parameter at its corner from simulations of the transistors with the extracted core: the surface and the pins on an 11 × 5 DC grid that includes Iin = 0, and the pole from the -3 dB point of Io/Iin at mid-scale against its value at 100 Hz, where the decade under it must be flat within 0.1 dB. It writes the .model card into its run folder (build/signoff/multiplier/spec/model/CORNER/conveyor_fit.model), then compares the model with the transistors on the 21 × 17 grid. The high-range parameters from the run are listed below.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|

@@ -21,3 +21,7 @@ The linearity and ratio benches sweep 21 × 17 points (`dc vgrid_x 0 1 0.05 vgri
 | ff_hot | 0.35 | 0.40 | 0.37 | 0.43 |
 
 Figures in % FS. Only ss_hot moved by more than 0.05 % FS, because only there the gain bends inside the span.
+
+## Size and span check
+
+The linearity and ratio commands fit whatever rows a grid file holds, so a cut file once passed with a smaller figure (the first 60 rows of a tt high-range grid read 0.172 % FS and a gain ratio of 1.012, against 0.260 and 1.007 for the whole grid). Both commands now take the sweep's counts from the post line (`--grid 21 17`, and `--grid 11 5` for the core_block bench) and fail unless the file holds exactly that many points, Iin runs from 0 to full scale and IB from the bottom to the top of its span, each within 1 % of the top.
