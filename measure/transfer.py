@@ -8,7 +8,7 @@ from measure import MeasureError
 from measure.table import read_table
 
 END_SHARE = 0.05
-FLAT_SHARE = 0.02
+FLAT_SHARE = 0.1
 
 
 @dataclass

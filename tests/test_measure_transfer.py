@@ -161,7 +161,7 @@ def test_transfer_that_never_flattens_fails(keep, missing, rising):
 
 
 def test_transfer_cut_before_its_clamp_fails():
-    short = FB >= 0.5
+    short = FB >= 0.55
 
     with pytest.raises(MeasureError, match="no clamp"):
         transfer(FB[short], falling()[short])
