@@ -21,6 +21,10 @@ def read_table(path, names):
     if not any(line.strip() for line in lines):
         raise MeasureError(f"{path}: file is empty")
 
+    # Refuse a file cut inside its last line, whose last field could still read as a shorter number
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: the last line has no line end, the file is cut short")
+
     # Locate the header and the requested columns
     header_index = next(index for index, line in enumerate(lines) if line.strip())
     header = [name.lower() for name in lines[header_index].split()]

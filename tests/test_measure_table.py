@@ -48,6 +48,7 @@ BROKEN = {
     "long_row": GOOD_HEADER + "0.0 1.0\n1.0e-6 1.0 2.0\n",
     "nan": GOOD_HEADER + "0.0 1.0\n1.0e-6 nan\n",
     "inf": GOOD_HEADER + "0.0 -inf\n1.0e-6 1.0\n",
+    "cut_in_last_field": GOOD_HEADER + "0.0 1.0\n1.0e-6 2.5e-0",
 }
 
 
