@@ -7,7 +7,9 @@ import numpy as np
 
 from measure import MeasureError
 from measure.drift import gain_drift, worst
-from measure.fit import gain_ratio, nonlinearity, product_fit, ratio_error_pct
+from measure.fit import check_grid, gain_ratio, nonlinearity, product_fit, ratio_error_pct
+from measure.loop import loop_margin, read_loop, step_response
+from measure.model import corner_frequency, reference_gain
 from measure.ranges import HIGH, LOW, select
 from measure.staircase import departures, find_steps, staircase, switching_point
 from measure.table import read_table
@@ -36,21 +38,26 @@ def signed_columns(path, args, roles):
 
 
 def scale(args):
-    """Fill full scale and nominal gain from --range where they are not given."""
+    """Fill full scale, nominal gain and the grid's spans from --range where they are not given."""
+    needed = [name for name in ("full_scale", "k_nominal", "iin_span", "ib_span") if hasattr(args, name)]
     if args.range is not None:
         chosen = select(args.range)
-        if args.full_scale is None:
-            args.full_scale = chosen.full_scale
-        if getattr(args, "k_nominal", 0.0) is None:
-            args.k_nominal = chosen.k_nominal
-    if args.full_scale is None or getattr(args, "k_nominal", 0.0) is None:
-        raise MeasureError("give --range, or --full-scale and --k-nominal")
+        values = {"full_scale": chosen.full_scale, "k_nominal": chosen.k_nominal,
+                  "iin_span": (0.0, chosen.iin_full_scale), "ib_span": (chosen.ib_low, chosen.ib_high)}
+        for name in needed:
+            if getattr(args, name) is None:
+                setattr(args, name, values[name])
+    missing = [name for name in needed if getattr(args, name) is None]
+    if missing:
+        options = ", ".join("--" + name.replace("_", "-") for name in needed)
+        raise MeasureError(f"give --range, or {options}")
 
 
 def run_linearity(args):
     scale(args)
     data = signed_columns(args.file, args, ("iin", "ib", "io"))
     iin, ib, io = data["iin"], data["ib"], data["io"]
+    check_grid(iin, ib, args.grid, args.iin_span, args.ib_span)
 
     result = nonlinearity(iin, ib, io, args.full_scale)
 
@@ -74,6 +81,11 @@ def run_linearity(args):
 def run_ratio(args):
     high = signed_columns(args.file_high, args, ("iin", "ib", "io"))
     low = signed_columns(args.file_low, args, ("iin", "ib", "io"))
+    for path, data, chosen in ((args.file_high, high, HIGH), (args.file_low, low, LOW)):
+        try:
+            check_grid(data["iin"], data["ib"], args.grid, (0.0, chosen.iin_full_scale), (chosen.ib_low, chosen.ib_high))
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
     k_high = product_fit(high["iin"], high["ib"], high["io"])
     k_low = product_fit(low["iin"], low["ib"], low["io"])
 
@@ -104,6 +116,59 @@ def run_drift(args):
         report(f"ratio_hot_{number}", drift.ratio[-1])
         if nominal is not None:
             report(f"gain_ratio_ref_{number}", drift.k_reference / nominal)
+    return 0
+
+
+def read_margin(path):
+    margin = loop_margin(*read_loop(path))
+    progress(f"{path}: {margin.crossings} unity crossing(s), {-margin.encirclements} counter-clockwise turn(s) "
+             f"around -1, T(0) {margin.gain_dc_db:.4g} dB at {margin.phase_dc_deg:.6g} deg")
+    return margin
+
+
+def named_file(text):
+    name, separator, path = text.partition("=")
+    if not (separator and name and path):
+        raise argparse.ArgumentTypeError(f"expected NAME=FILE, not {text}")
+    return name, path
+
+
+def run_loop(args):
+    # Read every loop and the step before printing, so that a failed reading prints no figure
+    primary = read_margin(args.file)
+    servo = {}
+    for name, path in args.servo:
+        if name in servo:
+            raise MeasureError(f"servo loop {name} is given twice")
+        servo[name] = read_margin(path)
+    data = signed_columns(args.step, args, ("time", "node"))
+    step = step_response(data["time"], data["node"], args.edge)
+    progress(f"step settles to {step.shift * 1e3:.4g} mV with a peak excursion of {step.peak * 1e3:.4g} mV")
+
+    report("phase_margin_deg", primary.margin_deg)
+    report("loop_gain_db", primary.gain_dc_db)
+    report("f_unity_mhz", primary.unity_hz / 1e6)
+    report("phase_unity", primary.phase_unity_deg)
+    report("phase_dc", primary.phase_dc_deg)
+    for name, margin in servo.items():
+        report(f"margin_{name}_deg", margin.margin_deg)
+        report(f"unity_{name}_mhz", margin.unity_hz / 1e6)
+    report("servo_phase_margin_deg", min(margin.margin_deg for margin in servo.values()))
+    report("step_undershoot_pct", step.undershoot_pct)
+    report("step_settling_ns", step.settling_s * 1e9)
+    report("step_shift_mv", step.shift * 1e3)
+    return 0
+
+
+def run_bandwidth(args):
+    data = signed_columns(args.file, args, ("frequency", "gain"))
+    level = reference_gain(data["frequency"], data["gain"], args.reference)
+    corner = corner_frequency(data["frequency"], data["gain"], args.reference)
+    progress(f"gain {level:.6g} at {args.reference:.6g} Hz, flat within the decade under it")
+
+    report("f3db_mhz", corner / 1e6)
+    report("f3db_hz", corner)
+    report("gain_low", level)
     return 0
 
 
@@ -231,6 +296,11 @@ def add_current(parser, role, help_text):
                         help="+1 or -1, applied to the column as read")
 
 
+def add_grid(parser):
+    parser.add_argument("--grid", type=int, nargs=2, required=True, metavar=("IIN_LEVELS", "IB_LEVELS"),
+                        help="number of Iin and of IB settings that the deck's sweep asks for")
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="python3 -m measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -243,6 +313,11 @@ def build_parser():
     linearity.add_argument("--range", help="1 (high) or 0 (low): full scale and nominal k of that range")
     linearity.add_argument("--full-scale", type=float, help="Io full scale (A)")
     linearity.add_argument("--k-nominal", type=float, help="nominal k (1/A)")
+    add_grid(linearity)
+    linearity.add_argument("--iin-span", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                           help="lowest and highest Iin of the sweep (A), 0 to full scale of --range if not given")
+    linearity.add_argument("--ib-span", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                           help="lowest and highest IB of the sweep (A), the IB span of --range if not given")
     linearity.set_defaults(run=run_linearity)
 
     ratio = commands.add_parser("ratio", help="gain ratio between the two ranges")
@@ -252,6 +327,7 @@ def build_parser():
     add_current(ratio, "ib", "IB pin current")
     add_current(ratio, "io", "Io pin current")
     ratio.add_argument("--design", type=float, required=True, help="design ratio k_low/k_high")
+    add_grid(ratio)
     ratio.set_defaults(run=run_ratio)
 
     drift = commands.add_parser("drift", help="gain against temperature from sweeps at zero and full-scale Iin")
@@ -264,6 +340,24 @@ def build_parser():
     drift.add_argument("--reference", type=float, required=True, help="temperature that k is compared with (C)")
     drift.add_argument("--range", help="1 (high) or 0 (low): nominal k of that range")
     drift.set_defaults(run=run_drift)
+
+    loop = commands.add_parser("loop", help="phase margins of broken loops and a closed-loop step")
+    loop.add_argument("file", help="loop gain of the main loop: frequency, gain_re and gain_im")
+    loop.add_argument("--servo", type=named_file, nargs="+", required=True, metavar="NAME=FILE",
+                      help="loop gains whose least margin is the servo margin")
+    loop.add_argument("--step", required=True, help="closed-loop step record")
+    loop.add_argument("--time", default="time", help="time column of the step record")
+    loop.add_argument("--node", required=True, help="stepped node column of the step record")
+    loop.add_argument("--edge", type=float, required=True, help="time of the step edge (s)")
+    loop.set_defaults(run=run_loop)
+
+    bandwidth = commands.add_parser("bandwidth", help="-3 dB frequency of an AC sweep against a flat reference")
+    bandwidth.add_argument("file")
+    bandwidth.add_argument("--frequency", default="frequency", help="frequency column")
+    bandwidth.add_argument("--gain", required=True, help="gain magnitude column")
+    bandwidth.add_argument("--reference", type=float, required=True,
+                           help="reference frequency (Hz), a decade above the start of the sweep")
+    bandwidth.set_defaults(run=run_bandwidth)
 
     transfer_parser = commands.add_parser("transfer", help="IB against FB from an FB sweep")
     transfer_parser.add_argument("files", nargs="+", metavar="file", help="one sweep, or its halves")

@@ -28,7 +28,7 @@ def test_reads_fixed_case_case_insensitive():
 def test_fixed_case_through_cli(capsys):
     code = main(["linearity", str(CASES / "dc_grid_small.txt"),
                  "--iin", "i(vmeas_in)", "--ib", "i(vmeas_ib)", "--io", "i(vmeas_out)", "--io-sign", "-1",
-                 "--full-scale", "50e-6", "--k-nominal", "5000"])
+                 "--full-scale", "50e-6", "--k-nominal", "5000", "--grid", "3", "2", "--iin-span", "0", "100e-6", "--ib-span", "50e-6", "100e-6"])
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
     assert code == 0
@@ -48,6 +48,7 @@ BROKEN = {
     "long_row": GOOD_HEADER + "0.0 1.0\n1.0e-6 1.0 2.0\n",
     "nan": GOOD_HEADER + "0.0 1.0\n1.0e-6 nan\n",
     "inf": GOOD_HEADER + "0.0 -inf\n1.0e-6 1.0\n",
+    "cut_in_last_field": GOOD_HEADER + "0.0 1.0\n1.0e-6 2.5e-0",
 }
 
 

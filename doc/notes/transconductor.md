@@ -16,3 +16,7 @@ The transconductor_block bench measures this with a twin held at the floor (FB =
 | ff_hot | -1.12 uA | -0.0002 uA |
 
 To repeat the first cut, move the drain of xkn from sum to IB and run `signoff sim signoff/multiplier.toml transconductor_block --corner ff_hot`.
+
+## Floor and clamp
+
+The transfer bench sweeps FB from 1.0 to 2.0 V, and `measure transconductor` (and `measure transfer`, which the channel and supply benches share) reports the least and largest IB of the sweep as the floor and the clamp. Those are only a floor and a clamp where IB has flattened. The reading therefore fits the slope over the last 5 % of the FB sweep at each end and fails unless it is at most 10 % of the slope over the middle half of the IB swing. The present transfer leaves at most 2.4 % at either end, at ss_hot and at the crossing ss_3v0_hot_bcs, and 0.3 % or less at the cold corners and tt (both ranges, schematic). IB still tilts gently at the hot corners, which a limit of 2 % would have refused. The up half of the tt sweep alone, which stops at FB = 1.5 V, used to report a clamp of 64.6 uA and now fails with no clamp.
