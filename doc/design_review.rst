@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the multiplier was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second review of the plan and the specification added one case on the low range. The first circuit was then measured at its corners, at crossing corners and in abuse cases, and the plan for the layout, the model and the faults was reviewed again, which gave H1 to H6. Building the model gave H7. The design with the core drawn was then measured past the specification, at ten crossing corners, in abuse cases and on its supply paths, which gave G1 to G3. The table keeps each finding with its failing case, the fix that the design carries, and the test or run that covers it. Figures in the test column come from ``signoff run signoff/multiplier.toml`` with the core drawn and extracted, unless the entry names another run or says schematic.
+The plan of the multiplier was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second review of the plan and the specification added one case on the low range. The first circuit was then measured at its corners, at crossing corners and in abuse cases, and the plan for the layout, the model and the faults was reviewed again, which gave H1 to H6. Building the model gave H7. The design with the core drawn was then measured past the specification, at ten crossing corners, in abuse cases and on its supply paths, which gave G1 to G3. The same design was measured again on its signal ground, and its benches and measurements were read for figures printed without being measured, which gave G9 to G13. The table keeps each finding with its failing case, the fix that the design carries, and the test or run that covers it. Figures in the test column come from ``signoff run signoff/multiplier.toml`` with the core drawn and extracted, unless the entry names another run or says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -144,4 +144,28 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - serious
      - Long devices on PB and NB give the Schmitt trigger's idle stack nodes about 50 nA, which leaves the thresholds in place (doc/notes/op-convergence.md).
      - No deck of any configuration reaches the fallback at any corner, so signoff's run notes list none. benches/runs.py fails a command bench on a fallback in its log (tests/test_bench_runs.py). benches/clamp_sweep.sp reads its first point 0.002 to 0.015 % FS from the line over the five corners and both ranges, all without the fallback.
+     - yes
+   * - G9
+     - VMID became the core's signal ground when VL0 and VC moved onto a string from it, but 1 V of AC on VMID alone moved Io by 1.35 % FS per 100 mV at 100 kHz and 12.7 at 1 MHz (tt, high range), and VMID made as VDD/2 moved it by 0.69 and 6.4 % FS per 100 mV of VDD. Even at 1 kHz it moved by 0.077.
+     - serious
+     - OTA2's compensation returns to M. A 0.85 pF cmim on d1b feeds VL, through OTA1's load, the current that VL's gates draw when VMID moves. OTA2's tail is cascoded on the NB line, so IB2 no longer follows t2 (doc/notes/vmid-ripple.md, four attempts).
+     - Rows supply_mid_100k, SUPPLY_MID_100K (limit 0.1), and supply_mid_1m, SUPPLY_MID_1M (limit 1), from the ripple bench in both ranges, which also prints the VMID-alone coupling, VMID_100K at 100 kHz. The supply rows hold (SUPPLY_100K and SUPPLY_1M). doc/plots/ripple.png.
+     - yes
+   * - G11
+     - The stability bench broke OTA2's loop while a second loop stayed closed through M and the string, so the broken loop read ±180° at DC, and its fold printed 406.5° for a loop with 46.5° (compensation returned to VL0, schematic, tt).
+     - serious
+     - measure/loop.py reads each margin as the distance of the phase at unity gain from ±180°, refuses a loop that never crosses unity and a locus that turns clockwise around -1, and reads a closed-loop step into VL beside it (doc/notes/ota2-phase-margin.md).
+     - tests/test_measure_loop.py: -A/((1 - s/p1)(1 + s/p2)) read at its exact margin, the latch -A/((1 + s/p1)(1 + s/p2)) refused, a loop that never crosses unity and truncated tables refused. Rows stability (STABILITY) and the new ota2_step, step undershoot OTA2_STEP (limit 15 %).
+     - yes
+   * - G12
+     - The ripple rows return the IIN source's 2 pF to VMID, but on a die the IIN net's pad and wiring capacitance goes to VSS and turns VMID ripple into input current, whatever the core does.
+     - serious
+     - None in the circuit. The rows keep the source returned to VMID and say so, and the datasheet gives the IIN net's share per pF as the integrator's.
+     - The ripple bench adds 1 pF from IIN to VSS in a last run and prints the difference: IIN_SHARE % FS per pF per 100 mV of VMID at 100 kHz.
+     - yes
+   * - G13
+     - Three measurements accepted input that they did not get: a linearity grid cut to 60 rows exited 0 with 0.172 % FS for 0.260, the transconductor's floor and clamp were the least and largest IB of the sweep whether or not IB had flattened, and the bandwidth took its reference at 10 kHz.
+     - serious
+     - The linearity and ratio commands check the grid's size and that Iin and IB reach full scale. Floor and clamp are reported only where the slope at the sweep's end is at most 10 % of the mid-swing slope. The bandwidth and the model's pole take their reference at 100 Hz, with the decade under it flat within 0.1 dB (doc/notes/grid.md, doc/notes/transconductor.md).
+     - tests/test_measure_fit.py (truncated grid, short span), tests/test_measure_transfer.py (no clamp, no floor), tests/test_measure_model.py (droop under the reference). The present figures are unchanged to the fourth digit.
      - yes
