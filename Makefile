@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test layout model check op tail-ratio layout-rules crossings gm-law plots area clean
+.PHONY: sim test layout model check op tail-ratio thd-stages layout-rules crossings gm-law plots area clean
 
 # Run the whole channel at the typical corner
 sim: layout model
@@ -42,6 +42,10 @@ op:
 # Print the OTA1 tail current against the tail mirror over the IB span, every corner
 tail-ratio:
 	$(PYTHON) scripts/tail_ratio.py
+
+# Print the second harmonic that each conveyor stage adds along the THD sine, every corner
+thd-stages:
+	$(PYTHON) scripts/thd_stages.py
 
 # Measure the latch-up distance and the wide-line spacing of the drawn core
 layout-rules: layout

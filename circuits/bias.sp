@@ -44,15 +44,19 @@ xmvd1 vsp vsp VDD VDD sg13_hv_pmos w=12u l=8u $ PU, a short local diode line
 xmvd2 vsp vsp VDD VDD sg13_hv_pmos w=12u l=8u $ PU
 cw_vsp vsp VSS 10f
 
-* OTA2 tail line, a square-law current on TAIL2, 20 uA at tt and 27 C
+* OTA2 tail line, mostly a square-law current, on TAIL2, 20 uA at tt and 27 C
 * k follows gm1*gm3/(gm2*IB2). A fixed IB2 let k fall 13 % from -40 to 125 C, and a current that
 * follows the mobility holds it within 2 %. IREF/2 through R_b sets the overdrive of xmsq above a
-* replica of its threshold, so IB2 is about uCox*(IREF*R_b/2)^2.
+* replica of its threshold, so its current is about uCox*(IREF*R_b/2)^2.
+* The square-law current alone spans 14 to 26 uA over the corners, and OTA2's expansion, which
+* grows as IB2 falls, then leaves OTA3's compression behind (second harmonic at ff_hot and ss_cold).
+* A fixed eighth from the NB line narrows that span at a small cost in gain drift.
 * The chain is open from IREF, so it needs no start-up circuit.
 xmsqsrc sqa vsp VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy, 5 uA, from the quiet line
 xrb sqa sqr VSS rppd w=1u l=230u $ R_b, 60 kohm, 0.3 V of overdrive at 5 uA
 xmsqr sqr sqr VSS VSS sg13_hv_nmos w=40u l=4u $ threshold replica at xmsq's length, wide for a small overdrive
-xmsq psq sqa VSS VSS sg13_hv_nmos w=13u l=4u $ square-law device, 20 uA at tt and 27 C
+xmsq psq sqa VSS VSS sg13_hv_nmos w=11.4u l=4u $ square-law device, 17.5 uA at tt and 27 C
+xmsqf psq IREF VSS VSS sg13_hv_nmos w=2u l=8u $ NU/2, the fixed 2.5 uA
 xmsqd1 psq psq VDD VDD sg13_hv_pmos w=12u l=8u $ PU diode, two units share IB2
 xmsqd2 psq psq VDD VDD sg13_hv_pmos w=12u l=8u $ PU diode
 xmsqc1 t2a psq VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy
@@ -64,11 +68,13 @@ cw_tail2 TAIL2 VSS 50f
 
 * NMOS cascode level and OTA2 and OTA3 reference level, a resistor string on VMID
 * A divider of VDD put its ripple on VL0, where OTA2's loop cannot follow it above a few kHz, and
-* on VC, whose cascodes pass it on at ss_hot. A current into a string on VMID keeps the levels that
-* the divider gave at 3.3 V (VL0 = VMID + 0.22 V, VC = VMID + 0.77 V) and leaves the supply out.
+* on VC, whose cascodes pass it on at ss_hot. A current into a string on VMID sets VL0 = VMID + 0.22 V
+* and VC = VMID + 0.83 V and leaves the supply out. The 0.61 V from VL0 to VC leaves OTA3's pair
+* and the cascodes that drive VL about equal margins at ff_hot, where the pair came within 90 mV of
+* triode at 0.55 V and its softened compression added second harmonic.
 xmvsrc1 VC vsp VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy, 5 uA
 xmvsrc2 VC vsp VDD VDD sg13_hv_pmos w=12u l=8u $ PU copy, 5 uA
-xrvc VC VL0 VSS rppd w=1u l=213u $ 55 kohm, 0.55 V at 10 uA
+xrvc VC VL0 VSS rppd w=1u l=235u $ 61 kohm, 0.61 V at 10 uA
 xrvl VL0 VMID VSS rppd w=1u l=85u $ 22 kohm, 0.22 V at 10 uA
 cw_vc VC VSS 50f
 cw_vl0 VL0 VSS 50f

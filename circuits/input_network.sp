@@ -3,17 +3,18 @@
 * Junction areas are left at zero, so the kit's models compute them from w and ng.
 .subckt input_network VDD VSS IIN M Y RH RL
 
-* R_H, one unit of 497 ohm
-* Vy reaches about 50 mV at 100 uA; w=4u for matching, one strip
-xrh a M VSS rppd w=4u l=7.4u $ 497 ohm, centres k across the corners
+* R_H, one unit of 447 ohm
+* Vy reaches about 45 mV at 100 uA, which holds down the swing on VL and so the curvatures of OTA2
+* and OTA3; w=4u for matching, one strip
+xrh a M VSS rppd w=4u l=6.64u $ 447 ohm, with the output ratio N it centres k across the corners
 
 * R_L, five R_H units in series
 * a single 5x strip would differ from 5 R_H by its contact resistance
-xrl1 b b1 VSS rppd w=4u l=7.4u $ R_H unit
-xrl2 b1 b2 VSS rppd w=4u l=7.4u $ R_H unit
-xrl3 b2 b3 VSS rppd w=4u l=7.4u $ R_H unit
-xrl4 b3 b4 VSS rppd w=4u l=7.4u $ R_H unit
-xrl5 b4 M VSS rppd w=4u l=7.4u $ R_H unit
+xrl1 b b1 VSS rppd w=4u l=6.64u $ R_H unit
+xrl2 b1 b2 VSS rppd w=4u l=6.64u $ R_H unit
+xrl3 b2 b3 VSS rppd w=4u l=6.64u $ R_H unit
+xrl4 b3 b4 VSS rppd w=4u l=6.64u $ R_H unit
+xrl5 b4 M VSS rppd w=4u l=6.64u $ R_H unit
 
 * Steering switches, IIN to the selected resistor
 xsha a RH IIN VSS sg13_hv_nmos w=10u l=0.45u $ carries Iin, its drop lands on the pin

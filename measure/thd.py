@@ -145,3 +145,57 @@ def transient_thd(time, signal, frequency, start, periods=None, samples_per_peri
         raise MeasureError(
             f"record ends at {end:.6g} s, before {periods} periods from {start:.6g} s")
     return thd(resampled[:count], frequency, harmonics, step=step)
+
+
+def along_sine(setting, values, center, amplitude, samples):
+    """One period of a DC curve read point by point at the settings center + amplitude*sin(2*pi*n/samples).
+
+    The curve is interpolated linearly, so give it at least a hundred points over the swing.
+    """
+    setting = np.asarray(setting, dtype=float).ravel()
+    values = np.asarray(values, dtype=float).ravel()
+    if len(setting) != len(values):
+        raise MeasureError(f"curve has {len(setting)} settings and {len(values)} values")
+    if len(setting) < 2:
+        raise MeasureError(f"curve has {len(setting)} points, it needs at least two")
+    if not (np.all(np.isfinite(setting)) and np.all(np.isfinite(values))):
+        raise MeasureError("curve has values that are not finite")
+    if np.any(np.diff(setting) <= 0):
+        raise MeasureError("curve settings are not strictly increasing")
+    if isinstance(samples, bool) or not isinstance(samples, (int, np.integer)) or samples < 8:
+        raise MeasureError(f"samples must be a whole number of at least 8, got {samples}")
+    if not (np.isfinite(amplitude) and amplitude > 0):
+        raise MeasureError(f"sine amplitude must be positive, got {amplitude}")
+
+    # Refuse a sine that leaves the swept span
+    span = setting[-1] - setting[0]
+    low, high = center - amplitude, center + amplitude
+    if low < setting[0] - 1e-9 * span or high > setting[-1] + 1e-9 * span:
+        raise MeasureError(f"sine from {low:.6g} to {high:.6g} leaves the curve's span "
+                           f"{setting[0]:.6g} to {setting[-1]:.6g}")
+
+    phase = 2.0 * np.pi * np.arange(samples) / samples
+    return np.interp(center + amplitude * np.sin(phase), setting, values)
+
+
+def second_harmonic(record):
+    """In-phase second harmonic over the fundamental of one period read along a sine.
+
+    The figure is positive where the curve steepens as the setting rises (expansion) and negative
+    where it flattens (compression). It keeps its sign through an inverting stage, so to first order
+    the figures of the stages of a chain add up to that of the chain.
+    """
+    record = np.asarray(record, dtype=float).ravel()
+    count = len(record)
+    if count < 8:
+        raise MeasureError(f"record of {count} samples is too short, it needs at least 8")
+    if not np.all(np.isfinite(record)):
+        raise MeasureError("record has values that are not finite")
+
+    # Sine part of the fundamental and cosine part of the second harmonic
+    spectrum = np.fft.rfft(record)
+    fundamental = -2.0 * spectrum[1].imag / count
+    second = 2.0 * spectrum[2].real / count
+    if not abs(fundamental) > FUNDAMENTAL_FLOOR * max(np.max(np.abs(record)), 1e-300):
+        raise MeasureError(f"no fundamental in phase with the sine (amplitude {fundamental:.6g})")
+    return float(-second / fundamental)

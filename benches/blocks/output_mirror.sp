@@ -13,9 +13,9 @@ vmid_src vmid 0 {vdd/2}
 xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
 
 * OTA3-like loads, cascoded diodes on bench currents
-* A carries 31.5 - 8 uA and B 31.5 + 8 uA, as at the full-scale output
-ia ga_d 0 23.5u
-ib gb_d 0 39.5u
+* A carries 31.5 - 7.5 uA and B 31.5 + 7.5 uA, as at the full-scale output
+ia ga_d 0 24u
+ib gb_d 0 39u
 xla pla ga vdd vdd sg13_hv_pmos w=60u l=5u ng=5
 xlac ga vcpl pla vdd sg13_hv_pmos w=60u l=1u ng=5
 xlb plb gb vdd vdd sg13_hv_pmos w=60u l=5u ng=5
@@ -31,10 +31,10 @@ xdut vdd 0 iout ga gb vcpl vcn rh rl output_mirror
 set num_threads=1
 op
 
-* N against the design, 3 in the high range and 0.6 in the low
+* N against the design, 10/3 in the high range and 2/3 in the low
 let io = i(vout)
-let n_ratio = io / (39.5u - 23.5u)
-let n_design = 0.6 + 2.4 * v(rh) / v(vdd)
+let n_ratio = io / (39u - 24u)
+let n_design = (2 + 8 * v(rh) / v(vdd)) / 3
 let n_error_pct = (n_ratio / n_design - 1) * 100
 print n_ratio n_error_pct
 .endc

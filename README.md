@@ -18,7 +18,7 @@ zamar-mult is the current-reference multiplier of a boost power-factor-correctio
         └──────┘
 ```
 
-Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-rail, so OTA1 sees Iin·R whatever the impedance of the mid-rail reference. OTA2 is diode-connected through VL and VLFB and turns OTA1's output current into a voltage on VL. OTA3 converts it back into a current, which it returns to M and which the output mirror copies to IOUT. Every OTA output is cascoded. The tail mirror's units feed the OTA1 and OTA3 tails through the TAIL line, and their common drain is held at OTA1's tail node, which the core brings out as T1, so the tails copy IB at the same drain voltage over the whole span. The range pin switches unit devices only, so the core runs at the same operating point in both ranges, and a Schmitt trigger gives every RANGE voltage exactly one range. OTA2's tail current TAIL2 is a square-law current of IREF, so that gm2 follows the mobility as gm1·gm3 does and k holds over temperature. The cascode levels VL0 and VC stand on VMID through a resistor string, which keeps supply ripple off the OTA inputs.
+Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-rail, so OTA1 sees Iin·R whatever the impedance of the mid-rail reference. OTA2 is diode-connected through VL and VLFB and turns OTA1's output current into a voltage on VL. OTA3 converts it back into a current, which it returns to M and which the output mirror copies to IOUT. Every OTA output is cascoded. The tail mirror's units feed the OTA1 and OTA3 tails through the TAIL line, and their common drain is held at OTA1's tail node, which the core brings out as T1, so the tails copy IB at the same drain voltage over the whole span. The range pin switches unit devices only, so the core runs at the same operating point in both ranges, and a Schmitt trigger gives every RANGE voltage exactly one range. OTA2's tail current TAIL2 is mostly a square-law current of IREF, so that gm2 follows the mobility as gm1·gm3 does and k holds over temperature. One eighth of it is a fixed copy of IREF, which narrows its spread over the corners and with it the second harmonic of Io. The cascode levels VL0 and VC stand on VMID through a resistor string, which keeps supply ripple off the OTA inputs.
 
 | range | RANGE | Iin | IB | full scale (FS) | k |
 |---|---|---|---|---|---|
@@ -113,6 +113,7 @@ Then `make check` compiles the model, runs the tests, draws the core with KLayou
 | `make check` | tests, the layout, every configuration, then the open items |
 | `make op` | Vds - Vdsat of every tail, cascode, follower and OTA2 tail source at the 115 uA clamp, five corners, both ranges |
 | `make tail-ratio` | OTA1's tail current against the tail mirror's units over the IB span, five corners |
+| `make thd-stages` | the second harmonic that each conveyor stage adds along the THD bench's sine, and with OTA2's tail current forced, five corners |
 | `make layout-rules` | latch-up distance and wide-line spacing of the drawn core, measured by scripts/layout_rules.py |
 | `make crossings` | the row and block benches at the nine crossing corners, outside CI |
 | `make gm-law` | gm/√Id of the OTA1 and OTA3 pairs and the grid-fit metric, five corners |
@@ -129,7 +130,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | model/ | the Verilog-A model of the conveyor |
 | benches/ | the decks and command benches of the rows, and in benches/blocks/ a bench for each block |
 | measure/ | the fit, nonlinearity, ratio, transfer, waveform, model-fit and THD code that the benches print through |
-| scripts/ | the operating-point and tail-ratio tables, the layout measurements and the plots |
+| scripts/ | the operating-point, tail-ratio and THD-stage tables, the layout measurements and the plots |
 | signoff/ | the configurations, their locked limits and the open items |
 | crossings/ | the configuration of the crossing corners, outside CI |
 | doc/ | the datasheet, the design review and the design notes |

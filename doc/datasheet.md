@@ -38,7 +38,7 @@ All figures here were simulated in ngspice with the kit's PSP models. The three-
 | IB | 20 to 100 uA | 4 to 20 uA |
 | full scale (FS), Io at full-scale Iin and IB | 50 uA | 10 uA |
 | nominal k | 5000 1/A | 25000 1/A |
-| input resistor R | 497 ohm (R_H) | 2.49 kohm (5 R_H) |
+| input resistor R | 447 ohm (R_H) | 2.24 kohm (5 R_H) |
 | tail current of OTA1 | IB + 5 uA | 5·(IB + 1 uA) |
 
 ## Characteristics
@@ -82,7 +82,7 @@ The offset rows are untrimmed. One run of 300 samples at tt (`signoff sim signof
 
 ## Gain over temperature
 
-OTA2's tail current follows the mobility, as the transconductances of the three OTAs do, so k holds its value as the die warms after start-up. The gain drift bench sweeps the temperature from -40 to 125 °C inside one run, at each corner's process, supply and passives, on the conveyor with a bench IB at 20, 60 and 100 % of its span, and reads k from the step of Io between Iin = 0 and full scale. The figures come from `make check` with the core extracted. ss_cold and ss_hot share one sweep, as do ff_cold and ff_hot.
+OTA2's tail current mostly follows the mobility, as the transconductances of the three OTAs do, so k holds its value as the die warms after start-up. The gain drift bench sweeps the temperature from -40 to 125 °C inside one run, at each corner's process, supply and passives, on the conveyor with a bench IB at 20, 60 and 100 % of its span, and reads k from the step of Io between Iin = 0 and full scale. The figures come from `make check` with the core extracted. ss_cold and ss_hot share one sweep, as do ff_cold and ff_hot.
 
 | quantity | range | min | typ | max | unit | limit |
 |---|---|---|---|---|---|---|
@@ -107,7 +107,7 @@ The FB span from IB = 100 uA to 20 uA is 0.42 V at tt and moves from 0.37 V (ff_
 
 ## Sensitivities
 
-The sensitivity bench drives the whole multiplier from its pins at mid-scale Iin, with FB held at VREF, which gives IB of 64.4 to 64.8 uA in the high range and 12.9 uA in the low range. IREF reaches Io by two paths. IB follows IREF through the transconductor's I_mid, and k falls as IREF rises, because OTA2's tail is a square-law current of IREF·R_b. The bench splits k's share off by dividing Io by the measured Iin and IB at each IREF step. The supply figures step or modulate the VDD pin alone, with VMID and RANGE held at their own sources. The figures below come from `signoff sim signoff/multiplier.toml sensitivity --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_range=1,0`, with the core extracted. The bench is not part of `make check`, and no row holds these figures.
+The sensitivity bench drives the whole multiplier from its pins at mid-scale Iin, with FB held at VREF, which gives IB of 64.4 to 64.8 uA in the high range and 12.9 uA in the low range. IREF reaches Io by two paths. IB follows IREF through the transconductor's I_mid, and k falls as IREF rises, because OTA2's tail is mostly a square-law current of IREF·R_b. The bench splits k's share off by dividing Io by the measured Iin and IB at each IREF step. The supply figures step or modulate the VDD pin alone, with VMID and RANGE held at their own sources. The figures below come from `signoff sim signoff/multiplier.toml sensitivity --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_range=1,0`, with the core extracted. The bench is not part of `make check`, and no row holds these figures.
 
 | change | range | min | typ | max | unit |
 |---|---|---|---|---|---|
