@@ -47,7 +47,7 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - k follows R·√(μCox) and moves from 0.73 to 1.34 of nominal, so drive levels sized at nominal overdrive OTA3 at the ss_cold full-scale output.
      - serious
      - R_H is 510 ohm, OTA3's tail is 0.6 of OTA1's and N = 3, sized at ss_cold. There the gain is 1.15 of nominal, and OTA3's drive (Io/N over its tail) comes to about 0.30.
-     - nl_high at ss_cold (0.39 % FS). The gain stretch row is printed at every corner (0.83 to 1.18 with R_H at 497 ohm and a fixed OTA2 tail, 0.994 to 1.016 since G1).
+     - nl_high at ss_cold (0.39 % FS). The gain stretch row is printed at every corner (0.83 to 1.18 with R_H at 497 ohm and a fixed OTA2 tail, 0.997 to 1.012 now).
      - yes
    * - R7
      - With IB = I_mid + B·(i_FB − i_REF) a rising FB raises IB, which is positive feedback around a PFC voltage loop, and the channel bench's calibration would hide it.
@@ -125,19 +125,19 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - The five-term surface Iin·IB·(c0 + c1·x + c2·y) + a·y + b·√y met the model row at every corner, but its THD at full-scale IB was -58.7 to -60.2 dBc, while the transistors' quasi-static THD was -67.1 to -78.7 dBc.
      - minor
      - The surface gained an x·y term and a fixed current dIB beside IB, Io = k·Iin·(IB·(1 + p1·x + p2·y + p3·x·y) + dIB) + a·y + b·√y.
-     - THD bench, which prints the model's THD and the transistors' quasi-static THD (within 5.3 dB at every corner, 3.1 dB since G1). doc/notes/model-terms.md.
+     - THD bench, which prints the model's THD and the transistors' quasi-static THD (within 5.3 dB at every corner, 3.5 dB now). doc/notes/model-terms.md.
      - yes
    * - G1
      - With OTA2's tail a fixed copy of IREF, k at tt and full-scale IB was 1.093 of its 27 °C value at -40 °C and 0.866 at 125 °C, a 13.4 % drift on the gain drift bench, and the untrimmed gain left its window at two crossing corners. A start-up trim cannot follow the temperature after start-up.
      - serious
      - OTA2's tail follows the mobility. A square-law device biased IREF·R_b/2 above a threshold replica sets IB2, 20 uA at tt and 27 °C. In transistors that current alone holds k, where the plan had expected to blend it with a fixed copy (doc/notes/gain-drift.md).
-     - Row gain_drift, 1.30 to 1.60 % over the corners and both ranges (limit 3 %). Gain stretch row 0.994 to 1.016. Sensitivity bench: k -1.00 to -1.11 % per % of IREF.
+     - Row gain_drift, 0.74 to 1.75 % over the corners and both ranges (limit 3 %), 2.95 % at the worst crossing. Gain stretch row 0.997 to 1.012. Sensitivity bench: k -0.98 to -1.10 % per % of IREF. The square-law IB2 spread left the second harmonic at -56.6 dBc (ff_hot), so one sixteenth of IB2 is now fixed and R_H is 425 ohm; ``make thd-stages`` shows the balance of OTA2 against OTA3 at each corner, and the THD row reads -59.1 dBc at worst, the transistors' quasi-static THD -60.3 dBc (doc/notes/hd2.md).
      - yes
    * - G2
      - With 1 V of AC on VDD, Iin at mid-scale and FB at VREF, Io moved by 0.80 % FS per 100 mV at 100 kHz and 7.6 % FS at 1 MHz at tt, through the VDD divider that made VL0 and VC.
      - serious
      - VL0 and VC come from a current into an rppd string on VMID, fed from a short local diode line. The tail mirror's follower drains into a cascode on VC (doc/notes/supply-ripple.md, five attempts).
-     - Rows supply_100k, 0.030 to 0.057 % FS (limit 0.1), and supply_1m, 0.13 to 0.83 % FS (limit 1), from the ripple bench in both ranges. doc/plots/ripple.png.
+     - Rows supply_100k, 0.025 to 0.050 % FS (limit 0.1), and supply_1m, 0.056 to 0.76 % FS (limit 1), from the ripple bench in both ranges. doc/plots/ripple.png.
      - yes
    * - G3
      - With RANGE at a rail, the operating point of the whole multiplier at tt was found only by ngspice's transient fallback, which gives no sign when it lands wrong. A sweep of Iin with IB on its clamp read its first point 0.057 % FS off the line through the next two.
@@ -149,19 +149,19 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - VMID became the core's signal ground when VL0 and VC moved onto a string from it, but 1 V of AC on VMID alone moved Io by 1.35 % FS per 100 mV at 100 kHz and 12.7 at 1 MHz (tt, high range), and VMID made as VDD/2 moved it by 0.69 and 6.4 % FS per 100 mV of VDD. Even at 1 kHz it moved by 0.077.
      - serious
      - OTA2's compensation returns to M. A 0.85 pF cmim on d1b feeds VL, through OTA1's load, the current that VL's gates draw when VMID moves. OTA2's tail is cascoded on the NB line, so IB2 no longer follows t2 (doc/notes/vmid-ripple.md, four attempts).
-     - Rows supply_mid_100k, SUPPLY_MID_100K (limit 0.1), and supply_mid_1m, SUPPLY_MID_1M (limit 1), from the ripple bench in both ranges, which also prints the VMID-alone coupling, VMID_100K at 100 kHz. The supply rows hold (SUPPLY_100K and SUPPLY_1M). doc/plots/ripple.png.
+     - Rows supply_mid_100k, 0.009 to 0.058 % FS (limit 0.1), and supply_mid_1m, 0.20 to 0.49 % FS (limit 1), from the ripple bench in both ranges, which also prints the VMID-alone coupling, 0.030 to 0.121 % FS per 100 mV at 100 kHz. The supply rows hold (0.025 to 0.050 and 0.056 to 0.76 % FS). doc/plots/ripple.png.
      - yes
    * - G11
      - The stability bench broke OTA2's loop while a second loop stayed closed through M and the string, so the broken loop read ±180° at DC, and its fold printed 406.5° for a loop with 46.5° (compensation returned to VL0, schematic, tt).
      - serious
      - measure/loop.py reads each margin as the distance of the phase at unity gain from ±180°, refuses a loop that never crosses unity and a locus that turns clockwise around -1, and reads a closed-loop step into VL beside it (doc/notes/ota2-phase-margin.md).
-     - tests/test_measure_loop.py: -A/((1 - s/p1)(1 + s/p2)) read at its exact margin, the latch -A/((1 + s/p1)(1 + s/p2)) refused, a loop that never crosses unity and truncated tables refused. Rows stability (STABILITY) and the new ota2_step, step undershoot OTA2_STEP (limit 15 %).
+     - tests/test_measure_loop.py: -A/((1 - s/p1)(1 + s/p2)) read at its exact margin, the latch -A/((1 + s/p1)(1 + s/p2)) refused, a loop that never crosses unity and truncated tables refused. Rows stability (68.2° at worst) and the new ota2_step, step undershoot 2.5 to 9.2 % (limit 15 %).
      - yes
    * - G12
      - The ripple rows return the IIN source's 2 pF to VMID, but on a die the IIN net's pad and wiring capacitance goes to VSS and turns VMID ripple into input current, whatever the core does.
      - serious
      - None in the circuit. The rows keep the source returned to VMID and say so, and the datasheet gives the IIN net's share per pF as the integrator's.
-     - The ripple bench adds 1 pF from IIN to VSS in a last run and prints the difference: IIN_SHARE % FS per pF per 100 mV of VMID at 100 kHz.
+     - The ripple bench adds 1 pF from IIN to VSS in a last run and prints the difference: 0.041 (high range) and 0.20 (low range) % FS per pF per 100 mV of VMID at 100 kHz.
      - yes
    * - G13
      - Three measurements accepted input that they did not get: a linearity grid cut to 60 rows exited 0 with 0.172 % FS for 0.260, the transconductor's floor and clamp were the least and largest IB of the sweep whether or not IB had flattened, and the bandwidth took its reference at 10 kHz.

@@ -12,13 +12,13 @@ zamar-mult is the current-reference multiplier of a boost power-factor-correctio
         │ input_network │──────────────────────────────────────┤
         │ R_H or 5 R_H  │── M ──► VMID pin ────────────────────┘
         └───────────────┘
- IREF ─►┌──────┐  PB, VCN, VCP, VCPL, TAIL2, VL0, VC, RH, RL to every block
+ IREF ─►┌──────┐  PB, VCN, VCP, VCPL, TAIL2, VL0, VC, RH, RL to every block, NB to the core
  RANGE ►│ bias │  RANGE through a Schmitt trigger
  VMID ─►│      │  VL0 and VC on a resistor string from VMID
         └──────┘
 ```
 
-Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-rail, so OTA1 sees Iin·R whatever the impedance of the mid-rail reference. OTA2 is diode-connected through VL and VLFB and turns OTA1's output current into a voltage on VL. OTA3 converts it back into a current, which it returns to M and which the output mirror copies to IOUT. Every OTA output is cascoded. The tail mirror's units feed the OTA1 and OTA3 tails through the TAIL line, and their common drain is held at OTA1's tail node, which the core brings out as T1, so the tails copy IB at the same drain voltage over the whole span. The range pin switches unit devices only, so the core runs at the same operating point in both ranges, and a Schmitt trigger gives every RANGE voltage exactly one range. OTA2's tail current TAIL2 is mostly a square-law current of IREF, so that gm2 follows the mobility as gm1·gm3 does and k holds over temperature. One eighth of it is a fixed copy of IREF, which narrows its spread over the corners and with it the second harmonic of Io. The cascode levels VL0 and VC stand on VMID through a resistor string, which keeps supply ripple off the OTA inputs.
+Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-rail, so OTA1 sees Iin·R whatever the impedance of the mid-rail reference. OTA2 is diode-connected through VL and VLFB and turns OTA1's output current into a voltage on VL. OTA3 converts it back into a current, which it returns to M and which the output mirror copies to IOUT. Every OTA output is cascoded. The tail mirror's units feed the OTA1 and OTA3 tails through the TAIL line, and their common drain is held at OTA1's tail node, which the core brings out as T1, so the tails copy IB at the same drain voltage over the whole span. The range pin switches unit devices only, so the core runs at the same operating point in both ranges, and a Schmitt trigger gives every RANGE voltage exactly one range. OTA2's tail current TAIL2 is mostly a square-law current of IREF, so that gm2 follows the mobility as gm1·gm3 does and k holds over temperature. One sixteenth of it is a fixed copy of IREF, which narrows its spread over the corners and with it the second harmonic of Io. The cascode levels VL0 and VC stand on VMID through a resistor string, which keeps supply ripple off the OTA inputs and makes VMID the core's signal ground. The core therefore follows VMID: OTA2's compensation returns to M, OTA2's tail is cascoded on the NB line so that IB2 does not move with VMID, and a capacitor on OTA1's diode side feeds VL the current that its gates draw when VMID moves.
 
 | range | RANGE | Iin | IB | full scale (FS) | k |
 |---|---|---|---|---|---|
@@ -32,21 +32,21 @@ Every figure below comes from one whole run of `.ci/run` (`make check`) on a cle
 | row | limit | figure | where | netlist |
 |---|---|---|---|---|
 | nl_high, high-range nonlinearity, 21 × 17 grid | ≤ 1.5 % FS (extracted) | 0.572 % FS | ff_cold | core extracted |
-| nl_low, low-range nonlinearity, 21 × 17 grid | ≤ 2 % FS (extracted) | 0.565 % FS | ff_cold | core extracted |
-| offset, \|mean\| + 3σ at Iin = 0, 30 samples | ≤ 8 % FS | 4.86 % FS | tt, low range | core extracted |
-| offset, the same over 300 samples | ≤ 8 % FS | 5.69 % FS | tt, low range | core extracted, doc/notes/offset.md |
-| ratio, k_low/k_high against 5 | within ±3 % | 0.057 % | ff_hot | core extracted |
-| bandwidth, Io/Iin at mid-scale | ≥ 1 MHz (extracted) | 2.05 MHz | ss_hot, low range | core extracted |
-| stability, OTA2 loop phase margin | ≥ 60° | 71.0° | ff_cold, low range | core extracted |
-| channel_typical, whole channel at tt | ≤ 3 % FS | 0.35 % FS | tt | core extracted |
-| channel, whole channel | ≤ 3 % FS | 0.58 % FS | ff_cold | core extracted |
-| supply, high range at full scale | ≤ 1.2 mA | 0.754 mA | tt | core extracted |
-| gain (stretch), k over 5000 1/A | 0.8 to 1.2 | 0.994 to 1.016 | ss_cold, ss_hot | core extracted |
-| model, Verilog-A model against the transistors, 21 × 17 high-range grid | ≤ 0.5 % FS | 0.157 % FS | ff_hot | model fitted at each corner on the core extracted |
-| thd (stretch), 50 uA sine on 50 uA at full-scale IB | ≤ -50 dBc | -56.6 dBc | ff_hot | model |
+| nl_low, low-range nonlinearity, 21 × 17 grid | ≤ 2 % FS (extracted) | 0.563 % FS | ff_cold | core extracted |
+| offset, \|mean\| + 3σ at Iin = 0, 30 samples | ≤ 8 % FS | 6.58 % FS | tt, low range | core extracted |
+| offset, the same over 300 samples | ≤ 8 % FS | 6.18 % FS | tt, low range | core extracted, doc/notes/offset.md |
+| ratio, k_low/k_high against 5 | within ±3 % | 0.066 % | ff_hot | core extracted |
+| bandwidth, Io/Iin at mid-scale | ≥ 1 MHz (extracted) | 1.93 MHz | ss_hot, low range | core extracted |
+| stability, OTA2 loop phase margin | ≥ 60° | 68.2° | ff_cold, low range | core extracted |
+| channel_typical, whole channel at tt | ≤ 3 % FS | 0.37 % FS | tt | core extracted |
+| channel, whole channel | ≤ 3 % FS | 0.58 % FS | ff_hot | core extracted |
+| supply, high range at full scale | ≤ 1.2 mA | 0.771 mA | tt | core extracted |
+| gain (stretch), k over 5000 1/A | 0.8 to 1.2 | 0.997 to 1.012 | ff_hot, ff_cold | core extracted |
+| model, Verilog-A model against the transistors, 21 × 17 high-range grid | ≤ 0.5 % FS | 0.149 % FS | ff_cold | model fitted at each corner on the core extracted |
+| thd (stretch), 50 uA sine on 50 uA at full-scale IB | ≤ -50 dBc | -59.1 dBc | ff_hot | model |
 | core's own configuration, nl_high | ≤ 1.5 % FS | 0.572 % FS, DRC clean, LVS match | ff_cold | core extracted |
 
-The project adds rows of its own: four on the transconductor from the transfer bench, which sweeps FB in both ranges, two on the range pin from a staircase of RANGE, one on the tail mirror's two loops, one on a closed-loop step of OTA2's loop, one on power-up, two on the fitted model, so that a circuit fault that the model refits still shows, one on the gain over temperature and two on supply ripple.
+The project adds rows of its own: four on the transconductor from the transfer bench, which sweeps FB in both ranges, two on the range pin from a staircase of RANGE, one on the tail mirror's two loops, one on a closed-loop step of OTA2's loop, one on power-up, two on the fitted model, so that a circuit fault that the model refits still shows, one on the gain over temperature and four on supply ripple, two with VMID held and two with VMID made as VDD/2.
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -54,27 +54,29 @@ The project adds rows of its own: four on the transconductor from the transfer b
 | ib_clamp, clamp over 100 uA (20 uA low) | ≥ 0 % | 13.0 % | ss_hot |
 | ib_sign, sign of dIB/dFB | ≤ -0.5 | -1 | every corner |
 | fb_span_match, low-range FB span over high-range | 0.9 to 1.1 | 0.981 | ff_hot |
-| range_departure, worst settled Io over the RANGE staircase from the nearer range | ≤ 1 % FS | 0.013 % FS | ss_hot |
-| range_idd, largest settled IDD over the staircase | ≤ 1.2 mA | 0.643 mA | ss_cold |
-| servo_stability, phase margin of the tail mirror's follower and drain loops | ≥ 60° | 67.8° | ff_cold, high range |
-| ota2_step, undershoot of VL after a closed-loop current step into VL | ≤ 15 % | 9.2 % | ff_cold, low range |
-| startup, Io after power-up against the operating point | ≤ 0.5 % FS | 0.00001 % FS | ss_hot, high range |
-| model_gain_ratio, low-to-high gain ratio of the fitted model | 4.85 to 5.15 | 4.9992 | ff_hot |
-| model_pole, dominant pole of the fitted model, lower range | ≥ 1 MHz | 2.05 MHz | ss_hot |
-| gain_drift, worst \|k(T)/k(27 °C) − 1\| from -40 to 125 °C, IB at 20, 60 and 100 % | ≤ 3 % | 1.60 % | ss, low range |
-| supply_100k, Io per 100 mV of VDD ripple at 100 kHz | ≤ 0.1 % FS | 0.057 % FS | ss_cold, low range |
-| supply_1m, the same at 1 MHz | ≤ 1 % FS | 0.83 % FS | ss_hot, low range |
+| range_departure, worst settled Io over the RANGE staircase from the nearer range | ≤ 1 % FS | 0.012 % FS | ss_hot |
+| range_idd, largest settled IDD over the staircase | ≤ 1.2 mA | 0.650 mA | ss_cold |
+| servo_stability, phase margin of the tail mirror's follower and drain loops | ≥ 60° | 67.7° | ff_cold, high range |
+| ota2_step, undershoot of VL after a closed-loop current step into VL | ≤ 15 % | 9.2 % | ff_cold, high range |
+| startup, Io after power-up against the operating point | ≤ 0.5 % FS | 0.00001 % FS | ff_cold, high range |
+| model_gain_ratio, low-to-high gain ratio of the fitted model | 4.85 to 5.15 | 4.9991 | ff_hot |
+| model_pole, dominant pole of the fitted model, lower range | ≥ 1 MHz | 1.93 MHz | ss_hot |
+| gain_drift, worst \|k(T)/k(27 °C) − 1\| from -40 to 125 °C, IB at 20, 60 and 100 % | ≤ 3 % | 1.75 % | ff, low range |
+| supply_100k, Io per 100 mV of VDD ripple at 100 kHz, VMID held | ≤ 0.1 % FS | 0.050 % FS | ss_cold, low range |
+| supply_1m, the same at 1 MHz | ≤ 1 % FS | 0.76 % FS | ss_hot, low range |
+| supply_mid_100k, Io per 100 mV of VDD ripple at 100 kHz, VMID made as VDD/2 | ≤ 0.1 % FS | 0.058 % FS | ff_cold, high range |
+| supply_mid_1m, the same at 1 MHz | ≤ 1 % FS | 0.49 % FS | ff_hot, low range |
 
-The ota2_step figure comes from `signoff sim signoff/multiplier.toml stability --at high_range=1,0` at the five corners with the core extracted, not from the whole run. The stability bench reads OTA2's margin as the distance of the phase from ±180° at unity gain, and refuses a loop gain that turns clockwise around -1 (doc/notes/ota2-phase-margin.md).
+The stability bench reads OTA2's margin as the distance of the phase from ±180° at unity gain, and refuses a loop gain that turns clockwise around -1 (doc/notes/ota2-phase-margin.md).
 
-The THD figure comes from the model, not from a transient of the transistors. The THD bench also reads the transistors' DC curve at full-scale IB along the same sine. That quasi-static THD is -57.6 to -72.7 dBc over the corners, and the model stays within 3.1 dB of it at every corner (doc/notes/model-terms.md).
-k holds over temperature, because OTA2's tail current follows the mobility. The gain_drift row sweeps -40 to 125 °C inside one run at each corner's process, supply and passives and reads at most 1.60 % from k at 27 °C (doc/notes/gain-drift.md). Supply ripple on VDD moves Io by at most 0.057 % FS per 100 mV at 100 kHz and 0.83 % FS at 1 MHz, both in the low range (doc/notes/supply-ripple.md). No deck of any configuration reaches ngspice's transient operating point at any corner in either range, and the command benches fail if one does (doc/notes/op-convergence.md). The plots below are from the same run, core extracted.
+The THD figure comes from the model, not from a transient of the transistors. The THD bench also reads the transistors' DC curve at full-scale IB along the same sine. That quasi-static THD is -60.3 to -77.9 dBc over the corners, nearly all of it second harmonic, and the model stays within 3.5 dB of it at every corner (doc/notes/hd2.md, doc/notes/model-terms.md).
+k holds over temperature, because OTA2's tail current follows the mobility. The gain_drift row sweeps -40 to 125 °C inside one run at each corner's process, supply and passives and reads at most 1.75 % from k at 27 °C (doc/notes/gain-drift.md). Supply ripple on VDD moves Io by at most 0.050 % FS per 100 mV at 100 kHz and 0.76 % FS at 1 MHz with VMID held, and by 0.058 and 0.49 % FS with VMID made as VDD/2 (doc/notes/supply-ripple.md, doc/notes/vmid-ripple.md). No deck of any configuration reaches ngspice's transient operating point at any corner in either range, and the command benches fail if one does (doc/notes/op-convergence.md). The plots below are from the same run, core extracted.
 
 ![k against temperature](doc/plots/drift.png)
 
-![Io per 100 mV of VDD ripple against frequency](doc/plots/ripple.png)
+![Io per 100 mV of ripple on VDD, on VMID, and on VDD with VMID as VDD/2, against frequency](doc/plots/ripple.png)
 
-The drawn core is 186.36 × 142.40 um, 26538 um² (core.area_um2 of `signoff run signoff/core.toml`). Its floorplan is in doc/notes/core-layout.md.
+The drawn core is 192.74 × 142.40 um, 27446 um² (core.area_um2 of `signoff run signoff/core.toml`). Its floorplan is in doc/notes/core-layout.md.
 
 ![Layout of the core](doc/plots/core_layout.png)
 
@@ -88,7 +90,7 @@ The row benches were also run at nine crossing corners outside CI (`make crossin
 | IIN | current in | rectified-line sense current, 0 to 100 uA (high) or 0 to 20 uA (low) |
 | FB | voltage in | voltage-loop feedback against VREF; a high FB lowers IB |
 | VREF | voltage in | 1.5 V reference of the transconductor |
-| VMID | voltage in | mid-rail reference, VDD/2; it sinks Iin and the conveyor's X current |
+| VMID | voltage in | mid-rail reference at VDD/2 from a buffer, with 1 kohm or less of source resistance to 10 MHz, and the core's signal ground; it carries the level string's 10 uA less the conveyor's X current, and Iin where the IIN source does not return to it (datasheet, VMID) |
 | IREF | current in | 10 uA bias reference |
 | RANGE | logic in | VDD for the high range, VSS for the low range; static |
 | IOUT | current out | Io into a next stage held at 1.5 V |

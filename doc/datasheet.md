@@ -12,7 +12,7 @@ All figures here were simulated in ngspice with the kit's PSP models. The three-
 | IIN | current in | rectified-line sense current, 0 to 100 uA (high) or 0 to 20 uA (low), returned to VMID |
 | FB | voltage in | voltage-loop feedback against VREF, a high FB lowers IB |
 | VREF | voltage in | 1.5 V reference of the transconductor |
-| VMID | voltage in | mid-rail reference at VDD/2, which sinks Iin and the conveyor's X current |
+| VMID | voltage in | mid-rail reference at VDD/2 from a buffer, the core's signal ground (see VMID) |
 | IREF | current in | 10 uA bias reference |
 | RANGE | logic in | VDD for the high range, VSS for the low range, held static |
 | IOUT | current out | Io into a next stage held at 1.5 V |
@@ -23,7 +23,7 @@ All figures here were simulated in ngspice with the kit's PSP models. The three-
 |---|---|
 | supply VDD | 3.0 to 3.6 V |
 | temperature | -40 to 125 °C |
-| VMID | VDD/2, driven through 100 ohm or less |
+| VMID | VDD/2 from a buffer, source resistance 1 kohm or less from DC to 10 MHz |
 | VREF | 1.5 V |
 | IREF | 10 uA into the pin |
 | IOUT load | next stage held at 1.5 V (benches use 1 kohm and 1 pF) |
@@ -38,7 +38,7 @@ All figures here were simulated in ngspice with the kit's PSP models. The three-
 | IB | 20 to 100 uA | 4 to 20 uA |
 | full scale (FS), Io at full-scale Iin and IB | 50 uA | 10 uA |
 | nominal k | 5000 1/A | 25000 1/A |
-| input resistor R | 447 ohm (R_H) | 2.24 kohm (5 R_H) |
+| input resistor R | 425 ohm (R_H) | 2.12 kohm (5 R_H) |
 | tail current of OTA1 | IB + 5 uA | 5·(IB + 1 uA) |
 
 ## Characteristics
@@ -47,38 +47,44 @@ Min and max are taken over the five corners, and typ is the tt figure. The netli
 
 | quantity | range | min | typ | max | unit | limit | netlist |
 |---|---|---|---|---|---|---|---|
-| nonlinearity, 21 × 17 grid | high | 0.260 | 0.260 | 0.572 | % FS | ≤ 1.5 | core extracted |
-| nonlinearity, 21 × 17 grid | low | 0.260 | 0.260 | 0.565 | % FS | ≤ 2 | core extracted |
-| gain k over nominal | high | 0.994 | 1.007 | 1.016 | | 0.8 to 1.2 (stretch) | core extracted |
-| gain k over nominal | low | 0.993 | 1.007 | 1.017 | | | core extracted |
-| k_low/k_high against 5 | both | -0.017 | -0.007 | 0.057 | % | within ±3 | core extracted |
-| output at Iin = 0 and full-scale IB, mean of 30 samples ± 3σ | high | -3.81 | | 3.59 | % FS | within ±8 | core extracted, tt |
-| the same | low | -4.86 | | 4.37 | % FS | within ±8 | core extracted, tt |
-| Io/Iin bandwidth at mid-scale Iin and IB | high | 2.24 | 2.87 | 3.39 | MHz | ≥ 1 | core extracted |
-| Io/Iin bandwidth at mid-scale Iin and IB | low | 2.05 | 2.60 | 3.05 | MHz | ≥ 1 | core extracted |
-| OTA2 loop phase margin | high | 71.1 | 73.8 | 77.1 | deg | ≥ 60 | core extracted |
-| OTA2 loop phase margin | low | 71.0 | 73.7 | 77.2 | deg | ≥ 60 | core extracted |
-| tail mirror loops, phase margin, worse loop and IB end | high | 67.8 | 69.2 | 70.0 | deg | ≥ 60 | core extracted |
-| tail mirror loops, phase margin, worse loop and IB end | low | 81.3 | 87.0 | 87.9 | deg | ≥ 60 | core extracted |
-| whole-channel error | high | 0.315 | 0.346 | 0.581 | % FS | ≤ 3 | core extracted |
-| supply current at full-scale Iin and IB, tt | high | | 0.754 | | mA | ≤ 1.2 | core extracted |
-| supply ripple to Io at 100 kHz, per 100 mV on VDD | high | 0.030 | 0.033 | 0.042 | % FS | ≤ 0.1 | core extracted |
-| the same | low | 0.042 | 0.047 | 0.057 | % FS | ≤ 0.1 | core extracted |
-| supply ripple to Io at 1 MHz, per 100 mV on VDD | high | 0.13 | 0.15 | 0.21 | % FS | ≤ 1 | core extracted |
-| the same | low | 0.61 | 0.65 | 0.83 | % FS | ≤ 1 | core extracted |
-| Io 190 us after power-up, against the operating point | high | 1·10⁻⁶ | 5·10⁻⁶ | 1·10⁻⁵ | % FS | ≤ 0.5 | core extracted |
-| the same | low | 2·10⁻⁷ | 2·10⁻⁶ | 3·10⁻⁶ | % FS | ≤ 0.5 | core extracted |
-| model against the transistors, 21 × 17 grid | high | 0.131 | 0.150 | 0.157 | % FS | ≤ 0.5 | model, core extracted |
-| model against the transistors, 21 × 17 grid | low | 0.139 | 0.153 | 0.164 | % FS | | model, core extracted |
-| model's low-to-high gain ratio | both | 4.9992 | 4.9998 | 4.9998 | | 4.85 to 5.15 | model |
-| model's dominant pole | high | 2.24 | 2.87 | 3.39 | MHz | ≥ 1 | model |
-| model's dominant pole | low | 2.05 | 2.60 | 3.05 | MHz | ≥ 1 | model |
-| THD of Io, 50 uA sine on 50 uA at full-scale IB | high | -75.8 | -75.8 | -56.6 | dBc | ≤ -50 (stretch) | model |
-| quasi-static THD of the transistors' DC curve, same drive | high | -72.7 | -72.7 | -57.6 | dBc | | core extracted |
+| nonlinearity, 21 × 17 grid | high | 0.237 | 0.237 | 0.572 | % FS | ≤ 1.5 | core extracted |
+| nonlinearity, 21 × 17 grid | low | 0.264 | 0.264 | 0.563 | % FS | ≤ 2 | core extracted |
+| gain k over nominal | high | 0.997 | 1.008 | 1.012 | | 0.8 to 1.2 (stretch) | core extracted |
+| gain k over nominal | low | 0.998 | 1.008 | 1.012 | | | core extracted |
+| k_low/k_high against 5 | both | -0.016 | -0.006 | 0.066 | % | within ±3 | core extracted |
+| output at Iin = 0 and full-scale IB, mean of 30 samples ± 3σ | high | -6.24 | | 6.39 | % FS | within ±8 | core extracted, tt |
+| the same | low | -6.11 | | 6.58 | % FS | within ±8 | core extracted, tt |
+| Io/Iin bandwidth at mid-scale Iin and IB | high | 2.12 | 2.70 | 3.18 | MHz | ≥ 1 | core extracted |
+| Io/Iin bandwidth at mid-scale Iin and IB | low | 1.93 | 2.43 | 2.84 | MHz | ≥ 1 | core extracted |
+| OTA2 loop phase margin | high | 68.3 | 71.3 | 74.5 | deg | ≥ 60 | core extracted |
+| OTA2 loop phase margin | low | 68.2 | 71.2 | 74.4 | deg | ≥ 60 | core extracted |
+| OTA2 loop, undershoot of a closed-loop step into VL | high | 2.5 | 6.1 | 9.2 | % | ≤ 15 | core extracted |
+| the same | low | 2.5 | 6.1 | 9.1 | % | ≤ 15 | core extracted |
+| tail mirror loops, phase margin, worse loop and IB end | high | 67.7 | 69.1 | 69.9 | deg | ≥ 60 | core extracted |
+| tail mirror loops, phase margin, worse loop and IB end | low | 81.1 | 87.0 | 87.9 | deg | ≥ 60 | core extracted |
+| whole-channel error | high | 0.320 | 0.374 | 0.579 | % FS | ≤ 3 | core extracted |
+| supply current at full-scale Iin and IB, tt | high | | 0.771 | | mA | ≤ 1.2 | core extracted |
+| supply ripple to Io at 100 kHz, per 100 mV on VDD, VMID held | high | 0.025 | 0.028 | 0.037 | % FS | ≤ 0.1 | core extracted |
+| the same | low | 0.037 | 0.041 | 0.050 | % FS | ≤ 0.1 | core extracted |
+| supply ripple to Io at 1 MHz, per 100 mV on VDD, VMID held | high | 0.056 | 0.091 | 0.141 | % FS | ≤ 1 | core extracted |
+| the same | low | 0.572 | 0.604 | 0.758 | % FS | ≤ 1 | core extracted |
+| supply ripple to Io at 100 kHz, per 100 mV on VDD, VMID made as VDD/2 | high | 0.009 | 0.033 | 0.058 | % FS | ≤ 0.1 | core extracted |
+| the same | low | 0.016 | 0.029 | 0.047 | % FS | ≤ 0.1 | core extracted |
+| supply ripple to Io at 1 MHz, per 100 mV on VDD, VMID made as VDD/2 | high | 0.357 | 0.357 | 0.464 | % FS | ≤ 1 | core extracted |
+| the same | low | 0.204 | 0.267 | 0.486 | % FS | ≤ 1 | core extracted |
+| Io 190 us after power-up, against the operating point | high | 2·10⁻⁶ | 6·10⁻⁶ | 8·10⁻⁶ | % FS | ≤ 0.5 | core extracted |
+| the same | low | 8·10⁻⁸ | 8·10⁻⁸ | 3·10⁻⁶ | % FS | ≤ 0.5 | core extracted |
+| model against the transistors, 21 × 17 grid | high | 0.122 | 0.144 | 0.149 | % FS | ≤ 0.5 | model, core extracted |
+| model against the transistors, 21 × 17 grid | low | 0.130 | 0.149 | 0.154 | % FS | | model, core extracted |
+| model's low-to-high gain ratio | both | 4.9991 | 4.9998 | 4.9998 | | 4.85 to 5.15 | model |
+| model's dominant pole | high | 2.12 | 2.70 | 3.18 | MHz | ≥ 1 | model |
+| model's dominant pole | low | 1.93 | 2.43 | 2.84 | MHz | ≥ 1 | model |
+| THD of Io, 50 uA sine on 50 uA at full-scale IB | high | -78.0 | -78.0 | -59.1 | dBc | ≤ -50 (stretch) | model |
+| quasi-static THD of the transistors' DC curve, same drive | high | -77.9 | -74.5 | -60.3 | dBc | | core extracted |
 
 The nonlinearity is the worst deviation of Io from the least-squares k·Iin·IB over a 21 × 17 grid of Iin and IB (5 % steps), in % of the range's FS, with Iin, IB and Io taken as the currents measured at the pins. The whole-channel error is the same figure on a 1 ms transient with Iin a full-wave rectified 5 kHz sine of 100 uA peak and FB driven so that IB is a 1 kHz triangle from 20 to 100 uA. For the THD rows, min is the best figure and max the worst.
 
-The offset rows are untrimmed. One run of 300 samples at tt (`signoff sim signoff/multiplier.toml offset --corner tt --samples 300`, core extracted) gave |mean| + 3σ of 5.11 % FS in the high range and 5.69 % FS in the low range (doc/notes/offset.md).
+The offset rows are untrimmed. One run of 300 samples at tt (`signoff sim signoff/multiplier.toml offset --corner tt --samples 300 --at high_range=1,0`, core extracted) gave |mean| + 3σ of 5.88 % FS in the high range and 6.18 % FS in the low range (doc/notes/offset.md).
 
 ## Gain over temperature
 
@@ -86,9 +92,9 @@ OTA2's tail current mostly follows the mobility, as the transconductances of the
 
 | quantity | range | min | typ | max | unit | limit |
 |---|---|---|---|---|---|---|
-| worst \|k(T)/k(27 °C) − 1\| | high | 1.30 | 1.47 | 1.59 | % | ≤ 3 |
-| the same | low | 1.31 | 1.48 | 1.60 | % | ≤ 3 |
-| k at 27 °C over nominal, full-scale IB | high | 1.005 | 1.008 | 1.013 | | |
+| worst \|k(T)/k(27 °C) − 1\| | high | 0.74 | 1.15 | 1.65 | % | ≤ 3 |
+| the same | low | 0.81 | 1.23 | 1.75 | % | ≤ 3 |
+| k at 27 °C over nominal, full-scale IB | high | 1.002 | 1.009 | 1.016 | | |
 
 ![k against temperature at full-scale IB, each corner's process, supply and passives](plots/drift.png)
 
@@ -111,24 +117,53 @@ The sensitivity bench drives the whole multiplier from its pins at mid-scale Iin
 
 | change | range | min | typ | max | unit |
 |---|---|---|---|---|---|
-| of k per % of IREF | both | -1.11 | -1.06 | -1.00 | % |
-| of IB per % of IREF | both | 0.988 | 0.991 | 0.993 | % |
-| of Io per % of IREF | high | -0.037 | -0.020 | -0.003 | % FS |
-| of Io per % of IREF | low | -0.038 | -0.021 | -0.003 | % FS |
-| of Io per 100 mV of VMID | high | -0.139 | -0.077 | -0.031 | % FS |
-| of Io per 100 mV of VMID | low | -0.138 | -0.076 | -0.030 | % FS |
-| of Io per 100 mV of VDD, DC | high | -0.039 | -0.031 | -0.029 | % FS |
-| of Io per 100 mV of VDD, DC | low | -0.038 | -0.031 | -0.029 | % FS |
-| of Io per 100 mV of VDD ripple at 10 kHz | high | 0.029 | 0.031 | 0.039 | % FS |
-| of Io per 100 mV of VDD ripple at 10 kHz | low | 0.029 | 0.031 | 0.038 | % FS |
+| of k per % of IREF | both | -1.10 | -1.04 | -0.98 | % |
+| of IB per % of IREF | both | 0.988 | 0.990 | 0.993 | % |
+| of Io per % of IREF | high | -0.035 | -0.016 | 0.005 | % FS |
+| of Io per % of IREF | low | -0.036 | -0.016 | 0.005 | % FS |
+| of Io per 100 mV of VMID | high | -0.020 | 0.014 | 0.037 | % FS |
+| of Io per 100 mV of VMID | low | -0.019 | 0.015 | 0.037 | % FS |
+| of Io per 100 mV of VDD, DC | high | -0.038 | -0.030 | -0.027 | % FS |
+| of Io per 100 mV of VDD, DC | low | -0.036 | -0.029 | -0.027 | % FS |
+| of Io per 100 mV of VDD ripple at 10 kHz | high | 0.027 | 0.030 | 0.038 | % FS |
+| of Io per 100 mV of VDD ripple at 10 kHz | low | 0.027 | 0.029 | 0.037 | % FS |
 
-The supply coupling is flat up to a few tens of kHz and rises above it, most in the low range, where it reaches about 2 % FS per 100 mV near 3 MHz. At 100 kHz and 1 MHz it is held by the rows supply_100k and supply_1m (Characteristics), from the ripple bench of `make check`, which the sensitivity bench repeats to the same figures. At a PFC stage's switching frequency of 100 kHz, 100 mV of ripple on VDD moves Io by less than 0.06 % FS, so ripple of that size needs no filter on the supply. A reference that drifts by 1 % moves Io at mid-scale by less than 0.04 % FS, because the rise of IB and the fall of k nearly cancel, while k alone moves by about 1.1 %.
+The supply coupling is flat up to a few tens of kHz and rises above it, most in the low range, where it reaches about 2 % FS per 100 mV near 3 MHz. At 100 kHz and 1 MHz it is held by the rows supply_100k and supply_1m (Characteristics), from the ripple bench of `make check`, which the sensitivity bench repeats to the same figures. At a PFC stage's switching frequency of 100 kHz, 100 mV of ripple on VDD moves Io by less than 0.06 % FS, with VMID held or made as VDD/2, so ripple of that size needs no filter on the supply. A reference that drifts by 1 % moves Io at mid-scale by less than 0.04 % FS, because the rise of IB and the fall of k nearly cancel, while k alone moves by about 1.1 %. VMID's own coupling is in the next section.
 
-![Io per 100 mV of VDD ripple against frequency, both ranges](plots/ripple.png)
+
+## VMID
+
+VMID is the core's signal ground. Iin returns to it through R, it is OTA1's reference input M, and the levels VL0 and VC of OTA2, OTA3 and the cascodes stand on it through a resistor string. The core follows it, so ripple on VMID moves the whole core together. Make VMID as VDD/2 from a buffer. A resistive divider stiff enough for the figures below would draw several mA, more than the whole IP.
+
+| quantity | value |
+|---|---|
+| DC level | VDD/2 (the benches drive VDD/2 through 100 ohm) |
+| source resistance | 1 kohm or less from DC to 10 MHz |
+| current out of the pin into its source, Iin returned to VMID | 0.16 to 10.0 uA with FB at VREF, and -7.5 to 10.0 uA with IB on its clamp, over the Iin span |
+| current out of the pin with Iin from elsewhere | the above plus Iin, up to 100 uA |
+
+The current out of the pin is the string's 10 uA less the conveyor's X current, which OTA3 returns to M (vmid_pin bench, `signoff sim signoff/multiplier.toml vmid_pin --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_range=1,0`, core extracted). The benches return the IIN source's 10 Mohm and 2 pF to VMID, so Iin itself does not pass through the VMID source there.
+
+OTA2's loop closes partly through the VMID source, because OTA3 returns its current to M and the string stands VL0 on it. The stability bench's broken-loop DC gain is 85 dB with 1 ohm of source resistance, 35 dB with 100 ohm and 16 dB with 1 kohm (tt, high range), while the closed loop keeps a phase margin of 68.8 to 71.6°, with a step undershoot of 7.2 % or less, and the VMID coupling at 100 kHz moves by under 1 % (`signoff sim signoff/multiplier.toml stability ripple --corner tt --at high_range=1,0 --at rmid=1,100,1000`, core extracted).
+
+| coupling, Io per 100 mV of ripple | range | 1 kHz | 100 kHz | 1 MHz |
+|---|---|---|---|---|
+| on VMID alone, VDD held | high | 0.009 to 0.037 | 0.030 to 0.113 | 0.90 to 1.19 |
+| the same | low | 0.009 to 0.037 | 0.035 to 0.121 | 0.35 to 1.38 |
+| on VDD, VMID made as VDD/2 (rows supply_mid_100k and supply_mid_1m) | high | | 0.009 to 0.058 | 0.36 to 0.46 |
+| the same | low | | 0.016 to 0.047 | 0.20 to 0.49 |
+| on VDD, VMID held (rows supply_100k and supply_1m) | high | | 0.025 to 0.037 | 0.06 to 0.14 |
+| the same | low | | 0.037 to 0.050 | 0.57 to 0.76 |
+
+Figures are % FS over the five corners, from the ripple bench in `make check`, core extracted, with Iin at mid-scale and FB at VREF. A VMID made as VDD/2 carries half the supply ripple, and its coupling stays within the supply rows' limits at 100 kHz and 1 MHz.
+
+The IIN net's own capacitance is yours. Its pad, protection and wiring capacitance to VSS turns VMID ripple into input current, whatever the core does, so the rows leave it out and return the IIN source to VMID. The ripple bench adds 1 pF from IIN to VSS in a last run and prints the difference. Each pF adds 0.041 % FS per 100 mV of VMID ripple at 100 kHz in the high range and 0.20 % FS in the low range, and 0.39 and 1.9 % FS at 1 MHz, within 3 % at 100 kHz and 7 % at 1 MHz over the corners. With VMID made as VDD/2, per 100 mV of VDD ripple, the share is half that. Keep the IIN net short, or return its capacitance to VMID.
+
+![Io per 100 mV of ripple on VDD with VMID held, on VMID alone, and on VDD with VMID as VDD/2, against frequency](plots/ripple.png)
 
 ## Range pin
 
-RANGE passes through a Schmitt trigger, so every pin voltage selects exactly one range. The staircase bench steps RANGE through its 1 kohm from 0 to VDD and back. RH switches on the way up at 65.6 to 68.7 % of VDD and on the way down at 31.3 to 34.4 % of VDD over the five corners (schematic of the bias block, doc/notes/range-pin.md). Over the staircase the settled Io stays within 0.013 % FS of the nearer range's own reading, and the supply current stays at or under 0.643 mA. Hold RANGE at a rail in operation, because between the thresholds the trigger draws 5 to 20 uA more.
+RANGE passes through a Schmitt trigger, so every pin voltage selects exactly one range. The staircase bench steps RANGE through its 1 kohm from 0 to VDD and back. RH switches on the way up at 65.6 to 68.7 % of VDD and on the way down at 31.3 to 34.4 % of VDD over the five corners (schematic of the bias block, doc/notes/range-pin.md). Over the staircase the settled Io stays within 0.012 % FS of the nearer range's own reading, and the supply current stays at or under 0.650 mA. Hold RANGE at a rail in operation, because between the thresholds the trigger draws 5 to 20 uA more.
 
 ## Model
 
@@ -152,35 +187,35 @@ The model bench fits every parameter at its corner from simulations of the trans
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| k | 5036 | 4909 | 5188 | 4861 | 5164 | 1/A |
-| p1 | -0.0236 | -0.0251 | -0.0226 | -0.0236 | -0.0241 | |
-| p2 | -0.0033 | 0.0066 | -0.0276 | 0.0264 | -0.0205 | |
-| p3 | 0.0229 | 0.0210 | 0.0240 | 0.0223 | 0.0300 | |
-| dIB | 0.56 | 0.99 | 0.34 | 0.84 | -0.03 | % of IB,FS |
-| a | 0.051 | 0.070 | 0.139 | 0.022 | 0.033 | % FS |
-| b | -0.112 | -0.096 | -0.174 | -0.116 | -0.172 | % FS |
-| pole | 2.87 | 3.26 | 2.24 | 3.39 | 2.32 | MHz |
-| rin | 784 | 935 | 1100 | 614 | 726 | ohm |
-| vib | 1.570 | 1.783 | 1.484 | 1.558 | 1.261 | V |
-| rib | 1837 | 1650 | 2407 | 1553 | 2310 | ohm |
+| k | 5024 | 4926 | 5079 | 4921 | 5058 | 1/A |
+| p1 | -0.0193 | -0.0206 | -0.0180 | -0.0198 | -0.0198 | |
+| p2 | -0.0010 | 0.0085 | -0.0234 | 0.0281 | -0.0143 | |
+| p3 | 0.0188 | 0.0170 | 0.0186 | 0.0190 | 0.0242 | |
+| dIB | 0.58 | 1.02 | 0.37 | 0.86 | -0.01 | % of IB,FS |
+| a | 0.046 | 0.075 | 0.140 | 0.016 | 0.017 | % FS |
+| b | -0.109 | -0.099 | -0.176 | -0.114 | -0.165 | % FS |
+| pole | 2.70 | 3.08 | 2.12 | 3.18 | 2.19 | MHz |
+| rin | 711 | 853 | 1018 | 550 | 661 | ohm |
+| vib | 1.569 | 1.782 | 1.483 | 1.557 | 1.261 | V |
+| rib | 1836 | 1645 | 2405 | 1552 | 2309 | ohm |
 
-The model's THD tracks the transistors' quasi-static THD within 3.1 dB at every corner, and is 3.1 dB optimistic at tt (doc/notes/model-terms.md). Both are worst at ff_hot, where the OTA2 tail current is lowest, and HD2 makes up almost all of it there. The model holds no mismatch, so its output at Iin = 0 is the mean offset only, and it does not model the supply current, the range pin's trigger or the transconductor.
+The model's THD tracks the transistors' quasi-static THD within 3.5 dB at every corner, and is 3.5 dB optimistic at tt (doc/notes/model-terms.md). Both are worst at the corners where the OTA2 tail current is furthest from its balance with OTA3, ff_hot and ss_cold, and HD2 makes up almost all of it there (doc/notes/hd2.md). The model holds no mismatch, so its output at Iin = 0 is the mean offset only, and it does not model the supply current, the range pin's trigger or the transconductor.
 
 ## Area
 
-The three-OTA core is drawn in common centroid (doc/notes/core-layout.md). Its cell is 186.36 × 142.40 um, 26538 um² (core.area_um2 of `signoff run signoff/core.toml` in the same run), with zero DRC errors and an LVS match.
+The three-OTA core is drawn in common centroid (doc/notes/core-layout.md). Its cell is 192.74 × 142.40 um, 27446 um² (core.area_um2 of `signoff run signoff/core.toml` in the same run), with zero DRC errors and an LVS match.
 
-The other blocks are drawn only as schematics, so their areas below are estimates. `make area` (scripts/area_estimate.py, here on the same run) sums the device area of each block, with MOS devices counted as their active area and resistors and MIM capacitors as their body. It then scales every block by one layout factor of 3.12, which is the drawn core's area over its own device area. Wiring between the blocks is not included. The tail mirror's figure is mostly its 6 pF and 1 pF MIM capacitors, which can sit over other circuitry, so its estimate likely reads high.
+The other blocks are drawn only as schematics, so their areas below are estimates. `make area` (scripts/area_estimate.py, here on the same run) sums the device area of each block, with MOS devices counted as their active area and resistors and MIM capacitors as their body. It then scales every block by one layout factor of 3.01, which is the drawn core's area over its own device area. Wiring between the blocks is not included. The tail mirror's figure is mostly its 6 pF and 1 pF MIM capacitors, which can sit over other circuitry, so its estimate likely reads high.
 
 | block | cell area | from |
 |---|---|---|
-| core | 26538 um² | drawn layout |
-| tail mirror | 18114 um² | estimate |
-| output mirror | 13581 um² | estimate |
-| transconductor | 9677 um² | estimate |
-| bias | 9419 um² | estimate |
-| input network | 818 um² | estimate |
-| multiplier, total | 78146 um² (about 0.078 mm²) | drawn core and estimates |
+| core | 27446 um² | drawn layout |
+| tail mirror | 17483 um² | estimate |
+| output mirror | 14549 um² | estimate |
+| transconductor | 9339 um² | estimate |
+| bias | 9165 um² | estimate |
+| input network | 710 um² | estimate |
+| multiplier, total | 78692 um² (about 0.079 mm²) | drawn core and estimates |
 
 ![Layout of the core](plots/core_layout.png)
 

@@ -16,25 +16,25 @@ Five NMOS rows are stacked above the bottom of the substrate ring, and four PMOS
 | OTA1 pair | xm1ca/xm1cb, dummy, xm1a/xm1b, dummy | ABBAABBA, one instance per run of fingers, so s1a and s1b share no diffusion |
 | tails | dummy, xm1t1 to xm1t5 and xm3t1 to xm3t3, dummy, xr1a xr3a xr1b xr3b | 32 fingers in one instance, drains in the order ABAABABA ABABAABA (A on T1, B on t3) |
 | OTA3 pair | xm3ca/xm3cb, dummy, xm3a/xm3b, dummy | as OTA1 |
-| OTA2 pair | xm2ca/xm2cb, dummy, xm2a/xm2b, dummy, xm2t1/xm2t2 | pair in one instance on t2, ABBAABBA |
+| OTA2 pair | xm2ca/xm2cb, dummy, xm2a/xm2b, dummy, xm2t1/xm2t2, xm2tc | pair in one instance on t2, ABBAABBA; the tail cascode's six fingers at the row's right end |
 | OTA2 load | xm2qa/xm2qb, dummy, xm2pa/xm2pb, dummy | ABBA |
 | OTA1 load | xm1qa/xm1qb, dummy, xm1pa/xm1pb, dummy | ABBAABBAABBA, loads in one instance on VDD |
 | OTA3 load | xm3qa/xm3qb, dummy, xm3pa/xm3pb, dummy | as OTA1 load |
 | OTA3 return | xm3rac/xm3rbc, dummy, xm3ra/xm3rb, dummy | as OTA1 load |
 
-The tail drain order is symmetric about the centre of the row, so the 20 OTA1 fingers and the 12 OTA3 fingers share one centroid. The four degeneration strips stand side by side in the tail row, interleaved, with their source ends at the top. The cmim xcc and its lead resistor xrcc are placed right of the OTA2 row, beyond the OTA2 tail and away from the pairs. Each dummy is one finger of its row's width and length, with gate, source and drain tied to the row's rail, so LVS drops it.
+The tail drain order is symmetric about the centre of the row, so the 20 OTA1 fingers and the 12 OTA3 fingers share one centroid. The four degeneration strips stand side by side in the tail row, interleaved, with their source ends at the top. The cmim xcc and its lead resistor xrcc are placed right of the OTA2 row, beyond the OTA2 tail and away from the pairs. The follower capacitor xcn, a second cmim, stands above xcc, clear of the n-well. Each dummy is one finger of its row's width and length, with gate, source and drain tied to the row's rail, so LVS drops it.
 
 A ptap1 ring 1 um wide surrounds the core, and a ptap1 tie row 1 um wide runs between every two NMOS rows. The farthest N+ point then lies 11.5 um from a tie, against the 20 um of LU.b. Each PMOS row is ringed by ntap1 lines 1 um wide, shared between neighbouring rows, and the n-well encloses them by 0.7 um. One ThickGateOx rectangle covers the whole cell.
 
 ## Wiring
 
-Each row carries one horizontal Metal2 track per net over its Activ, in the order given in the row table of layout/core.py, and every source and drain strip has a via onto its own track. The gates of the nets listed as top nets are strapped in poly above the row and those of the other nets below it, each net on one Metal1 bar. Nets that leave a row run on vertical Metal3 columns at fixed x, which meet their own tracks and bars with vias and cross everything else. The four degeneration nets have their columns over the resistor strips. VL reaches the cmim's top plate on Metal4 and TopMetal1, and the bottom plate meets xrcc on Metal5. Metal2 tracks and Metal3 columns are 0.3 um wide, under the wide-line widths of the kit.
+Each row carries one horizontal Metal2 track per net over its Activ, in the order given in the row table of layout/core.py, and every source and drain strip has a via onto its own track. The gates of the nets listed as top nets are strapped in poly above the row and those of the other nets below it, each net on one Metal1 bar. Nets that leave a row run on vertical Metal3 columns at fixed x, which meet their own tracks and bars with vias and cross everything else. The four degeneration nets have their columns over the resistor strips. VL reaches the cmim's top plate on Metal4 and TopMetal1, and the bottom plate meets xrcc on Metal5. xrcc's foot runs on Metal4 below xcc to the M column. d1b leaves the OTA1 row on its track to a column beside the capacitors and reaches xcn's bottom plate on Metal5, and xcn's top plate reaches the ring on TopMetal1 and Metal4. Metal2 tracks and Metal3 columns are 0.3 um wide, under the wide-line widths of the kit.
 
 Every port is a Metal3 pin (30/2) with its label (30/25) at the end of its column, at the core's edge.
 
 | edge | ports |
 |---|---|
-| bottom | VSS, VC, VCN, TAIL, T1, Y, VL, VL0, M, VLFB, TAIL2 |
+| bottom | VSS, VC, VCN, TAIL, T1, Y, VL, VL0, M, VLFB, TAIL2, NB |
 | top | VDD, VCPL, GA, GB |
 
 ## Results
@@ -44,19 +44,19 @@ All figures below come from the extracted layout unless the row says schematic. 
 | figure | value | run |
 |---|---|---|
 | DRC errors | 0 | `signoff run signoff/core.toml` |
-| LVS | 48 devices and 15 ports match | `signoff run signoff/core.toml` |
-| core.area_um2 | 26538 um² (186.36 x 142.40 um) | `signoff run signoff/core.toml` |
-| core.wiring_fF | 1455 fF | `signoff run signoff/core.toml` |
+| LVS | 50 devices and 16 ports match | `signoff run signoff/core.toml` |
+| core.area_um2 | 27446 um² (192.74 x 142.40 um) | `signoff run signoff/core.toml` |
+| core.wiring_fF | 1500 fF | `signoff run signoff/core.toml` |
 
-The high-range nonlinearity (nl_high, at most 1.5 % FS) from `signoff run signoff/core.toml` is listed below. The capacitance-only extraction leaves every DC figure as on the schematic, and `signoff sim signoff/core.toml linearity --schematic` gives the same values to four digits.
+The high-range nonlinearity (nl_high, at most 1.5 % FS) from `signoff run signoff/core.toml` in `make check` is listed below. The capacitance-only extraction leaves every DC figure as on the schematic, and `signoff sim signoff/core.toml linearity --schematic` gives the same values to four digits.
 
 | corner | nl_high, extracted |
 |---|---|
-| tt | 0.264 % FS |
-| ss_cold | 0.393 % FS |
-| ss_hot | 0.611 % FS |
-| ff_cold | 0.630 % FS |
-| ff_hot | 0.264 % FS |
+| tt | 0.237 % FS |
+| ss_cold | 0.419 % FS |
+| ss_hot | 0.338 % FS |
+| ff_cold | 0.572 % FS |
+| ff_hot | 0.315 % FS |
 
 In signoff/multiplier.toml the core has its own [[cell]] entry with layout and parasitics "c", so every bench of the channel simulates the extracted core (each run folder's cells.spice says "extracted by Magic"). The figures below come from `signoff sim signoff/multiplier.toml BENCH --corner CORNER`, with `--schematic` for the schematic column.
 
@@ -74,7 +74,7 @@ The table was made with the tail mirror's first servo, before its drain regulati
 
 ## Latch-up distance and wide lines
 
-`make layout-rules` runs scripts/layout_rules.py on the drawn core. It measures the largest distance from any N+ active outside a well to a substrate tie (LU.b allows 20 um) and the least space beside the wide lines that the kit's wide-line rules name, on Metal1 to Metal5 and TopMetal2. On the core as drawn the farthest N+ point lies 11.55 um from a tie. No wide shape has any metal within twice its rule's space (0.44 um on Metal1, 0.48 um on Metal4 and Metal5, 1.2 um beside the one Metal5 shape wider than 10 um), and Metal2, Metal3 and TopMetal2 carry no line wide enough for their rules. With tests/faults/no_tie_rows.patch applied, the script gives 69.90 um.
+`make layout-rules` runs scripts/layout_rules.py on the drawn core. It measures the largest distance from any N+ active outside a well to a substrate tie (LU.b allows 20 um) and the least space beside the wide lines that the kit's wide-line rules name, on Metal1 to Metal5 and TopMetal2. On the core as drawn the farthest N+ point lies 11.55 um from a tie. No wide shape has any metal within twice its rule's space (0.44 um on Metal1, 0.48 um on Metal4 and Metal5, 1.2 um beside the two Metal5 shapes wider than 10 um, the capacitors' bottom plates), and Metal2, Metal3 and TopMetal2 carry no line wide enough for their rules. With tests/faults/no_tie_rows.patch applied, the script gives 69.90 um.
 
 ## Planted fault
 

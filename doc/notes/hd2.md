@@ -34,7 +34,7 @@ Scratch decks (not kept) ruled out the rest. Moving VCPL by about 0.1 V either w
 
 ## Fix
 
-Three changes, none in the core:
+The fix was first made on the core as it was before it followed VMID (doc/notes/vmid-ripple.md), and then tuned again on the present core, below. The first fix made three changes, none in the core:
 
 | block | change | effect |
 |---|---|---|
@@ -100,3 +100,32 @@ The 30-sample offset moved more than the smaller swing explains, because the cha
 The rows that the fix could touch otherwise all hold, on the design at the five corners: ratio 0.067 %, model 0.149 % FS, model_gain_ratio 4.9991 to 4.9998, model_pole 1.98 MHz, supply 0.775 mA at tt, startup 8.5·10⁻⁶ % FS, range_departure 0.003 % FS, range_idd 0.654 mA, and the four transconductor rows unchanged.
 
 The second harmonic still depends on how far IB2 departs from OTA2's null, so a later change to IB2's law or to R_b must be checked with `make thd-stages`. A fix of the cause itself would give OTA2 the degeneration and drive of OTA3, so that both stages follow one law over temperature. That changes the core and its layout, and the gain drift would have to be tuned again.
+
+## With OTA2's tail cascoded
+
+Cascoding OTA2's tail on the NB line (doc/notes/vmid-ripple.md) moved the balance. The bare tail's output conductance had let IB2 follow t2, and t2 follows VL, so IB2 carried a part of the signal that the cascode removed. It also lowered IB2 for a given TAIL2 line by about 4.5 %, because the tail drains now sit near 0.3 V, under the TAIL2 diode's Vgs. With the first fix as it was, k rose to 1.010 to 1.041 of nominal, ss_cold read -59.1 dBc on the transistors and gain_drift reached 2.70 % (ff, low range).
+
+The three knobs were tuned again with `make thd-stages` and the gain and gain drift benches (`signoff sim signoff/multiplier.toml linearity gain_drift --schematic`), all on the schematic:
+
+| fixed share of IB2 | xmsq (um) | R_H (ohm) | ss_cold (dBc) | ff_hot (dBc) | k over nominal | gain_drift (%) |
+|---|---|---|---|---|---|---|
+| none | 13.6 | 447 | -57.6 | -63.6 | 0.987 to 1.010 | 1.35 |
+| none | 12.6 | 447 | -59.0 | -59.1 | 1.033 to 1.057 | 1.26 |
+| 1/8 | 11.4 | 447 | -59.1 | -63.6 | 1.010 to 1.041 | 2.70 |
+| 1/16 | 11.7 | 425 | -60.3 | -60.7 | 0.997 to 1.012 | 1.75 |
+| 1/10 | 11.3 | 425 | -60.5 | -61.4 | 0.989 to 1.013 | 2.30 |
+
+The design takes one sixteenth fixed (xmsqf, an NU/4 copy of the NB line, 1.25 uA), xmsq at 11.7 um, and R_H at 425 ohm (rppd l = 6.3 um, R_L five such units), with the output ratio N and VC as in the first fix. A square-law IB2 alone cannot balance both ends at -60 dBc, and a larger fixed share buys 0.5 to 0.7 dB for half a per cent of gain drift.
+
+`make thd-stages` on the design (schematic):
+
+| corner | IB2 (uA) | OTA2 drive | OTA3 drive | OTA1 | OTA2 | OTA3 | output | HD2 (dBc) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 18.6 | 0.241 | 0.235 | -4.3 | +35.4 | -32.9 | -0.0 | -74.8 |
+| ss_cold | 23.6 | 0.223 | 0.231 | -6.2 | +30.0 | -33.4 | +0.0 | -60.3 |
+| ss_hot | 16.3 | 0.247 | 0.231 | -2.9 | +37.8 | -34.0 | -0.2 | -82.2 |
+| ff_cold | 19.3 | 0.241 | 0.238 | -4.9 | +35.6 | -33.2 | +0.0 | -72.2 |
+| ff_hot | 13.5 | 0.263 | 0.235 | -2.7 | +43.6 | -31.1 | -0.5 | -60.7 |
+
+From `make check` with the core extracted, the quasi-static THD of the transistors is -60.3 dBc at worst (ss_cold) and -60.5 dBc at ff_hot, so the transistors meet the design target of -60 dBc at every corner with 0.3 dB to spare. The THD row, on the model, reads -60.8 dBc at ss_cold and -59.1 dBc at ff_hot, so the model misses the design target at ff_hot by 0.9 dB while meeting the row's -50 dBc. The model reads 1.4 dB worse than the transistors there. With one tenth fixed the model read -59.7 dBc at ff_hot (extracted) at 2.30 % of gain drift, so that step was not taken. gain_drift is 1.75 % at the corners and 2.95 % at ss with bcs passives, the worst crossing (doc/notes/crossings.md).
+

@@ -39,3 +39,17 @@ With OTA2's tail following the mobility (doc/notes/gain-drift.md), the refit by 
 | ff_hot | 0.157 % FS | -56.6 dBc | -57.6 dBc |
 
 The model follows the transistors' THD within 3.1 dB at every corner. The transistors' distortion grew at ss_cold and ff_hot and is almost all second harmonic there (HD2 -59.2 and -57.6 dBc). The THD stretch row of -50 dBc still holds.
+
+## After the core follows VMID
+
+With OTA2's tail cascoded, one sixteenth of IB2 fixed and R_H at 425 ohm (doc/notes/vmid-ripple.md, doc/notes/hd2.md), the refit in `make check` (core extracted) gives:
+
+| corner | seven terms, error | seven terms, THD | transistors, quasi-static THD |
+|---|---|---|---|
+| tt | 0.144 % FS | -78.0 dBc | -74.5 dBc |
+| ss_cold | 0.138 % FS | -60.8 dBc | -60.3 dBc |
+| ss_hot | 0.122 % FS | -76.4 dBc | -77.9 dBc |
+| ff_cold | 0.149 % FS | -74.7 dBc | -72.2 dBc |
+| ff_hot | 0.147 % FS | -59.1 dBc | -60.5 dBc |
+
+The model follows the transistors' THD within 3.5 dB at every corner, optimistic at tt and 1.4 dB pessimistic at ff_hot.

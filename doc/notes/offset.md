@@ -10,8 +10,12 @@ The offset row takes 30 fixed-seed samples at tt, and its 3-sigma estimate scatt
 | OTA2 and OTA3 pairs at 400 um², core extracted | low | 0.04 | 1.80 | -5.36 | 5.45 |
 | square-law OTA2 tail, string on VMID, core extracted | high | 0.09 | 1.67 | -4.93 | 5.11 |
 | square-law OTA2 tail, string on VMID, core extracted | low | 0.07 | 1.87 | -5.54 | 5.69 |
+| core following VMID, R_H at 425 ohm, core extracted | high | 0.08 | 1.93 | -5.73 | 5.88 |
+| core following VMID, R_H at 425 ohm, core extracted | low | 0.07 | 2.04 | -6.04 | 6.18 |
 
-Both ranges meet the limit of 8 % FS with margin. The last two rows are the present design, run with `-j 4` into build/offset300, and none of their 600 runs reached ngspice's transient operating point. The high range meets the plan's target of 5.3 % FS, and the low range misses it by 0.39 % FS, 0.24 % FS more than the run before. Each run draws new samples, and the 3σ estimate of 300 samples scatters by about 0.23 % FS (one sigma), so the two runs do not show a change of the circuit's offset.
+Both ranges meet the limit of 8 % FS with margin. The last two rows are the present design, run with `signoff sim signoff/multiplier.toml offset --corner tt --samples 300 --at high_range=1,0 --out build/offset300`, and none of their 600 runs reached ngspice's transient operating point. Both ranges now miss the plan's target of 5.3 % FS, by 0.58 and 0.88 % FS. The second-harmonic work lowered R_H from 497 to 425 ohm (doc/notes/hd2.md), and every input-referred offset of OTA1, OTA2 and OTA3 grows against the smaller Vy by 497/425 = 1.17 in % FS; the sigma grew by 1.15 and 1.09. Each run draws new samples, and the 3σ estimate of 300 samples scatters by about 0.23 % FS (one sigma).
+
+The 30-sample row at tt reads 6.58 % FS (low range) in `make check`, where it read 4.86 before. The core's new devices and the new extraction drew a new set of 30, and 30 samples scatter by about ±0.9 % FS, so that figure lies about one scatter above the 300-sample figure.
 
 ## Fallback samples
 

@@ -24,11 +24,12 @@ A closed-loop step stands beside the margin, because it does not depend on the s
 
 | circuit | margin | crossing | step undershoot | settling to 1 % |
 |---|---|---|---|---|
-| present core, extracted, tt, high range | 73.8° | 5.11 MHz | 6.4 % | 175 ns |
-| present core, schematic, tt, high range | 73.8° | 5.39 MHz | 6.7 % | 165 ns |
+| core with the foot on VSS, extracted, tt, high range | 73.8° | 5.11 MHz | 6.4 % | 175 ns |
+| core with the foot on VSS, schematic, tt, high range | 73.8° | 5.39 MHz | 6.7 % | 165 ns |
 | foot on VL0, schematic, tt, high range | 46.5° | 8.60 MHz | 53 % | 168 ns |
+| the design, foot on M, extracted, tt, high range | 71.3° | 5.10 MHz | 6.1 % | 163 ns |
 
-Over the five corners and both ranges (`signoff sim signoff/multiplier.toml stability --at high_range=1,0`, core extracted) the margin is 71.0° or more, and the step undershoot is at most 9.2 % (ff_cold, low range) and settles within 218 ns.
+The compensation's foot now returns to M (doc/notes/vmid-ripple.md). Over the five corners and both ranges in `make check`, with the core extracted, the margin is 68.2° or more (ff_cold, low range), and the step undershoot is at most 9.2 % (ff_cold, high range) and settles within 196 ns.
 
 ## Larger OTA2 and OTA3 pairs
 

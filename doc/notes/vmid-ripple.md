@@ -49,18 +49,18 @@ The core's layout carries all three. The cascode sits at the right end of the OT
 
 ## Result
 
-From `signoff sim signoff/multiplier.toml ripple --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_range=1,0` with the core extracted, in % FS per 100 mV, worst over the corners and both ranges:
+From `make check` with the core extracted, after the second-harmonic work had lowered R_H to 425 ohm (doc/notes/hd2.md), in % FS per 100 mV, worst over the corners and both ranges:
 
 | run | 1 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|
-| VDD alone, VMID held (rows supply_100k and supply_1m) | | 0.052 | 0.71 |
-| VMID alone, VDD held (printed) | 0.039 | 0.117 | 1.33 |
-| VMID made as VDD/2 (rows supply_mid_100k and supply_mid_1m) | | 0.058 | 0.43 |
+| VDD alone, VMID held (rows supply_100k and supply_1m) | | 0.050 | 0.76 |
+| VMID alone, VDD held (printed) | 0.037 | 0.121 | 1.38 |
+| VMID made as VDD/2 (rows supply_mid_100k and supply_mid_1m) | | 0.058 | 0.49 |
 
-The whole run's figures are in the README and doc/plots/ripple.png.
+The README gives the rows, the datasheet the figures at each corner, and doc/plots/ripple.png the curves.
 
-One DC path is left. At ff_hot the VMID coupling at 1 kHz is 0.039 % FS per 100 mV, and holding VL to VL0 leaves 0.032 of it (schematic). Sense sources at ff_hot in the high range put it in OTA3's tail, whose current falls by 1.0 % per volt of VMID. The tail mirror holds its units' drains at T1, which follows VMID as t3 does, but the two tails sit at different voltages (0.53 and 0.82 V at tt), where their output conductances differ. It was not mended, because the tail row's common centroid and OTA1's headroom fix the tails' length and leave no room for a cascode on OTA1's tail, and the rows hold with margin.
+One DC path is left. At ff_hot the VMID coupling at 1 kHz was 0.039 % FS per 100 mV (0.037 in the final run), and holding VL to VL0 left 0.032 of it (schematic). Sense sources at ff_hot in the high range put it in OTA3's tail, whose current falls by 1.0 % per volt of VMID. The tail mirror holds its units' drains at T1, which follows VMID as t3 does, but the two tails sit at different voltages (0.53 and 0.82 V at tt), where their output conductances differ. It was not mended, because the tail row's common centroid and OTA1's headroom fix the tails' length and leave no room for a cascode on OTA1's tail, and the rows hold with margin.
 
 ## What VMID must be
 
-OTA2's loop closes partly through VMID's source: the stability bench's broken-loop DC gain is 85 dB with 1 ohm, 35 dB with 100 ohm and 16 dB with 1 kohm (tt, high range). The closed loop does not depend on it: the phase margin was 71.5, 71.3 and 68.8 deg, and the VMID coupling at 100 kHz moved by under 1 % between 1 ohm and 1 kohm (`signoff sim signoff/multiplier.toml stability --corner tt --at high_range=1 --at rmid=1,100,1000`, and the ripple bench likewise, extracted). The datasheet gives the requirement.
+OTA2's loop closes partly through VMID's source: the stability bench's broken-loop DC gain is 85 dB with 1 ohm, 35 dB with 100 ohm and 16 dB with 1 kohm (tt, high range). The closed loop hardly depends on it: the phase margin is 71.6, 71.3 and 68.8° and the step undershoot 7.1, 6.1 and 0.0 %, and the VMID coupling at 100 kHz moves by under 1 % between 1 ohm and 1 kohm (`signoff sim signoff/multiplier.toml stability ripple --corner tt --at high_range=1,0 --at rmid=1,100,1000`, extracted). The datasheet gives the requirement.
