@@ -17,7 +17,7 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - At ss with 125 °C and 3.0 V, VMID is 1.5 V and a pair sized for the cold drive leaves about 0.09 V for OTA1's tail at IB = 100 uA, so the tail leaves saturation and the gain falls at the top of the span.
      - serious
      - ss_hot and ff_cold are locked corners. OTA1's pair is w/l 5 at l = 10 um with 250 ohm of degeneration, and its tail is five TU units of w/l 20.
-     - Linearity and channel rows at ss_hot (0.32 and 0.47 % FS). ``make op`` prints Vds - Vdsat of every tail and cascode at the 115 uA clamp (schematic), and the lowest is 57 mV, the tail mirror's units and OTA1's tail at ss_hot.
+     - Linearity and channel rows at ss_hot (0.34 and 0.48 % FS). ``make op`` prints Vds - Vdsat of every tail and cascode at the 115 uA clamp (schematic), and the lowest is 54 mV, the tail mirror's units at ss_hot.
      - yes
    * - R2
      - Uncascoded OTA outputs put 0.4 to 0.9 V between the diode and output sides of each load, which leaves an offset proportional to IB of 3 to 7 % FS at Iin = 0 that no fit removes.

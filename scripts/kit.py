@@ -36,6 +36,14 @@ def includes(names):
     return "\n".join(f'.include "{ROOT}/circuits/{name}.sp"' for name in names)
 
 
+def conveyor(corner, high_range, tail2="tail2"):
+    """The corner, the circuits, the pin sources, the bias block and the conveyor of a standalone deck."""
+    return "\n".join([models(corner), f".param high_range={high_range}", includes(CONVEYOR),
+                      f'.include "{ROOT}/benches/pins.sp"',
+                      "xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias",
+                      f"xdut vdd 0 iin vmid ib iout pb vcn iref vcpl {tail2} vl0 vc rh rl conveyor"])
+
+
 @contextlib.contextmanager
 def folder():
     """A scratch folder with the kit's start-up file, for one ngspice run."""

@@ -8,7 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from scripts import kit
 
-ROOT = kit.ROOT
 
 # Roles by instance name inside the core and the output mirror
 ROLES = [
@@ -24,12 +23,7 @@ ROLES = [
 ]
 
 DECK = """* Operating point at the clamp
-{models}
-.param high_range={high_range}
-{includes}
-.include "{root}/benches/pins.sp"
-xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
-xdut vdd 0 iin vmid ib iout pb vcn iref vcpl tail2 vl0 vc rh rl conveyor
+{conveyor}
 iin_src vmid iin_n {iin}
 riin iin_n vmid 10meg
 vin_sense iin_n iin 0
@@ -63,9 +57,7 @@ def role(instance):
 
 def run(corner, high_range, folder):
     scale = 1.0 if high_range else 0.2
-    deck = DECK.format(models=kit.models(corner), high_range=high_range, root=ROOT,
-                       includes=kit.includes(kit.CONVEYOR),
-                       iin=100e-6 * scale, ib=115e-6 * scale)
+    deck = DECK.format(conveyor=kit.conveyor(corner, high_range), iin=100e-6 * scale, ib=115e-6 * scale)
     log = kit.run(folder, deck)
     found = [(name, drain, saturation) for name, drain, saturation in margins(log) if role(name)]
     if not found:

@@ -14,12 +14,7 @@ BANKS = [f"@n.xdut.xtail.xu{unit}.nsg13_hv_nmos[ids]" for unit in range(1, 6)]
 SHARES = (0.2, 0.6, 1.0)
 
 DECK = """* OTA1 tail against the tail mirror
-{models}
-.param high_range=1
-{includes}
-.include "{root}/benches/pins.sp"
-xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
-xdut vdd 0 iin vmid ib iout pb vcn iref vcpl tail2 vl0 vc rh rl conveyor
+{conveyor}
 iin_src vmid iin_n 100u
 riin iin_n vmid 10meg
 vin_sense iin_n iin 0
@@ -39,8 +34,7 @@ wrdata tails.txt i(vib_sense) v(xdut.t1) v(xdut.xtail.d) v(ib) {tails} {banks}
 
 
 def run(corner, place):
-    deck = DECK.format(models=kit.models(corner), root=kit.ROOT, tails=" ".join(TAILS), banks=" ".join(BANKS),
-                       includes=kit.includes(kit.CONVEYOR))
+    deck = DECK.format(conveyor=kit.conveyor(corner, 1), tails=" ".join(TAILS), banks=" ".join(BANKS))
     kit.run(place, deck, "tails.txt")
     table = np.loadtxt(place / "tails.txt", skiprows=1)
     if table.ndim != 2 or table.shape[1] != 5 + len(TAILS) + len(BANKS):

@@ -12,7 +12,6 @@ from measure.table import read_table
 from measure.thd import along_sine, second_harmonic
 from scripts import kit
 
-ROOT = kit.ROOT
 
 # The THD bench's sine (50 uA on 50 uA) and DC sweep, full-scale IB, high range
 SWEEP = "dc vgrid_x 0 1 0.005"
@@ -25,12 +24,7 @@ TAILS = ["xm2t1", "xm2t2", "xm3t1", "xm3t2", "xm3t3"]
 COLUMNS = ["v(grid_x)", "i(vout_sense)", "v(xdut.vl)", "v(vl0)"] + [CORE.format(name) for name in PAIRS + TAILS]
 
 DECK = """* Conveyor stages along the THD sine
-{models}
-.param high_range=1
-{includes}
-.include "{root}/benches/pins.sp"
-xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
-xdut vdd 0 iin vmid ib iout pb vcn iref vcpl {tail2} vl0 vc rh rl conveyor
+{conveyor}
 {forced}
 vgrid_x grid_x 0 0
 giin vmid iin_n grid_x 0 100u
@@ -59,9 +53,8 @@ xtail2_forced tail2_forced tail2_forced 0 0 sg13_hv_nmos w=40u l=2u ng=4"""
 def sweep(corner, ib2=None):
     """The DC curve at full-scale IB with the pair and tail currents of the core."""
     forced = "" if ib2 is None else FORCED.format(current=ib2)
-    deck = DECK.format(models=kit.models(corner), includes=kit.includes(kit.CONVEYOR), root=ROOT,
-                       tail2="tail2" if ib2 is None else "tail2_forced", forced=forced,
-                       columns=" ".join(COLUMNS), sweep=SWEEP)
+    deck = DECK.format(conveyor=kit.conveyor(corner, 1, "tail2" if ib2 is None else "tail2_forced"),
+                       forced=forced, columns=" ".join(COLUMNS), sweep=SWEEP)
     with kit.folder() as place:
         kit.run(place, deck, "curve.txt")
         return read_table(place / "curve.txt", COLUMNS)
