@@ -108,7 +108,7 @@ export PDK_ROOT=/opt/pdk
 python3 -m pip install pytest numpy klayout
 ```
 
-Then `make check` compiles the model, runs the tests, draws the core with KLayout, runs `signoff run` whole on each configuration in signoff/ (the multiplier, the drawn core and the five undrawn blocks), and prints signoff/pending. The whole of `.ci/run` took 5 minutes 57 seconds on 8 cores.
+Then `make check` compiles the model, runs the tests, draws the core with KLayout, runs `signoff run` whole on each configuration in signoff/ (the multiplier, the drawn core and the five undrawn blocks), and prints signoff/pending. The whole of `.ci/run` took 9 minutes 17 seconds on 8 cores.
 
 | target | what it does |
 |---|---|

@@ -43,7 +43,7 @@ The best capacitor differs between the ranges: the high range wants more than th
 
 - xrcc returns to M, so the compensation capacitor moves with the core.
 - xcn, a 0.85 pF cmim from d1b to VSS, draws through the diode side of OTA1's load the current that VL's gates draw when VMID moves, and the load's copy delivers it into VL. d1b follows VC, and VC follows VMID through the string, so the capacitor sees the same step as VL.
-- xm2tc, an NMOS cascode of w/l 120 on the NB line (the IREF pin's diode line), holds OTA2's tail drains about 0.1 V over their Vdsat at every corner (`make op`), so IB2 no longer follows t2. The cascode lowered IB2 by its Vds, so the square-law device xmsq in the bias block grew from 13 to 13.6 um to keep k centred.
+- xm2tc, an NMOS cascode of w/l 120 on the NB line (the IREF pin's diode line), holds OTA2's tail drains 109 mV or more over their Vdsat at every corner, with the cascode itself 119 mV or more over its own (`make op`), so IB2 no longer follows t2. The cascode lowered IB2 for a given TAIL2 line by about 4.5 %, because the tail drains now sit under the TAIL2 diode's Vgs, and the IB2 generator was tuned again with the second-harmonic work (doc/notes/hd2.md).
 
 The core's layout carries all three. The cascode sits at the right end of the OTA2 row, its gate on a new NB port, and xcn sits above xcc with its bottom plate on d1b and its top plate on the ring.
 
