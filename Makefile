@@ -17,10 +17,10 @@ test: model
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
-# Compile the conveyor model into build/model/multiplier.osdi
-model: build/model/multiplier.osdi
+# Compile the conveyor models into build/model, one-quadrant and four-quadrant
+model: build/model/multiplier.osdi build/model/multiplier4q.osdi
 
-build/model/multiplier.osdi: model/multiplier.va
+build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
