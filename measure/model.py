@@ -56,7 +56,7 @@ class Surface:
         return float(np.sum((self.evaluate(iin, ib) - self.offset(ib)) * product)) / denominator
 
 
-def _finite_vectors(**named):
+def finite_vectors(**named):
     vectors = {}
     for name, values in named.items():
         values = np.asarray(values, dtype=float).ravel()
@@ -73,7 +73,7 @@ def fit_surface(iin, ib, io, iin_full_scale, ib_full_scale):
     """Least-squares fit of the seven-term surface to a DC grid."""
     if not (iin_full_scale > 0 and ib_full_scale > 0):
         raise MeasureError(f"full scales must be positive, got {iin_full_scale} and {ib_full_scale}")
-    iin, ib, io = _finite_vectors(iin=iin, ib=ib, io=io)
+    iin, ib, io = finite_vectors(iin=iin, ib=ib, io=io)
     x = iin / iin_full_scale
     y = ib / ib_full_scale
 
@@ -103,7 +103,7 @@ def fit_surface(iin, ib, io, iin_full_scale, ib_full_scale):
 
 def fit_line(current, voltage):
     """Voltage offset and slope resistance of a pin, V = offset + r I."""
-    current, voltage = _finite_vectors(current=current, voltage=voltage)
+    current, voltage = finite_vectors(current=current, voltage=voltage)
     if len(current) < 2 or np.ptp(current) == 0.0:
         raise MeasureError("a pin line needs at least two different currents")
     slope, offset = np.polyfit(current, voltage, 1)
@@ -119,7 +119,7 @@ def reference_gain(frequency, gain, reference):
     value, so that the reference sits under every pole of the path and a droop at low frequency
     cannot move it.
     """
-    frequency, gain = _finite_vectors(frequency=frequency, gain=gain)
+    frequency, gain = finite_vectors(frequency=frequency, gain=gain)
     if len(frequency) < 2:
         raise MeasureError("an AC sweep needs at least two points")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
@@ -148,7 +148,7 @@ def reference_gain(frequency, gain, reference):
 def corner_frequency(frequency, gain, reference):
     """Frequency where |gain| first falls 3 dB below its value at the reference, log-interpolated."""
     corner_level = reference_gain(frequency, gain, reference) / np.sqrt(2.0)
-    frequency, gain = _finite_vectors(frequency=frequency, gain=gain)
+    frequency, gain = finite_vectors(frequency=frequency, gain=gain)
     magnitude = np.abs(gain)
 
     # Find the first point past the reference under the corner level
@@ -165,9 +165,9 @@ def corner_frequency(frequency, gain, reference):
     return float(10.0 ** log_f)
 
 
-def same_points(model, transistors, tolerance, label):
-    """Fail unless the model and transistor grid tables step through the same Iin and IB."""
-    for column in PIN_COLUMNS[:2]:
+def same_points(model, transistors, tolerance, label, columns=PIN_COLUMNS[:2]):
+    """Fail unless the model and transistor grid tables step through the same input currents."""
+    for column in columns:
         if len(model[column]) != len(transistors[column]):
             raise MeasureError(f"{label}: grids differ in length, model {len(model[column])}, "
                                f"transistors {len(transistors[column])}")
@@ -179,7 +179,7 @@ def worst_difference_pct(model, transistors, full_scale):
     """Largest |model - transistors| in % of full scale."""
     if not full_scale > 0:
         raise MeasureError(f"full scale must be positive, got {full_scale}")
-    model, transistors = _finite_vectors(model=model, transistors=transistors)
+    model, transistors = finite_vectors(model=model, transistors=transistors)
     if len(model) == 0:
         raise MeasureError("no points to compare")
     return float(np.max(np.abs(model - transistors))) / full_scale * 100.0

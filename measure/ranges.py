@@ -28,3 +28,34 @@ def select(flag):
     if text in ("0", "0.0", "low"):
         return LOW
     raise MeasureError(f"high_range must be 1 or 0, not {flag!r}")
+
+
+@dataclass(frozen=True)
+class FourQuadrantRange:
+    """A range of the four-quadrant version, with IBP = I_mid + d and IBN = I_mid - d, |d| up to ib_swing."""
+
+    one_quadrant: Range
+    ib_mid: float
+    ib_swing: float
+
+    @property
+    def name(self):
+        return self.one_quadrant.name
+
+    @property
+    def iin_full_scale(self):
+        return self.one_quadrant.iin_full_scale
+
+    @property
+    def ib_full_scale(self):
+        return self.one_quadrant.ib_high
+
+    @property
+    def full_scale(self):
+        """FS4, the design output at full-scale Iin and IBP - IBN = 2 ib_swing."""
+        return self.one_quadrant.k_nominal * self.iin_full_scale * 2.0 * self.ib_swing
+
+
+# I_mid is the transconductor's own at FB = VREF, so each IB stays within its one-quadrant span
+HIGH4Q = FourQuadrantRange(HIGH, 65e-6, 35e-6)
+LOW4Q = FourQuadrantRange(LOW, 13e-6, 7e-6)
