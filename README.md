@@ -99,7 +99,7 @@ The row benches were also run at nine crossing corners outside CI (`make crossin
 
 The project needs `signoff`, the sign-off tool installed on the build machine (`signoff help`). It runs the benches of signoff/multiplier.toml at every corner and holds each figure to the locked rows of signoff/multiplier.limits.toml. signoff/core.toml, of kind analog, runs DRC and LVS on the drawn core and holds the linearity of its extraction to signoff/core.limits.toml. Each block that is still a schematic has a configuration of kind analog of its own (signoff/bias.toml, transconductor.toml, tail_mirror.toml, input_network.toml and output_mirror.toml), with the one locked row that its capacitance moves once it is drawn. Until then that row runs on the schematic and fails as not drawn, and it stands in signoff/pending. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make check` prints at the end.
 
-The model is Verilog-A, and `make model` compiles it with OpenVAF (`openvaf`, installed on the build machine) into build/model/multiplier.osdi, which the [spice] section of signoff/multiplier.toml loads into every simulation.
+The models are Verilog-A, and `make model` compiles them with OpenVAF (`openvaf`, installed on the build machine) into build/model. The conveyor's model, build/model/multiplier.osdi, is loaded by the [spice] section of signoff/multiplier.toml, and the four-quadrant version's, build/model/multiplier4q.osdi, by that of signoff/multiplier4q.toml.
 
 To set up and run the checks:
 
@@ -114,7 +114,7 @@ Then `make check` compiles the model, runs the tests, draws the core with KLayou
 |---|---|
 | `make sim` | the whole-channel bench at tt, with its figures |
 | `make layout` | draws the core into build/layout/core.gds |
-| `make model` | compiles model/multiplier.va into build/model/multiplier.osdi |
+| `make model` | compiles model/multiplier.va and model/multiplier4q.va into build/model |
 | `make check` | tests, the layout, every configuration, then the open items |
 | `make op` | Vds - Vdsat of every tail, cascode, follower and OTA2 tail source at the 115 uA clamp, five corners, both ranges |
 | `make tail-ratio` | OTA1's tail current against the tail mirror's units over the IB span, five corners |
@@ -132,7 +132,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 |---|---|
 | circuits/ | one block a file, hand-written SPICE subcircuits |
 | layout/ | the klayout.db script that draws the core |
-| model/ | the Verilog-A model of the conveyor |
+| model/ | the Verilog-A models of the conveyor and of the four-quadrant version |
 | benches/ | the decks and command benches of the rows, and in benches/blocks/ a bench for each block |
 | measure/ | the fit, nonlinearity, ratio, transfer, waveform, model-fit, loop-margin and THD code that the benches print through |
 | scripts/ | the operating-point, tail-ratio and THD-stage tables, the layout measurements and the plots |

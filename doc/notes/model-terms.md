@@ -53,3 +53,35 @@ With OTA2's tail cascoded, one sixteenth of IB2 fixed and R_H at 425 ohm (doc/no
 | ff_hot | 0.147 % FS | -59.1 dBc | -60.5 dBc |
 
 The model follows the transistors' THD within 3.5 dB at every corner, optimistic at tt and 1.4 dB pessimistic at ff_hot.
+
+## Four-quadrant version
+
+The four-quadrant model writes Io = f(Iin, IBP) − f(Iin, IBN) with one core's output
+
+f(Iin, IB) = k·Iin·IB·(1 + px·x + pxx·x² + pyy·y²) + a·y + b·√y
+
+where x is signed. The two cores share k, px, pxx and pyy, and each has its own a and b, because the swap at the second output mirror negates the signal and not the quiescent offset. The benches hold IBP + IBN at 2·I_mid, so the one-quadrant terms in y and x·y cannot be told apart from k and px on the grid, and the model leaves them out. Note that the model is therefore fitted only along IBP + IBN = 2·I_mid, which the two transconductors keep.
+
+Two terms are needed that the one-quadrant surface lacks. The term pxx·x² in the core makes the product odd-symmetric cubic in Iin, the compression that a one-sided Iin partly fitted out with px. The term pyy·y² gives IBP³ − IBN³ = (IBP − IBN)·(3·I_mid² + d²), so it follows a cubic bow in d = (IBP − IBN)/2. The table below gives the worst difference on the 21 × 17 grid for each set of terms, refitted with numpy on the 11 × 5 fit table of the transistors and compared on their 21 × 17 table. Both tables come from `signoff sim signoff/multiplier4q.toml model4q --corner CORNER` (core extracted, the other blocks schematic), high range. The low range differs by less than 0.01 % FS4.
+
+| corner | k, px, offsets | with pxx | with pyy | with pxx and pyy |
+|---|---|---|---|---|
+| tt | 0.243 % FS4 | 0.171 % FS4 | 0.126 % FS4 | 0.011 % FS4 |
+| ss_cold | 0.206 % FS4 | 0.155 % FS4 | 0.089 % FS4 | 0.007 % FS4 |
+| ss_hot | 0.202 % FS4 | 0.112 % FS4 | 0.154 % FS4 | 0.016 % FS4 |
+| ff_cold | 0.250 % FS4 | 0.183 % FS4 | 0.115 % FS4 | 0.007 % FS4 |
+| ff_hot | 0.304 % FS4 | 0.212 % FS4 | 0.194 % FS4 | 0.051 % FS4 |
+
+An Iin feedthrough term (Iin and Iin·x, a gain difference of the two cores) moves the worst difference by less than 0.02 % FS4 at every corner, so the model has none.
+
+The model4q bench itself, which compares the compiled model with the transistors, gives these figures in the same runs:
+
+| corner | model4q, worse range | pole, high range | pole, low range |
+|---|---|---|---|
+| tt | 0.018 % FS4 | 3.88 MHz | 3.55 MHz |
+| ss_cold | 0.010 % FS4 | 4.36 MHz | 3.98 MHz |
+| ss_hot | 0.017 % FS4 | 3.01 MHz | 2.78 MHz |
+| ff_cold | 0.014 % FS4 | 4.59 MHz | 4.18 MHz |
+| ff_hot | 0.053 % FS4 | 3.20 MHz | 2.94 MHz |
+
+The poles are read at Iin = +50 uA and IBP − IBN = +35 uA (one fifth of both in the low range).
