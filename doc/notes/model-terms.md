@@ -72,7 +72,7 @@ Two terms are needed that the one-quadrant surface lacks. The term pxx·x² in t
 | ff_cold | 0.250 % FS4 | 0.183 % FS4 | 0.115 % FS4 | 0.007 % FS4 |
 | ff_hot | 0.304 % FS4 | 0.212 % FS4 | 0.194 % FS4 | 0.051 % FS4 |
 
-An Iin feedthrough term (Iin and Iin·x, a gain difference of the two cores) moves the worst difference by less than 0.02 % FS4 at every corner, so the model has none.
+Further terms gain little against the 0.5 % FS4 of the model row. An Iin feedthrough (Iin and Iin·x, a gain difference of the two cores) lowers the worst difference by at most 0.021 % FS4 (ff_hot, to 0.031 % FS4), and a term in Iin·(IBP − IBN)·x·d to 0.021 % FS4 there, so the model has neither.
 
 The model4q bench itself, which compares the compiled model with the transistors, gives these figures in the same runs:
 
