@@ -1,4 +1,4 @@
-* Four-quadrant output at Iin = 0 and IBP = IBN = I_mid, and the feedthroughs
+* Four-quadrant output at Iin = 0 and IBP = IBN = I_mid, and along each input
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../circuits/bias.sp

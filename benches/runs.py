@@ -59,9 +59,10 @@ def parents(*names):
     return "\n".join(f'.include "{CIRCUITS / name}.sp"' for name in names)
 
 
-def multiplier_includes():
-    """The parents of the whole multiplier and the pin sources of the benches."""
-    return parents("conveyor", "multiplier") + f'\n.include "{ROOT / "benches/pins.sp"}"'
+def multiplier_includes(four=False):
+    """The parents of the whole multiplier, or of its four-quadrant version, and the pin sources of the benches."""
+    names = ("conveyor4q", "multiplier4q") if four else ("conveyor", "multiplier")
+    return parents(*names) + f'\n.include "{ROOT / "benches/pins.sp"}"'
 
 
 def ib_source(name, supply, fb, vref, range_pin):

@@ -15,9 +15,9 @@
 
 * Conveyor built from its blocks, with a probe in each loop
 xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
-xinput vdd 0 iin vmid y rh rl input_network
+xinput vdd 0 iin vmid y yb rh rl input_network
 xtail vdd 0 ib tail tailf servo casc t1 pb vc rh rl tail_mirror
-xcore vdd 0 y vmid vl vlfb vl0 tail tail2 vc vcpl vcn iref ga gb t1 core
+xcore vdd 0 y yb vmid vl vlfb vl0 tail tail2 vc vcpl vcn iref ga gb t1 core
 xout vdd 0 iout ga gb vcpl vcn rh rl output_mirror
 cw_ga ga 0 50f
 cw_gb gb 0 50f

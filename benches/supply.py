@@ -1,4 +1,4 @@
-"""High-range supply current at full-scale Iin and IB."""
+"""High-range supply current at full-scale Iin and IB, of the one-quadrant or the four-quadrant multiplier."""
 
 import sys
 from pathlib import Path
@@ -21,7 +21,7 @@ vfb_src fb_n 0 {fb:.9g}
 rfb fb_n fb 10k
 vref_src ref_n 0 1.5
 rref_pin ref_n vref 1k
-xdut vdd 0 iin fb vref vmid iref range iout multiplier
+xdut vdd 0 iin fb vref vmid iref range iout {cell}
 iin_src vmid iin_n {iin:.9g}
 riin iin_n vmid 10meg
 ciin iin_n vmid 2p
@@ -41,12 +41,15 @@ wrdata supply.txt idd
 
 
 def run():
-    # Find the FB that gives full-scale IB
+    # Find the FB that gives full-scale IB, which in the four-quadrant version is IBP, with IBN at 2 I_mid less
+    four = "--four-quadrant" in sys.argv[1:]
     fb = fb_sweep(1).fb_at(HIGH.ib_high)
-    progress(f"FB = {fb:.5g} V for IB = {HIGH.ib_high * 1e6:g} uA")
+    progress(f"FB = {fb:.5g} V for IB{'P' if four else ''} = {HIGH.ib_high * 1e6:g} uA")
 
     # Settle the whole multiplier, then average its supply current
-    body = TRANSIENT.format(includes=multiplier_includes(), fb=fb, iin=HIGH.iin_full_scale, record=RECORD_S)
+    includes = multiplier_includes(four)
+    body = TRANSIENT.format(includes=includes, fb=fb, iin=HIGH.iin_full_scale, record=RECORD_S,
+                            cell="multiplier4q" if four else "multiplier")
     record = read_table(simulate("supply", body, "supply.txt"), ["time", "idd"])
     settled = record["idd"][record["time"] >= SETTLE_S]
     progress(f"averaging {len(settled)} samples from {SETTLE_S * 1e6:g} us")

@@ -3,13 +3,13 @@
 .subckt conveyor VDD VSS IIN VMID IB IOUT PB VCN NB VCPL TAIL2 VL0 VC RH RL
 
 * Input resistors and switches, M is the VMID pin
-xinput VDD VSS IIN VMID y RH RL input_network
+xinput VDD VSS IIN VMID y yb RH RL input_network
 
 * Tail mirror, its loops closed from TAILF to TAIL and from SERVO to CASC
 xtail VDD VSS IB tail tail servo servo t1 PB VC RH RL tail_mirror
 
 * Core, with OTA2's loop closed from VL to VLFB
-xcore VDD VSS y VMID vl vl VL0 tail TAIL2 VC VCPL VCN NB ga gb t1 core
+xcore VDD VSS y yb VMID vl vl VL0 tail TAIL2 VC VCPL VCN NB ga gb t1 core
 
 * Output mirror
 xout VDD VSS IOUT ga gb VCPL VCN RH RL output_mirror

@@ -4,17 +4,17 @@
 
 * One input network, so both cores see the same Iin*R; M is the VMID pin
 * Y carries both OTA1 gates, and M both OTA1 inputs and both OTA3 returns
-xinput VDD VSS IIN VMID y RH RL input_network
+xinput VDD VSS IIN VMID y yb RH RL input_network
 
 * Core P on IBP, its output mirror sourcing k*Iin*IBP
 xtailp VDD VSS IBP tailp tailp servop servop t1p PB VC RH RL tail_mirror
-xcorep VDD VSS y VMID vlp vlp VL0 tailp TAIL2 VC VCPL VCN NB gap gbp t1p core
+xcorep VDD VSS y yb VMID vlp vlp VL0 tailp TAIL2 VC VCPL VCN NB gap gbp t1p core
 xoutp VDD VSS IOUT gap gbp VCPL VCN RH RL output_mirror
 
 * Core N on IBN, its output mirror with GA and GB swapped, sinking k*Iin*IBN
 * The swap negates the signal and not the quiescent mismatch, so the two cores' offsets add
 xtailn VDD VSS IBN tailn tailn servon servon t1n PB VC RH RL tail_mirror
-xcoren VDD VSS y VMID vln vln VL0 tailn TAIL2 VC VCPL VCN NB gan gbn t1n core
+xcoren VDD VSS y yb VMID vln vln VL0 tailn TAIL2 VC VCPL VCN NB gan gbn t1n core
 xoutn VDD VSS IOUT gbn gan VCPL VCN RH RL output_mirror
 
 * Wire load estimates between the blocks, the shared Y and M runs twice as long

@@ -1,17 +1,18 @@
 * Three-OTA conveyor core
 
 * Junction areas are left at zero, so the kit's models compute them from w and ng.
-.subckt core VDD VSS Y M VL VLFB VL0 TAIL TAIL2 VC VCPL VCN NB GA GB T1
+.subckt core VDD VSS Y YB M VL VLFB VL0 TAIL TAIL2 VC VCPL VCN NB GA GB T1
 
 * OTA1 input pair, Y against M
-* w/l 5 keeps Vgs under VMID at the ss_hot clamp, 500 um2 a device holds the offset
-xm1a d1a Y s1a VSS sg13_hv_nmos w=50u l=10u ng=4 $ 500 um2 for the offset share
-xm1b d1b M s1b VSS sg13_hv_nmos w=50u l=10u ng=4 $ matches xm1a
+* w/l 5 keeps Vgs under VMID at the ss_hot clamp, 2000 um2 a device holds the four-quadrant offset.
+* The M-side gate takes YB, the twin of Y, so that both gates lag alike when VMID moves.
+xm1a d1a Y s1a VSS sg13_hv_nmos w=100u l=20u ng=4 $ 2000 um2 for the offset share
+xm1b d1b YB s1b VSS sg13_hv_nmos w=100u l=20u ng=4 $ matches xm1a
 
 * OTA1 degeneration
 * 250 ohm a side flattens the moderate-inversion rise of gm/sqrt(Id)
-xr1a s1a T1 VSS rppd w=4u l=3.6u $ 250 ohm
-xr1b s1b T1 VSS rppd w=4u l=3.6u $ 250 ohm
+xr1a s1a T1 VSS rppd w=8u l=7.47u $ 250 ohm, 8 um wide for matching
+xr1b s1b T1 VSS rppd w=8u l=7.47u $ 250 ohm, 8 um wide for matching
 
 * OTA1 tail, five TU units
 xm1t1 T1 TAIL VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU, w/l 20 keeps Vdsat near 0.2 V at the clamp
@@ -29,7 +30,7 @@ xm1cb x1b VC d1b VSS sg13_hv_nmos w=20u l=1u ng=2 $ matches xm1ca
 * 0.8 through the body effect, and the wiring then draw current from VL, which OTA2 could only
 * supply through an error on VL. This capacitor draws the same current through the diode side of
 * OTA1's load, whose copy supplies VL. It is sized on the extracted core.
-xcn VSS d1b cap_cmim w=23.5u l=23.5u $ about 0.85 pF, bottom plate on d1b
+xcn VSS d1b cap_cmim w=30u l=30u $ about 1.4 pF, bottom plate on d1b
 
 * OTA1 load, diode on the M side
 * w/l 12 keeps Vsg near 1.2 V at the 60 uA clamp
@@ -40,8 +41,8 @@ xm1qa VL VCPL p1a VDD sg13_hv_pmos w=60u l=1u ng=6 $ matches xm1qb
 
 * OTA2 pair, VL0 against VLFB
 * w/l 4 at 20 uA a side, strong inversion for a wide input range
-xm2a d2a VL0 t2 VSS sg13_hv_nmos w=40u l=10u ng=4 $ 400 um2 for the offset, w/l 4 keeps gm2
-xm2b d2b VLFB t2 VSS sg13_hv_nmos w=40u l=10u ng=4 $ matches xm2a
+xm2a d2a VL0 t2 VSS sg13_hv_nmos w=48u l=12u ng=4 $ 576 um2 for the offset, w/l 4 keeps gm2
+xm2b d2b VLFB t2 VSS sg13_hv_nmos w=48u l=12u ng=4 $ matches xm2a
 
 * OTA2 tail, two TU units on TAIL2 for 40 uA
 xm2t1 t2c TAIL2 VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
@@ -57,18 +58,18 @@ xm2ca x2a VC d2a VSS sg13_hv_nmos w=10u l=1u ng=2 $ w/l 10 at 30 uA
 xm2cb VL VC d2b VSS sg13_hv_nmos w=10u l=1u ng=2 $ matches xm2ca
 
 * OTA2 load, diode on the VL0 side
-* 72 um2 a device keeps the mirror pole near 30 MHz, above the loop's crossing
-xm2pa p2a x2a VDD VDD sg13_hv_pmos w=24u l=3u ng=2 $ w/l 8 like the OTA1 loads at half the current
+* 143 um2 a device for the offset still leaves the mirror pole above the loop's crossing
+xm2pa p2a x2a VDD VDD sg13_hv_pmos w=34u l=4.2u ng=2 $ w/l 8 like the OTA1 loads at half the current
 xm2qa x2a VCPL p2a VDD sg13_hv_pmos w=24u l=1u ng=2 $ short cascode
-xm2pb p2b x2a VDD VDD sg13_hv_pmos w=24u l=3u ng=2 $ matches xm2pa
+xm2pb p2b x2a VDD VDD sg13_hv_pmos w=34u l=4.2u ng=2 $ matches xm2pa
 xm2qb VL VCPL p2b VDD sg13_hv_pmos w=24u l=1u ng=2 $ matches xm2qa
 
 * OTA3 pair, VL against VL0
 * w/l 10 with 700 ohm a side: the degeneration takes up the rest of the gm-law slope
 xm3a d3a VL s3a VSS sg13_hv_nmos w=64u l=6.4u ng=4 $ 410 um2 for the offset, w/l 10
 xm3b d3b VL0 s3b VSS sg13_hv_nmos w=64u l=6.4u ng=4 $ matches xm3a
-xr3a s3a t3 VSS rppd w=2u l=5.15u $ 700 ohm
-xr3b s3b t3 VSS rppd w=2u l=5.15u $ 700 ohm
+xr3a s3a t3 VSS rppd w=4u l=10.55u $ 700 ohm, 4 um wide for matching
+xr3b s3b t3 VSS rppd w=4u l=10.55u $ 700 ohm, 4 um wide for matching
 
 * OTA3 tail, three TU units
 xm3t1 t3 TAIL VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ TU
@@ -100,8 +101,9 @@ xm3no n3o x3n VSS VSS sg13_hv_nmos w=28u l=8u ng=4 $ matches xm3nd
 xm3noc M VCN n3o VSS sg13_hv_nmos w=20u l=1u ng=2 $ matches xm3ndc
 
 * OTA2 loop compensation
-* the lead resistor puts a zero near 19 MHz, against the low fT of the 400 um2 OTA2 pair.
+* the lead resistor puts a zero near 6 MHz, against the low fT of the 576 um2 OTA2 pair and the
+* slower mirror of its larger load.
 * It returns to M, because VL must follow VMID: returned to VSS it made Io follow VMID ripple.
 xcc VL vcc cap_cmim w=36u l=36u $ about 2 pF
-xrcc vcc M VSS rppd w=1u l=16u $ about 4.2 kohm
+xrcc vcc M VSS rppd w=1u l=48u $ about 12.5 kohm
 .ends core

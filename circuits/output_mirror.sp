@@ -14,14 +14,14 @@ xsno VCNS RL VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls the cascodes off
 
 * Unit 1, always on
 * each PMOS copy is 40 um against the 60 um of an OTA3 load, so N/5 = 2/3;
-* NMOS mirror w/l 2.8 at the NU density, 178 um2 for the low-range offset share
+* NMOS mirror w/l 2.8 at the NU density, 355 um2 for the low-range and four-quadrant offset
 xpb1 pb1 GB VDD VDD sg13_hv_pmos w=40u l=5u ng=3 $ 2/3 of an OTA3 load, 200 um2
 xpbc1 IOUT VCPL pb1 VDD sg13_hv_pmos w=40u l=1u ng=3 $ short cascode
 xpa1 pa1 GA VDD VDD sg13_hv_pmos w=40u l=5u ng=3 $ 2/3 of an OTA3 load, 200 um2
 xpac1 xn1 VCPL pa1 VDD sg13_hv_pmos w=40u l=1u ng=3 $ short cascode
-xnd1 nd1 xn1 VSS VSS sg13_hv_nmos w=22.2u l=8u ng=2 $ w/l 2.8, 178 um2
+xnd1 nd1 xn1 VSS VSS sg13_hv_nmos w=31.4u l=11.3u ng=2 $ w/l 2.8, 355 um2
 xndc1 xn1 VCN nd1 VSS sg13_hv_nmos w=5.55u l=1u $ w/l 5.6 leaves room for the wide-swing diode
-xno1 no1 xn1 VSS VSS sg13_hv_nmos w=22.2u l=8u ng=2 $ matches xnd
+xno1 no1 xn1 VSS VSS sg13_hv_nmos w=31.4u l=11.3u ng=2 $ matches xnd
 xnoc1 IOUT VCN no1 VSS sg13_hv_nmos w=5.55u l=1u $ matches xndc
 
 * Unit 2
@@ -29,9 +29,9 @@ xpb2 pb2 GB VDD VDD sg13_hv_pmos w=40u l=5u ng=3 $ 2/3 of an OTA3 load, 200 um2
 xpbc2 IOUT VCPS pb2 VDD sg13_hv_pmos w=40u l=1u ng=3 $ short cascode
 xpa2 pa2 GA VDD VDD sg13_hv_pmos w=40u l=5u ng=3 $ 2/3 of an OTA3 load, 200 um2
 xpac2 xn2 VCPS pa2 VDD sg13_hv_pmos w=40u l=1u ng=3 $ short cascode
-xnd2 nd2 xn2 VSS VSS sg13_hv_nmos w=22.2u l=8u ng=2 $ w/l 2.8, 178 um2
+xnd2 nd2 xn2 VSS VSS sg13_hv_nmos w=31.4u l=11.3u ng=2 $ w/l 2.8, 355 um2
 xndc2 xn2 VCNS nd2 VSS sg13_hv_nmos w=5.55u l=1u $ w/l 5.6 leaves room for the wide-swing diode
-xno2 no2 xn2 VSS VSS sg13_hv_nmos w=22.2u l=8u ng=2 $ matches xnd
+xno2 no2 xn2 VSS VSS sg13_hv_nmos w=31.4u l=11.3u ng=2 $ matches xnd
 xnoc2 IOUT VCNS no2 VSS sg13_hv_nmos w=5.55u l=1u $ matches xndc
 xnz2 xn2 RL VSS VSS sg13_hv_nmos w=1u l=0.45u $ ties the idle diode node low
 
@@ -40,9 +40,9 @@ xpb3 pb3 GB VDD VDD sg13_hv_pmos w=40u l=5u ng=3 $ 2/3 of an OTA3 load, 200 um2
 xpbc3 IOUT VCPS pb3 VDD sg13_hv_pmos w=40u l=1u ng=3 $ short cascode
 xpa3 pa3 GA VDD VDD sg13_hv_pmos w=40u l=5u ng=3 $ 2/3 of an OTA3 load, 200 um2
 xpac3 xn3 VCPS pa3 VDD sg13_hv_pmos w=40u l=1u ng=3 $ short cascode
-xnd3 nd3 xn3 VSS VSS sg13_hv_nmos w=22.2u l=8u ng=2 $ w/l 2.8, 178 um2
+xnd3 nd3 xn3 VSS VSS sg13_hv_nmos w=31.4u l=11.3u ng=2 $ w/l 2.8, 355 um2
 xndc3 xn3 VCNS nd3 VSS sg13_hv_nmos w=5.55u l=1u $ w/l 5.6 leaves room for the wide-swing diode
-xno3 no3 xn3 VSS VSS sg13_hv_nmos w=22.2u l=8u ng=2 $ matches xnd
+xno3 no3 xn3 VSS VSS sg13_hv_nmos w=31.4u l=11.3u ng=2 $ matches xnd
 xnoc3 IOUT VCNS no3 VSS sg13_hv_nmos w=5.55u l=1u $ matches xndc
 xnz3 xn3 RL VSS VSS sg13_hv_nmos w=1u l=0.45u $ ties the idle diode node low
 
@@ -51,9 +51,9 @@ xpb4 pb4 GB VDD VDD sg13_hv_pmos w=40u l=5u ng=3 $ 2/3 of an OTA3 load, 200 um2
 xpbc4 IOUT VCPS pb4 VDD sg13_hv_pmos w=40u l=1u ng=3 $ short cascode
 xpa4 pa4 GA VDD VDD sg13_hv_pmos w=40u l=5u ng=3 $ 2/3 of an OTA3 load, 200 um2
 xpac4 xn4 VCPS pa4 VDD sg13_hv_pmos w=40u l=1u ng=3 $ short cascode
-xnd4 nd4 xn4 VSS VSS sg13_hv_nmos w=22.2u l=8u ng=2 $ w/l 2.8, 178 um2
+xnd4 nd4 xn4 VSS VSS sg13_hv_nmos w=31.4u l=11.3u ng=2 $ w/l 2.8, 355 um2
 xndc4 xn4 VCNS nd4 VSS sg13_hv_nmos w=5.55u l=1u $ w/l 5.6 leaves room for the wide-swing diode
-xno4 no4 xn4 VSS VSS sg13_hv_nmos w=22.2u l=8u ng=2 $ matches xnd
+xno4 no4 xn4 VSS VSS sg13_hv_nmos w=31.4u l=11.3u ng=2 $ matches xnd
 xnoc4 IOUT VCNS no4 VSS sg13_hv_nmos w=5.55u l=1u $ matches xndc
 xnz4 xn4 RL VSS VSS sg13_hv_nmos w=1u l=0.45u $ ties the idle diode node low
 
@@ -62,9 +62,9 @@ xpb5 pb5 GB VDD VDD sg13_hv_pmos w=40u l=5u ng=3 $ 2/3 of an OTA3 load, 200 um2
 xpbc5 IOUT VCPS pb5 VDD sg13_hv_pmos w=40u l=1u ng=3 $ short cascode
 xpa5 pa5 GA VDD VDD sg13_hv_pmos w=40u l=5u ng=3 $ 2/3 of an OTA3 load, 200 um2
 xpac5 xn5 VCPS pa5 VDD sg13_hv_pmos w=40u l=1u ng=3 $ short cascode
-xnd5 nd5 xn5 VSS VSS sg13_hv_nmos w=22.2u l=8u ng=2 $ w/l 2.8, 178 um2
+xnd5 nd5 xn5 VSS VSS sg13_hv_nmos w=31.4u l=11.3u ng=2 $ w/l 2.8, 355 um2
 xndc5 xn5 VCNS nd5 VSS sg13_hv_nmos w=5.55u l=1u $ w/l 5.6 leaves room for the wide-swing diode
-xno5 no5 xn5 VSS VSS sg13_hv_nmos w=22.2u l=8u ng=2 $ matches xnd
+xno5 no5 xn5 VSS VSS sg13_hv_nmos w=31.4u l=11.3u ng=2 $ matches xnd
 xnoc5 IOUT VCNS no5 VSS sg13_hv_nmos w=5.55u l=1u $ matches xndc
 xnz5 xn5 RL VSS VSS sg13_hv_nmos w=1u l=0.45u $ ties the idle diode node low
 

@@ -8,9 +8,10 @@ import numpy as np
 from measure import MeasureError
 from measure.drift import gain_drift, worst
 from measure.fit import check_grid, gain_ratio, nonlinearity, product_fit, ratio_error_pct
+from measure.four import change, grid
 from measure.loop import loop_margin, read_loop, step_response
 from measure.model import corner_frequency, reference_gain
-from measure.ranges import HIGH, LOW, select
+from measure.ranges import HIGH, HIGH4Q, LOW, LOW4Q, select
 from measure.staircase import departures, find_steps, staircase, switching_point
 from measure.table import read_table
 from measure.thd import transient_thd
@@ -75,6 +76,42 @@ def run_linearity(args):
     report("gain_ratio", gain_ratio(result.k, args.k_nominal))
     report("k", result.k)
     report("io_zero_pct_fs", np.mean(io[zero]) / args.full_scale * 100.0)
+    return 0
+
+
+def four_quadrant_range(flag):
+    return HIGH4Q if select(flag) is HIGH else LOW4Q
+
+
+def run_four_quadrant(args):
+    chosen = four_quadrant_range(args.range)
+    data = signed_columns(args.file, args, ("iin", "ibp", "ibn", "io"))
+    result = grid(data["iin"], data["ibp"], data["ibn"], data["io"], chosen, args.grid)
+
+    report("nl_pct_fs4", result.nl_pct_fs4)
+    report("quadrants_right", result.quadrants_right)
+    report("feedthrough_x_pct_fs4", abs(result.feedthrough_x_pct_fs4))
+    report("feedthrough_y_pct_fs4", abs(result.feedthrough_y_pct_fs4))
+    report("gain_ratio", result.k / chosen.one_quadrant.k_nominal)
+    report("k", result.k)
+    report("full_scale_ua", chosen.full_scale * 1e6)
+    return 0
+
+
+def run_feedthrough(args):
+    chosen = four_quadrant_range(args.range)
+    along_x = signed_columns(args.file_x, args, ("iin", "ibp", "ibn", "io"))
+    along_y = signed_columns(args.file_y, args, ("iin", "ibp", "ibn", "io"))
+
+    # Check that each sweep held the other input at zero
+    for path, data, held, span in ((args.file_x, along_x, along_x["ibp"] - along_x["ibn"], 2.0 * chosen.ib_swing),
+                                   (args.file_y, along_y, along_y["iin"], chosen.iin_full_scale)):
+        if np.max(np.abs(held)) > 0.01 * span:
+            raise MeasureError(f"{path}: the input held at zero reaches {np.max(np.abs(held)) * 1e6:.4g} uA")
+
+    report("feedthrough_x_pct_fs4", change(along_x["iin"], along_x["io"], chosen.full_scale))
+    report("feedthrough_y_pct_fs4",
+           change(along_y["ibp"] - along_y["ibn"], along_y["io"], chosen.full_scale))
     return 0
 
 
@@ -247,7 +284,8 @@ def run_range(args):
         raise MeasureError(f"{args.file}: IDD is not positive at {np.count_nonzero(idd <= 0)} steps")
 
     # Departure of each step from the range it is nearer to
-    departure = departures(io, [(high, HIGH.full_scale), (low, LOW.full_scale)])
+    scales = (HIGH4Q.full_scale, LOW4Q.full_scale) if args.four_quadrant else (HIGH.full_scale, LOW.full_scale)
+    departure = departures(io, [(high, scales[0]), (low, scales[1])])
     worst = int(np.argmax(departure))
 
     # RH against the pin, rising on the way up and falling on the way down
@@ -319,6 +357,24 @@ def build_parser():
     linearity.add_argument("--ib-span", type=float, nargs=2, metavar=("LOW", "HIGH"),
                            help="lowest and highest IB of the sweep (A), the IB span of --range if not given")
     linearity.set_defaults(run=run_linearity)
+
+    four = commands.add_parser("four_quadrant", help="nonlinearity, quadrants and feedthroughs of a signed grid")
+    four.add_argument("file")
+    for role, text in (("iin", "Iin pin current"), ("ibp", "IBP pin current"), ("ibn", "IBN pin current"),
+                       ("io", "Io pin current")):
+        add_current(four, role, text)
+    four.add_argument("--range", required=True, help="1 (high) or 0 (low): FS4 and the spans of that range")
+    add_grid(four)
+    four.set_defaults(run=run_four_quadrant)
+
+    feedthrough = commands.add_parser("feedthrough", help="signed feedthroughs from a sweep of each input")
+    feedthrough.add_argument("file_x", help="Iin swept at IBP = IBN")
+    feedthrough.add_argument("file_y", help="IBP - IBN swept at Iin = 0")
+    for role, text in (("iin", "Iin pin current"), ("ibp", "IBP pin current"), ("ibn", "IBN pin current"),
+                       ("io", "Io pin current")):
+        add_current(feedthrough, role, text)
+    feedthrough.add_argument("--range", required=True, help="1 (high) or 0 (low): FS4 of that range")
+    feedthrough.set_defaults(run=run_feedthrough)
 
     ratio = commands.add_parser("ratio", help="gain ratio between the two ranges")
     ratio.add_argument("file_high")
@@ -398,6 +454,8 @@ def build_parser():
     add_current(range_parser, "idd", "supply current")
     range_parser.add_argument("--vdd", type=float, required=True, help="supply voltage (V)")
     range_parser.add_argument("--dwell", type=float, required=True, help="time a step is held (s)")
+    range_parser.add_argument("--four-quadrant", action="store_true",
+                              help="give the departure in %% of the four-quadrant full scale FS4")
     range_parser.add_argument("--tolerance", type=float, default=1e-3,
                                   help="flatness of a step and distance of the end steps from the rails (V)")
     range_parser.set_defaults(run=run_range)

@@ -31,7 +31,7 @@ gin 0 y grid_x 0 100u
 xrh y m 0 rppd w=4u l=7.6u
 
 * Core with OTA2's loop closed
-xcore vdd 0 y m vl vl vl0 tail tail2 vc vcpl vcn iref ga gb t1 core
+xcore vdd 0 y m m vl vl vl0 tail tail2 vc vcpl vcn iref ga gb t1 core
 
 .control
 set num_threads=1

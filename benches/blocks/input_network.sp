@@ -14,9 +14,9 @@ vlow_rl rl_l 0 {vdd}
 
 * One copy in each range, at its full-scale Iin
 iin_h m iin_h 100u
-xhigh vdd 0 iin_h m y_h rh_h rl_h input_network
+xhigh vdd 0 iin_h m y_h yb_h rh_h rl_h input_network
 iin_l m iin_l 20u
-xlow vdd 0 iin_l m y_l rh_l rl_l input_network
+xlow vdd 0 iin_l m y_l yb_l rh_l rl_l input_network
 
 .control
 set num_threads=1
