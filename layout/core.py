@@ -228,8 +228,9 @@ def wire_row(row):
         span[0], span[1] = min(span[0], x1), max(span[1], x2)
     for (net, bar), (x1, x2) in bars.items():
         box("M1", x1, bar, x2, bar + 0.3)
+        # Raise RuntimeError, because klayout -zz ends with status 0 on a SystemExit that carries a message
         if not x1 + 0.3 < COLUMNS[net][0] < x2 - 0.3:
-            raise SystemExit(f"{row['name']}: column {net} misses its gate bar {x1:.2f}..{x2:.2f}")
+            raise RuntimeError(f"{row['name']}: column {net} misses its gate bar {x1:.2f}..{x2:.2f}")
         link(net, bar + 0.15, 1)
     print(f"core.py: wired {row['name']}, x {X0:.2f}..{row['right']:.2f}, "
           f"y {y:.2f}..{row['top']:.2f}")
