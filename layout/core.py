@@ -59,15 +59,15 @@ ROWS = [
      + shared(("n3d", "x3n"), ("n3o", "x3n"), "VSS", 7, 8, 8)),
     ("ota1_pair", "nmosHV", {"Y"}, ["VL", "x1b", "d1a", "d1b", "s1a", "s1b", "VSS"],
      split(("VL", "VC", "d1a"), ("x1b", "VC", "d1b"), 10, 1, "ABBA")
-     + dummy(12.5, 10, "VSS")
-     + split(("d1a", "Y", "s1a"), ("d1b", "M", "s1b"), 12.5, 10, "ABBAABBA")
-     + dummy(12.5, 10, "VSS")),
+     + dummy(25, 20, "VSS")
+     + split(("d1a", "Y", "s1a"), ("d1b", "YB", "s1b"), 25, 20, "ABBAABBA")
+     + dummy(25, 20, "VSS")),
     ("tails", "nmosHV", {"TAIL"}, ["t3", "T1", "VSS"],
      dummy(10, 2, "VSS")
      + tail("ABAABABAABABAABA", {"A": "T1", "B": "t3"}, "TAIL", "VSS", 10, 2)
      + dummy(10, 2, "VSS")
-     + resistors((4, 3.6, "s1a", "T1"), (2, 5.15, "s3a", "t3"),
-                 (4, 3.6, "s1b", "T1"), (2, 5.15, "s3b", "t3"))),
+     + resistors((8, 7.47, "s1a", "T1"), (4, 10.55, "s3a", "t3"),
+                 (8, 7.47, "s1b", "T1"), (4, 10.55, "s3b", "t3"))),
     ("ota3_pair", "nmosHV", {"VL"}, ["GA", "GB", "d3a", "d3b", "s3a", "s3b", "VSS"],
      split(("GA", "VC", "d3a"), ("GB", "VC", "d3b"), 5, 1, "ABBA")
      + dummy(16, 6.4, "VSS")
@@ -75,16 +75,16 @@ ROWS = [
      + dummy(16, 6.4, "VSS")),
     ("ota2_pair", "nmosHV", {"VL0", "TAIL2"}, ["x2a", "VL", "d2a", "d2b", "t2", "t2c", "VSS"],
      split(("x2a", "VC", "d2a"), ("VL", "VC", "d2b"), 5, 1, "ABBA")
-     + dummy(10, 10, "VSS")
-     + shared(("d2a", "VL0"), ("d2b", "VLFB"), "t2", 10, 10, 8)
-     + dummy(10, 10, "VSS")
+     + dummy(12, 12, "VSS")
+     + shared(("d2a", "VL0"), ("d2b", "VLFB"), "t2", 12, 12, 8)
+     + dummy(12, 12, "VSS")
      + tail("AAAA", {"A": "t2c"}, "TAIL2", "VSS", 10, 2)
      + tail("AAA", {"A": "t2"}, "NB", "t2c", 10, 0.5)),
     ("ota2_load", "pmosHV", {"x2a"}, ["x2a", "VL", "p2a", "p2b", "VDD"],
      split(("x2a", "VCPL", "p2a"), ("VL", "VCPL", "p2b"), 12, 1, "ABBA")
-     + dummy(12, 3, "VDD")
-     + shared(("p2a", "x2a"), ("p2b", "x2a"), "VDD", 12, 3, 4)
-     + dummy(12, 3, "VDD")),
+     + dummy(17, 4.2, "VDD")
+     + shared(("p2a", "x2a"), ("p2b", "x2a"), "VDD", 17, 4.2, 4)
+     + dummy(17, 4.2, "VDD")),
     ("ota1_load", "pmosHV", {"x1b"}, ["VL", "x1b", "p1a", "p1b", "VDD"],
      split(("VL", "VCPL", "p1a"), ("x1b", "VCPL", "p1b"), 10, 1, "ABBAABBAABBA")
      + dummy(10, 5, "VDD")
@@ -106,10 +106,10 @@ ROWS = [
 COLUMNS = {
     "VCN": (6.5, "bottom"), "VC": (8.5, "bottom"), "VCPL": (10.5, "top"),
     "VSS": (14.0, "bottom"), "VDD": (15.0, "top"), "TAIL": (16.0, "bottom"),
-    "T1": (17.0, "bottom"), "x2a": (22.0, None), "Y": (26.0, "bottom"),
+    "T1": (17.0, "bottom"), "x2a": (22.0, None),
     "VL": (28.0, "bottom"), "VL0": (30.0, "bottom"), "x3n": (32.0, None),
     "M": (38.0, "bottom"), "VLFB": (40.0, "bottom"), "x1b": (42.0, None),
-    "GA": (44.0, "top"), "GB": (46.0, "top"), "TAIL2": (130.0, "bottom"),
+    "GA": (44.0, "top"), "GB": (46.0, "top"),
 }
 
 ly = pya.Layout()
@@ -167,14 +167,15 @@ def tie(name, x1, y1, x2, y2, reach=0.0):
 # Place one row's instances from X0 rightwards
 def place_row(name, device, top_nets, tracks, groups, y):
     row = {"name": name, "device": device, "top_nets": top_nets, "tracks": tracks, "y": y,
-           "strips": [], "fingers": [], "tops": []}
+           "strips": [], "fingers": [], "tops": [], "resistor_top": y}
     x = X0
     for group in groups:
         if group[0] == "rppd":
             # Sit the lower terminal on its track; the upper net's column runs over the strip
             _, w, l, upper, lower = group
             bottom = y + 0.5 + TRACK * tracks.index(lower)
-            place("rppd", x, bottom + HEAD, w=w, l=l, b=0)
+            cell = place("rppd", x, bottom + HEAD, w=w, l=l, b=0)
+            row["resistor_top"] = max(row["resistor_top"], bottom + HEAD + cell.dbbox().top)
             row["strips"].append((x + w / 2, lower))
             row["tops"].append((upper, bottom + l + 2 * HEAD))
             COLUMNS[upper] = (x + w / 2, None)
@@ -188,8 +189,13 @@ def place_row(name, device, top_nets, tracks, groups, y):
             row["fingers"].append((x + poly.left, x + poly.right, net, w))
         x += shapes_of(cell, "Activ")[-1].right + GAP
     row["right"] = x - GAP
-    row["top"] = y + max(finger[3] for finger in row["fingers"]) + STRAP
+    row["top"] = max(y + max(finger[3] for finger in row["fingers"]), row["resistor_top"]) + STRAP
     return row
+
+
+def middle(row, nets):
+    edges = [x for x1, x2, net, _ in row["fingers"] if net in nets for x in (x1, x2)]
+    return round((min(edges) + max(edges)) / 2, 2)
 
 
 # Wire one row: strips to tracks, gates to straps and bars, both to the columns
@@ -253,31 +259,37 @@ nwell_top = ntap_rows[-1] + 1.7
 nmos_right = max(row["right"] for row in rows if row["device"] == "nmosHV")
 pmos_right = max(row["right"] for row in rows if row["device"] == "pmosHV")
 
-# Take the cascode gate bar's column down the middle of its fingers, and d1b's up beside the capacitors
-ota2 = rows[4]
-cascode = [x for x1, x2, net, _ in ota2["fingers"] if net == "NB" for x in (x1, x2)]
-COLUMNS["NB"] = (round((min(cascode) + max(cascode)) / 2, 2), "bottom")
+# Take the cascode and tail gate bars' columns down the middle of their fingers, and d1b's up beside the capacitors
+ota1, ota2 = rows[1], rows[4]
+COLUMNS["NB"] = (middle(ota2, {"NB"}), "bottom")
+COLUMNS["TAIL2"] = (middle(ota2, {"TAIL2"}), "bottom")
 COLUMNS["d1b"] = (round(ota2["right"] + 2.5, 2), None)
 
-# Place the compensation capacitor and its lead resistor beside the OTA2 row
+# Run the Y and YB columns side by side up the middle of the OTA1 pair
+centre = middle(ota1, {"Y", "YB"})
+COLUMNS["Y"] = (centre - 0.5, "bottom")
+COLUMNS["YB"] = (centre + 0.5, "bottom")
+
+# Place the compensation capacitor beside the OTA2 row, and its lead resistor beside it reaching down
 link_y = round((ota2["y"] + ota2["top"]) / 2, 2)
 cap_x, cap_y = ota2["right"] + 4.5, link_y - 18
-lead_x, lead_y = cap_x + 38.0, cap_y + 10
+lead_x, lead_y, lead_length = cap_x + 38.0, cap_y - 22, 48
+lead_top = lead_y + lead_length + HEAD
 place("cmim", cap_x, cap_y, w=36, l=36)
-place("rppd", lead_x, lead_y, w=1, l=16, b=0)
+place("rppd", lead_x, lead_y, w=1, l=lead_length, b=0)
 
 # Place the VMID follower capacitor above them, clear of the n-well
-follow_x, follow_y, follow_side = cap_x, cap_y + 40, 23.5
+follow_x, follow_y, follow_side = cap_x, cap_y + 40, 30
 place("cmim", follow_x, follow_y, w=follow_side, l=follow_side)
-core_right = lead_x + 3.5
+core_right = max(lead_x + 3.5, nmos_right + 3.5)
 core_top = max(nwell_top, follow_y + follow_side + 1) + 2.0
 
-# Join the bottom plate to the lead resistor, and the resistor's foot to M below the capacitor
-via(lead_x + 0.5, lead_y + 16 + HEAD, 1, 5)
-box("M5", cap_x + 35, lead_y + 15.8, lead_x + 0.8, lead_y + 16.8)
-foot_y = round(cap_y - 2.0, 2)
+# Join the bottom plate to the lead resistor, and the resistor's foot to M along the tie row above the tails
+via(lead_x + 0.5, lead_top, 1, 5)
+box("M5", cap_x + 35, lead_top - 0.5, lead_x + 0.8, lead_top + 0.5)
+foot_y = round(ptap_rows[2] + 0.5, 2)
 via(lead_x + 0.5, lead_y - HEAD, 1, 4)
-box("M4", lead_x + 0.35, foot_y - 0.15, lead_x + 0.65, lead_y - HEAD)
+box("M4", lead_x + 0.35, min(foot_y, lead_y - HEAD) - 0.15, lead_x + 0.65, max(foot_y, lead_y - HEAD) + 0.15)
 box("M4", COLUMNS["M"][0] - 0.15, foot_y - 0.15, lead_x + 0.65, foot_y + 0.15)
 via(COLUMNS["M"][0], foot_y, 3, 4)
 links.setdefault("M", []).append(foot_y)
@@ -310,8 +322,8 @@ tie("ptap1", 0, core_top - 1, core_right, core_top)
 tie("ptap1", 0, 1, 1, core_top - 1, reach=0.3)
 tie("ptap1", core_right - 1, 1, core_right, core_top - 1, reach=0.3)
 link("VSS", 0.5, 1)
-for level in ptap_rows:
-    tie("ptap1", 1, level, nmos_right + 1.5, level + 1, reach=0.3)
+for index, level in enumerate(ptap_rows):
+    tie("ptap1", 1, level, max(rows[index]["right"], rows[index + 1]["right"]) + 1.5, level + 1, reach=0.3)
     link("VSS", level + 0.5, 1)
 
 # Ring each PMOS row with n-well ties
@@ -324,10 +336,23 @@ for level, above in zip(ntap_rows, ntap_rows[1:] + [None]):
 box("NWell", 1.8, nwell_bottom, pmos_right + 2.7, nwell_top)
 box("TGO", -0.3, -0.3, core_right + 0.3, core_top + 0.3)
 
-# Draw the Metal3 columns, with the port pins at the core edge
+# Run YB's column as high as Y's, so that both gate lines cross the same tracks
+links["YB"].append(max(links["Y"]))
+
+# Check that no two columns meet
+spans = {}
 for net, (x, side) in COLUMNS.items():
     low = 0 if side == "bottom" else min(links[net]) - 0.3
     high = core_top if side == "top" else max(links[net]) + 0.3
+    spans[net] = (x, low, high)
+for net, (x, low, high) in spans.items():
+    for other, (other_x, other_low, other_high) in spans.items():
+        if net < other and abs(x - other_x) < 0.6 and low < other_high and other_low < high:
+            raise RuntimeError(f"core.py: columns {net} and {other} meet at x {x:.2f}")
+
+# Draw the Metal3 columns, with the port pins at the core edge
+for net, (x, low, high) in spans.items():
+    side = COLUMNS[net][1]
     box("M3", x - 0.15, low, x + 0.15, high)
     if side:
         pin_y = low if side == "bottom" else high - 1.0
