@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test layout model check op tail-ratio thd-stages layout-rules crossings gm-law plots area clean
+.PHONY: sim test layout model check op tail-ratio thd-stages offset-budget layout-rules crossings gm-law plots area clean
 
 # Run the whole channel at the typical corner
 sim: layout model
@@ -47,6 +47,10 @@ tail-ratio:
 thd-stages:
 	$(PYTHON) scripts/thd_stages.py
 
+# Split the offset's sigma by device group, from one sample folder of a schematic offset or offset4q run
+offset-budget:
+	$(PYTHON) scripts/offset_budget.py $(RUN)
+
 # Measure the latch-up distance and the wide-line spacing of the drawn core
 layout-rules: layout
 	$(PYTHON) scripts/layout_rules.py build/layout/core.gds
@@ -62,9 +66,9 @@ crossings: layout
 gm-law:
 	$(PYTHON) doc/notes/gm_law.py
 
-# Draw the datasheet's curves into doc/plots from the last run, or from RUN=folder
+# Draw the datasheet's curves into doc/plots from the last run, or from RUN= and RUN4Q= folders
 plots:
-	$(PYTHON) scripts/plots.py $(if $(RUN),--run $(RUN))
+	$(PYTHON) scripts/plots.py $(if $(RUN),--run $(RUN)) $(if $(RUN4Q),--run4q $(RUN4Q))
 
 # Estimate the schematic blocks' cell areas from the drawn core of the last run
 area:

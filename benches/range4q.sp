@@ -17,8 +17,9 @@
 * (five corners, three step sizes) with 'timestep too small'; trtol=1 ran all 15.
 .option trtol=1
 
-* Staircase of 64 steps up and 64 down, 4 us a step with 0.4 us edges
-.param steps=64 dwell=4u edge=0.4u lead=16u
+* Staircase of 64 steps up and 64 down, 8 us a step with 0.4 us edges
+* After the trigger switches, Io settles with a tail of about 2 us at ss_hot, which 4 us steps cut short.
+.param steps=64 dwell=8u edge=0.4u lead=16u
 
 * Multiplier under test at Iin = 10 uA, FB 80 mV under VREF for IBP - IBN near +35 uA (+7 uA low) at tt
 * At IBP = IBN the output is zero in both ranges, and a departure would not show.
@@ -46,7 +47,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(stair) v(range_pin) v(xdut.rh) i(vout_sense) i(vdd)
-tran 0.1u 560u 0 0.2u
+tran 0.1u 1060u 0 0.2u
 wrdata range4q.txt v(stair) v(range_pin) v(xdut.rh) i(vout_sense) i(vdd)
 .endc
 .end

@@ -101,9 +101,9 @@ xm3no n3o x3n VSS VSS sg13_hv_nmos w=28u l=8u ng=4 $ matches xm3nd
 xm3noc M VCN n3o VSS sg13_hv_nmos w=20u l=1u ng=2 $ matches xm3ndc
 
 * OTA2 loop compensation
-* the lead resistor puts a zero near 6 MHz, against the low fT of the 576 um2 OTA2 pair and the
+* the lead resistor puts a zero near 9.5 MHz, against the low fT of the 576 um2 OTA2 pair and the
 * slower mirror of its larger load.
 * It returns to M, because VL must follow VMID: returned to VSS it made Io follow VMID ripple.
 xcc VL vcc cap_cmim w=36u l=36u $ about 2 pF
-xrcc vcc M VSS rppd w=1u l=48u $ about 12.5 kohm
+xrcc vcc M VSS rppd w=1u l=32u $ about 8.4 kohm
 .ends core

@@ -273,7 +273,7 @@ COLUMNS["YB"] = (centre + 0.5, "bottom")
 # Place the compensation capacitor beside the OTA2 row, and its lead resistor beside it reaching down
 link_y = round((ota2["y"] + ota2["top"]) / 2, 2)
 cap_x, cap_y = ota2["right"] + 4.5, link_y - 18
-lead_x, lead_y, lead_length = cap_x + 38.0, cap_y - 22, 48
+lead_x, lead_y, lead_length = cap_x + 38.0, cap_y - 6, 32
 lead_top = lead_y + lead_length + HEAD
 place("cmim", cap_x, cap_y, w=36, l=36)
 place("rppd", lead_x, lead_y, w=1, l=lead_length, b=0)

@@ -50,10 +50,8 @@ def grid(iin, ibp, ibn, io, chosen, levels):
     check_grid(iin, difference, levels, (-iin_span, iin_span), (-difference_span, difference_span))
     full_scale = chosen.full_scale
 
-    # Fit the product and find the largest residual
+    # Fit the product and find the largest residual; a wrong sign shows in the quadrants
     k = product_fit(iin, difference, io)
-    if not k > 0:
-        raise MeasureError(f"the fitted k is {k:.4g} 1/A; the product has the wrong sign")
     nl = float(np.max(np.abs(io - k * iin * difference))) / full_scale * 100.0
 
     # Compare the sign of Io at the four corners with the product's

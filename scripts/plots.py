@@ -18,13 +18,14 @@ from measure import MeasureError
 from measure.drift import gain_drift
 from measure.fit import nonlinearity, product_fit
 from measure.model import PIN_COLUMNS, reference_gain, same_points, worst_difference_pct
-from measure.ranges import HIGH, LOW
+from measure.ranges import HIGH, HIGH4Q, LOW, LOW4Q
 from measure.table import read_table
 from measure.transfer import read_sweeps
 from scripts import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/signoff/multiplier/spec"
+RUN4Q = ROOT / "build/signoff/multiplier4q/spec"
 CONFIG = ROOT / "signoff/multiplier.toml"
 OUT = ROOT / "doc/plots"
 CORNERS = list(kit.corners())
@@ -300,23 +301,53 @@ def ripple(run):
     return figure
 
 
+def four_quadrant(run):
+    figure, axes = range_panels()
+    columns = ["i(vin_sense)", "i(vibp_sense)", "i(vibn_sense)", "i(vout_sense)"]
+
+    # Io against signed Iin at five levels of IBP - IBN, from the nl4q grid at tt
+    for panel, chosen, flag in zip(axes, (HIGH4Q, LOW4Q), (1, 0)):
+        table = read_table(run / f"linearity4q/tt_high_range_{flag}/grid4q.txt", columns)
+        iin, difference, io = table[columns[0]], table[columns[1]] - table[columns[2]], table[columns[3]]
+        swing = 2.0 * chosen.ib_swing
+        for share in (-1.0, -0.5, 0.0, 0.5, 1.0):
+            line = np.abs(difference - share * swing) <= 0.01 * swing
+            if not np.any(line):
+                raise MeasureError(f"{chosen.name} range: no grid line at IBP - IBN = {share * swing * 1e6:.3g} uA")
+            panel.plot(iin[line] * 1e6, io[line] * 1e6, linewidth=1, label=f"{share * swing * 1e6:+.0f} uA")
+        panel.axhline(0, color="0.6", linewidth=0.6)
+        panel.axvline(0, color="0.6", linewidth=0.6)
+        panel.set_xlabel("Iin (uA)")
+        panel.set_title(f"{chosen.name} range at tt, FS4 = {chosen.full_scale * 1e6:.0f} uA", fontsize=9)
+        panel.legend(title="IBP - IBN", fontsize=7, title_fontsize=7)
+    axes[0].set_ylabel("Io (uA)")
+    figure.text(0.99, 0.01, "signoff run signoff/multiplier4q.toml (make check); " + EXTRACTED,
+                fontsize=6, ha="right", color="grey")
+    figure.tight_layout()
+    return figure
+
+
 DRAWINGS = {"linearity": linearity, "residual": residual, "gain": gain, "response": response, "model": model_difference,
-            "transconductor": transconductor, "channel": channel, "drift": drift, "ripple": ripple}
+            "transconductor": transconductor, "channel": channel, "drift": drift, "ripple": ripple,
+            "four_quadrant": four_quadrant}
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's curves into doc/plots.")
     parser.add_argument("--run", type=Path, default=RUN, help="spec folder of a signoff run of the multiplier")
+    parser.add_argument("--run4q", type=Path, default=RUN4Q,
+                        help="spec folder of a signoff run of the four-quadrant version")
     options = parser.parse_args(arguments)
-    if not options.run.is_dir():
-        sys.exit(f"plots: {options.run} is not a folder; run 'make check' first")
+    for folder in (options.run, options.run4q):
+        if not folder.is_dir():
+            sys.exit(f"plots: {folder} is not a folder; run 'make check' first")
 
     OUT.mkdir(parents=True, exist_ok=True)
     progress(f"reading {options.run}")
     try:
         for name, draw in DRAWINGS.items():
             progress(f"drawing {name}.png")
-            figure = draw(options.run)
+            figure = draw(options.run4q if name == "four_quadrant" else options.run)
             figure.savefig(OUT / f"{name}.png", dpi=90)
             plt.close(figure)
     except MeasureError as error:

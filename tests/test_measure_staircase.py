@@ -162,6 +162,15 @@ def test_departure_in_full_scale_of_the_nearer_range(tmp_path, capsys, reading, 
     assert result["departure_pct_fs"] == pytest.approx(expected, abs=1e-6)
 
 
+@pytest.mark.parametrize("reading, expected", [(IO_HIGH + 0.35e-6, 1.0), (IO_LOW - 0.35e-6, 5.0)])
+def test_departure_in_the_four_quadrant_full_scale(tmp_path, capsys, reading, expected):
+    # FS4 is 35 uA high and 7 uA low
+    code, result = run(tmp_path, capsys, Record().settle(5, io=reading), "--four-quadrant")
+
+    assert code == 0
+    assert result["departure_pct_fs"] == pytest.approx(expected, abs=1e-6)
+
+
 def test_mid_level_both_ranges_on(tmp_path, capsys):
     code, result = run(tmp_path, capsys, Record().settle(8, io=IO_HIGH + IO_LOW))
 
