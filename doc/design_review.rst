@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the multiplier was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second review of the plan and the specification added one case on the low range. The first circuit was then measured at its corners, at crossing corners and in abuse cases, and the plan for the layout, the model and the faults was reviewed again, which gave H1 to H6. Building the model gave H7. The design with the core drawn was then measured past the specification, at ten crossing corners, in abuse cases and on its supply paths, which gave G1 to G3. The same design was measured again on its signal ground, and its benches and measurements were read for figures printed without being measured, which gave G9 to G13. The table keeps each finding with its failing case, the fix that the design carries, and the test or run that covers it. Figures in the test column come from ``signoff run signoff/multiplier.toml`` with the core drawn and extracted, unless the entry names another run or says schematic.
+The plan of the multiplier was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second review of the plan and the specification added one case on the low range. The first circuit was then measured at its corners, at crossing corners and in abuse cases, and the plan for the layout, the model and the faults was reviewed again, which gave H1 to H6. Building the model gave H7. The design with the core drawn was then measured past the specification, at ten crossing corners, in abuse cases and on its supply paths, which gave G1 to G3. The plan past the specification was reviewed with decks of its own, which gave G4 to G8. G4, G5 and G8 are the four-quadrant version's and stand below with it, and G6 and G7 wait for the blocks to be drawn. The same design was measured again on its signal ground, and its benches and measurements were read for figures printed without being measured, which gave G9 to G13. The table keeps each finding with its failing case, the fix that the design carries, and the test or run that covers it. Figures in the test column come from ``signoff run signoff/multiplier.toml``, or ``signoff/multiplier4q.toml`` for G4, G5 and G8, with the core drawn and extracted, unless the entry names another run or says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -144,6 +144,24 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - serious
      - Long devices on PB and NB give the Schmitt trigger's idle stack nodes about 50 nA, which leaves the thresholds in place (doc/notes/op-convergence.md).
      - No deck of any configuration reaches the fallback at any corner, so signoff's run notes list none. benches/runs.py fails a command bench on a fallback in its log (tests/test_bench_runs.py). benches/clamp_sweep.sp reads its first point 0.002 to 0.015 % FS from the line over the five corners and both ranges, all without the fallback.
+     - yes
+   * - G4
+     - With I_mid = 65 uA and each IB held within 20 to 100 uA, IBP − IBN of the four-quadrant version reaches only ±70 uA, so its full scale is 35 uA, not the 40 uA that the plan first gave.
+     - serious
+     - FS4 = 5000 · 100 uA · 70 uA = 35 uA in the high range and 7 uA in the low range, at the transconductor's own I_mid of 64.4 to 64.8 uA. I_mid stays where it is, because re-centring it moves the transconductor's floor and clamp (doc/notes/four-quadrant.md).
+     - Every row of signoff/multiplier4q.toml is in % FS4, and the grid bench prints the FS4 it used (full_scale_ua, 35 and 7).
+     - yes
+   * - G5
+     - Two independent cores add their offsets in quadrature. With the one-quadrant devices the four-quadrant output at Iin = 0 and IBP = IBN read 9.27 % FS4 at 3σ over 30 samples in the low range (core extracted), against 8 %, and the feedthroughs under mismatch reached 4 to 5 % FS4.
+     - serious
+     - OTA1's pair grows to 2000 um² a device with its degeneration strips 4 times as large, OTA2's pair to 576 um², OTA2's load to 143 um² and the output mirror's NMOS units to 355 um². OTA1's load, OTA3's pair and loads and the output mirror's PMOS copies keep their sizes, because growing them broke the rows on supply ripple at 1 MHz or the bandwidth. OTA1's M-side gate takes a twin of the input resistor, which keeps VMID ripple off the larger pair (doc/notes/offset.md, doc/notes/ota1-twin.md).
+     - Row offset4q, 4.81 % FS4 (high) and 5.14 % FS4 (low) at 3σ over 30 samples. The feedthroughs over the same samples are stretch rows with a window of ±2 % FS4, and read 2.82 and 4.36 % FS4 at worst, over it. The one-quadrant offset row reads 3.93 % FS. 300-sample figures of both versions are in doc/notes/offset.md.
+     - yes
+   * - G8
+     - Two bias blocks would give the two conveyors two Schmitt triggers whose thresholds differ by mismatch, and between them the two cores would sit in ranges whose gains differ fivefold.
+     - serious
+     - One bias block drives RH and RL of both conveyors in circuits/multiplier4q.sp, and the second transconductor's output is IBN.
+     - Row range_departure4q over a RANGE staircase of the whole four-quadrant multiplier with IBP − IBN near +35 uA, 0.0031 % FS4 at worst (limit 1 %). Its steps are 8 us, because at ss_hot Io settles for about 2 us after the trigger switches (doc/notes/four-quadrant.md).
      - yes
    * - G9
      - VMID became the core's signal ground when VL0 and VC moved onto a string from it, but 1 V of AC on VMID alone moved Io by 1.35 % FS per 100 mV at 100 kHz and 12.7 at 1 MHz (tt, high range), and VMID made as VDD/2 moved it by 0.69 and 6.4 % FS per 100 mV of VDD. Even at 1 kHz it moved by 0.077.
