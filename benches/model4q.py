@@ -2,11 +2,11 @@
 
 import os
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches.model import AC_SWEEP, CONTROL, REFERENCE_HZ, Fitted
 from benches.runs import ROOT, folder, main, parents, progress, simulate
 from measure import MeasureError
 from measure.model import corner_frequency, same_points, worst_difference_pct
@@ -20,10 +20,6 @@ CARD = "conveyor4q_fit"
 # Fit grid 11 x 5 and compare grid 21 x 17, both over signed Iin and IBP - IBN
 FIT_SWEEP = "dc vgrid_x -1 1 0.2 vgrid_y -1 1 0.5"
 GRID_SWEEP = "dc vgrid_x -1 1 0.1 vgrid_y -1 1 0.125"
-
-# The pole's reference is 100 Hz, with the decade under it swept to show it flat
-AC_SWEEP = "ac dec 40 10 1g"
-REFERENCE_HZ = 100.0
 
 # Small signal on Iin = +50 % of full scale at IBP - IBN = +50 %, where the output is well away from zero
 AC_POINT = ("dc 0.5 ac 1", 0.5)
@@ -62,23 +58,6 @@ FITTED = """
 .include "{card}"
 nmodel vdd 0 iin vmid ibp ibn iout range {name}
 """
-
-CONTROL = """
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{analyses}
-.endc
-"""
-
-
-@dataclass(frozen=True)
-class Fitted:
-    chosen: object
-    fit: object
-    pole_hz: float
-
 
 def deck(chosen, device, analyses, drive=AC_POINT):
     sources = SOURCES.format(high_range=1 if chosen is HIGH4Q else 0, iin_full_scale=chosen.iin_full_scale,

@@ -34,7 +34,7 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
    * - R4
      - In the low range one of five output units carries the output, so the offset budget reached 8.7 to 8.9 % FS, and 30 samples scatter the 3σ estimate by about 1 % FS.
      - serious
-     - Each range is budgeted on its own, and one output unit alone is sized for the low-range share (PMOS copies 180 um², NMOS mirror 160 um² a device).
+     - Each range is budgeted on its own, and one output unit alone is sized for the low-range share. Since the four-quadrant sizes its PMOS copies are 200 um² and its NMOS mirror 355 um² a device.
      - Offset row in both ranges at 30 samples. One 300-sample run on the extracted core is recorded in doc/notes/offset.md.
      - yes
    * - R5
@@ -166,7 +166,7 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
    * - G9
      - VMID became the core's signal ground when VL0 and VC moved onto a string from it, but 1 V of AC on VMID alone moved Io by 1.35 % FS per 100 mV at 100 kHz and 12.7 at 1 MHz (tt, high range), and VMID made as VDD/2 moved it by 0.69 and 6.4 % FS per 100 mV of VDD. Even at 1 kHz it moved by 0.077.
      - serious
-     - OTA2's compensation returns to M. A 0.85 pF cmim on d1b feeds VL, through OTA1's load, the current that VL's gates draw when VMID moves. OTA2's tail is cascoded on the NB line, so IB2 no longer follows t2 (doc/notes/vmid-ripple.md, four attempts).
+     - OTA2's compensation returns to M. A cmim on d1b feeds VL, through OTA1's load, the current that VL's gates draw when VMID moves. OTA2's tail is cascoded on the NB line, so IB2 no longer follows t2 (doc/notes/vmid-ripple.md, four attempts). When OTA1's pair grew for the four-quadrant version, its M-side gate moved onto a twin of the input resistor, so both gates lag M alike, and the cmim grew to 1.4 pF (doc/notes/ota1-twin.md).
      - Rows supply_mid_100k, 0.009 to 0.058 % FS (limit 0.1), and supply_mid_1m, 0.20 to 0.49 % FS (limit 1), from the ripple bench in both ranges, which also prints the VMID-alone coupling, 0.030 to 0.121 % FS per 100 mV at 100 kHz. The supply rows hold (0.025 to 0.050 and 0.056 to 0.76 % FS). doc/plots/ripple.png.
      - yes
    * - G11

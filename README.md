@@ -8,9 +8,10 @@ zamar-mult is the current-reference multiplier of a boost power-factor-correctio
         │ 5 switched     │    │ 5 units, I0 │      │ OTA1 ─► VL ─► OTA3     │        │ 5 unit        │    (1.5 V)
         │ slices         │    │ drain at T1 │◄─────│   OTA2 = 1/gm2 on VL   │        │ branches      │
         └────────────────┘    └─────────────┘      └────────────────────────┘        └───────────────┘
- IIN ──►┌───────────────┐  Y (gate of OTA1)                  ▲ M
+ IIN ──►┌───────────────┐  Y and YB (gates of OTA1)          ▲ M
         │ input_network │──────────────────────────────────────┤
         │ R_H or 5 R_H  │── M ──► VMID pin ────────────────────┘
+        │ and its twin  │
         └───────────────┘
  IREF ─►┌──────┐  PB, VCN, VCP, VCPL, TAIL2, VL0, VC, RH, RL to every block, NB to the core
  RANGE ►│ bias │  RANGE through a Schmitt trigger
@@ -18,7 +19,7 @@ zamar-mult is the current-reference multiplier of a boost power-factor-correctio
         └──────┘
 ```
 
-Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-rail, so OTA1 sees Iin·R whatever the impedance of the mid-rail reference. OTA2 is diode-connected through VL and VLFB and turns OTA1's output current into a voltage on VL. OTA3 converts it back into a current, which it returns to M and which the output mirror copies to IOUT. Every OTA output is cascoded. The tail mirror's units feed the OTA1 and OTA3 tails through the TAIL line, and their common drain is held at OTA1's tail node, which the core brings out as T1, so the tails copy IB at the same drain voltage over the whole span. The range pin switches unit devices only, so the core runs at the same operating point in both ranges, and a Schmitt trigger gives every RANGE voltage exactly one range. OTA2's tail current TAIL2 is mostly a square-law current of IREF, so that gm2 follows the mobility as gm1·gm3 does and k holds over temperature. One sixteenth of it is a fixed copy of IREF, which narrows its spread over the corners and with it the second harmonic of Io. The cascode levels VL0 and VC stand on VMID through a resistor string, which keeps supply ripple off the OTA inputs and makes VMID the core's signal ground. The core therefore follows VMID: OTA2's compensation returns to M, OTA2's tail is cascoded on the NB line so that IB2 does not move with VMID, and a capacitor on OTA1's diode side feeds VL the current that its gates draw when VMID moves.
+Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-rail, so OTA1 sees Iin·R whatever the impedance of the mid-rail reference. OTA1's other gate takes YB from a twin of the selected resistor that carries no current, so both gates lag M alike when VMID moves. OTA2 is diode-connected through VL and VLFB and turns OTA1's output current into a voltage on VL. OTA3 converts it back into a current, which it returns to M and which the output mirror copies to IOUT. Every OTA output is cascoded. The tail mirror's units feed the OTA1 and OTA3 tails through the TAIL line, and their common drain is held at OTA1's tail node, which the core brings out as T1, so the tails copy IB at the same drain voltage over the whole span. The range pin switches unit devices only, so the core runs at the same operating point in both ranges, and a Schmitt trigger gives every RANGE voltage exactly one range. OTA2's tail current TAIL2 is mostly a square-law current of IREF, so that gm2 follows the mobility as gm1·gm3 does and k holds over temperature. One sixteenth of it is a fixed copy of IREF, which narrows its spread over the corners and with it the second harmonic of Io. The cascode levels VL0 and VC stand on VMID through a resistor string, which keeps supply ripple off the OTA inputs and makes VMID the core's signal ground. The core therefore follows VMID: OTA2's compensation returns to M, OTA2's tail is cascoded on the NB line so that IB2 does not move with VMID, and a capacitor on OTA1's diode side feeds VL the current that its gates draw when VMID moves. The devices that set the offset are sized for the four-quadrant version, which adds two cores' offsets (see below).
 
 | range | RANGE | Iin | IB | full scale (FS) | k |
 |---|---|---|---|---|---|
@@ -27,26 +28,26 @@ Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone with an empty HOME, with the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run signoff/multiplier.toml and signoff/core.toml are SIGNOFF PASS. The five configurations of the blocks that are still schematics are SIGNOFF OPEN, each with one row that the block's own capacitance moves once it is drawn, and signoff/pending lists those five rows and the two parts of the later work.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone with an empty HOME, with the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run signoff/multiplier.toml, signoff/multiplier4q.toml and signoff/core.toml are SIGNOFF PASS. The five configurations of the blocks that are still schematics are SIGNOFF OPEN, each with one row that the block's own capacitance moves once it is drawn, and signoff/pending lists those five rows and the start-up gain trim, which is not built yet.
 
 | row | limit | figure | where | netlist |
 |---|---|---|---|---|
-| nl_high, high-range nonlinearity, 21 × 17 grid | ≤ 1.5 % FS (extracted) | 0.572 % FS | ff_cold | core extracted |
-| nl_low, low-range nonlinearity, 21 × 17 grid | ≤ 2 % FS (extracted) | 0.563 % FS | ff_cold | core extracted |
-| offset, \|mean\| + 3σ at Iin = 0, 30 samples | ≤ 8 % FS | 6.58 % FS | tt, low range | core extracted |
-| offset, the same over 300 samples | ≤ 8 % FS | 6.18 % FS | tt, low range | core extracted, doc/notes/offset.md |
-| ratio, k_low/k_high against 5 | within ±3 % | 0.066 % | ff_hot | core extracted |
-| bandwidth, Io/Iin at mid-scale | ≥ 1 MHz (extracted) | 1.93 MHz | ss_hot, low range | core extracted |
-| stability, OTA2 loop phase margin | ≥ 60° | 68.2° | ff_cold, low range | core extracted |
-| channel_typical, whole channel at tt | ≤ 3 % FS | 0.37 % FS | tt | core extracted |
-| channel, whole channel | ≤ 3 % FS | 0.58 % FS | ff_hot | core extracted |
+| nl_high, high-range nonlinearity, 21 × 17 grid | ≤ 1.5 % FS (extracted) | 0.591 % FS | ff_cold | core extracted |
+| nl_low, low-range nonlinearity, 21 × 17 grid | ≤ 2 % FS (extracted) | 0.582 % FS | ff_cold | core extracted |
+| offset, \|mean\| + 3σ at Iin = 0, 30 samples | ≤ 8 % FS | 3.93 % FS | tt, high range | core extracted |
+| offset, the same over 300 samples | ≤ 8 % FS | 4.70 % FS | tt, low range | core extracted, doc/notes/offset.md |
+| ratio, k_low/k_high against 5 | within ±3 % | 0.063 % | ff_hot | core extracted |
+| bandwidth, Io/Iin at mid-scale | ≥ 1 MHz (extracted) | 1.68 MHz | ss_hot, low range | core extracted |
+| stability, OTA2 loop phase margin | ≥ 60° | 63.8° | ff_cold, high range | core extracted |
+| channel_typical, whole channel at tt | ≤ 3 % FS | 0.45 % FS | tt | core extracted |
+| channel, whole channel | ≤ 3 % FS | 0.64 % FS | ff_hot | core extracted |
 | supply, high range at full scale | ≤ 1.2 mA | 0.771 mA | tt | core extracted |
-| gain (stretch), k over 5000 1/A | 0.8 to 1.2 | 0.997 to 1.012 | ff_hot, ff_cold | core extracted |
-| model, Verilog-A model against the transistors, 21 × 17 high-range grid | ≤ 0.5 % FS | 0.149 % FS | ff_cold | model fitted at each corner on the core extracted |
-| thd (stretch), 50 uA sine on 50 uA at full-scale IB | ≤ -50 dBc | -59.1 dBc | ff_hot | model |
-| core's own configuration, nl_high | ≤ 1.5 % FS | 0.572 % FS, DRC clean, LVS match | ff_cold | core extracted |
+| gain (stretch), k over 5000 1/A | 0.8 to 1.2 | 0.999 to 1.015 | ff_hot, ff_cold | core extracted |
+| model, Verilog-A model against the transistors, 21 × 17 high-range grid | ≤ 0.5 % FS | 0.150 % FS | ff_cold | model fitted at each corner on the core extracted |
+| thd (stretch), 50 uA sine on 50 uA at full-scale IB | ≤ -50 dBc | -58.8 dBc | ff_hot | model |
+| core's own configuration, nl_high | ≤ 1.5 % FS | 0.591 % FS, DRC clean, LVS match | ff_cold | core extracted |
 
-The project adds rows of its own: four on the transconductor from the transfer bench, which sweeps FB in both ranges, two on the range pin from a staircase of RANGE, one on the tail mirror's two loops, one on a closed-loop step of OTA2's loop, one on power-up, two on the fitted model, so that a circuit fault that the model refits still shows, one on the gain over temperature and four on supply ripple, two with VMID held and two with VMID made as VDD/2.
+The project adds rows of its own: four on the transconductor from the transfer bench, which sweeps FB in both ranges, two on the range pin from a staircase of RANGE, one on the tail mirror's two loops, one on a closed-loop step of OTA2's loop, one on power-up, two on the fitted model, so that a circuit fault that the model refits still shows, one on the gain over temperature, four on supply ripple, two with VMID held and two with VMID made as VDD/2, and a stretch row on the range ratio over mismatch.
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -54,33 +55,71 @@ The project adds rows of its own: four on the transconductor from the transfer b
 | ib_clamp, clamp over 100 uA (20 uA low) | ≥ 0 % | 13.0 % | ss_hot |
 | ib_sign, sign of dIB/dFB | ≤ -0.5 | -1 | every corner |
 | fb_span_match, low-range FB span over high-range | 0.9 to 1.1 | 0.981 | ff_hot |
-| range_departure, worst settled Io over the RANGE staircase from the nearer range | ≤ 1 % FS | 0.012 % FS | ss_hot |
+| range_departure, worst settled Io over the RANGE staircase from the nearer range | ≤ 1 % FS | 0.079 % FS | ss_hot |
 | range_idd, largest settled IDD over the staircase | ≤ 1.2 mA | 0.650 mA | ss_cold |
-| servo_stability, phase margin of the tail mirror's follower and drain loops | ≥ 60° | 67.7° | ff_cold, high range |
-| ota2_step, undershoot of VL after a closed-loop current step into VL | ≤ 15 % | 9.2 % | ff_cold, high range |
-| startup, Io after power-up against the operating point | ≤ 0.5 % FS | 0.00001 % FS | ff_cold, high range |
+| servo_stability, phase margin of the tail mirror's follower and drain loops | ≥ 60° | 67.0° | ff_cold, high range |
+| ota2_step, undershoot of VL after a closed-loop current step into VL | ≤ 15 % | 12.8 % | ff_cold, high range |
+| startup, Io after power-up against the operating point | ≤ 0.5 % FS | 0.00001 % FS | ss_hot, high range |
 | model_gain_ratio, low-to-high gain ratio of the fitted model | 4.85 to 5.15 | 4.9991 | ff_hot |
-| model_pole, dominant pole of the fitted model, lower range | ≥ 1 MHz | 1.93 MHz | ss_hot |
-| gain_drift, worst \|k(T)/k(27 °C) − 1\| from -40 to 125 °C, IB at 20, 60 and 100 % | ≤ 3 % | 1.75 % | ff, low range |
-| supply_100k, Io per 100 mV of VDD ripple at 100 kHz, VMID held | ≤ 0.1 % FS | 0.050 % FS | ss_cold, low range |
-| supply_1m, the same at 1 MHz | ≤ 1 % FS | 0.76 % FS | ss_hot, low range |
-| supply_mid_100k, Io per 100 mV of VDD ripple at 100 kHz, VMID made as VDD/2 | ≤ 0.1 % FS | 0.058 % FS | ff_cold, high range |
-| supply_mid_1m, the same at 1 MHz | ≤ 1 % FS | 0.49 % FS | ff_hot, low range |
+| model_pole, dominant pole of the fitted model, lower range | ≥ 1 MHz | 1.68 MHz | ss_hot |
+| gain_drift, worst \|k(T)/k(27 °C) − 1\| from -40 to 125 °C, IB at 20, 60 and 100 % | ≤ 3 % | 1.77 % | ff_cold, low range |
+| supply_100k, Io per 100 mV of VDD ripple at 100 kHz, VMID held | ≤ 0.1 % FS | 0.043 % FS | ss_cold, low range |
+| supply_1m, the same at 1 MHz | ≤ 1 % FS | 0.86 % FS | ss_hot, low range |
+| supply_mid_100k, Io per 100 mV of VDD ripple at 100 kHz, VMID made as VDD/2 | ≤ 0.1 % FS | 0.050 % FS | ss_cold, low range |
+| supply_mid_1m, the same at 1 MHz | ≤ 1 % FS | 0.97 % FS | ff_hot, low range |
+| ratio_mismatch (stretch), k_low/k_high against 5, \|mean\| + 3σ over 30 samples | within ±3 % | 8.57 %, missed | tt |
 
 The stability bench reads OTA2's margin as the distance of the phase from ±180° at unity gain, and refuses a loop gain that turns clockwise around -1 (doc/notes/ota2-phase-margin.md).
 
-The THD figure comes from the model, not from a transient of the transistors. The THD bench also reads the transistors' DC curve at full-scale IB along the same sine. That quasi-static THD is -60.3 to -77.9 dBc over the corners, nearly all of it second harmonic, and the model stays within 3.5 dB of it at every corner (doc/notes/hd2.md, doc/notes/model-terms.md).
-k holds over temperature, because OTA2's tail current follows the mobility. The gain_drift row sweeps -40 to 125 °C inside one run at each corner's process, supply and passives and reads at most 1.75 % from k at 27 °C (doc/notes/gain-drift.md). Supply ripple on VDD moves Io by at most 0.050 % FS per 100 mV at 100 kHz and 0.76 % FS at 1 MHz with VMID held, and by 0.058 and 0.49 % FS with VMID made as VDD/2 (doc/notes/supply-ripple.md, doc/notes/vmid-ripple.md). No deck of any configuration reaches ngspice's transient operating point at any corner in either range, and the command benches fail if one does (doc/notes/op-convergence.md). The plots below are from the same run, core extracted.
+The THD figure comes from the model, not from a transient of the transistors. The THD bench also reads the transistors' DC curve at full-scale IB along the same sine. That quasi-static THD is -60.0 to -75.9 dBc over the corners, nearly all of it second harmonic, and the model stays within 4.4 dB of it at every corner (doc/notes/hd2.md, doc/notes/model-terms.md).
+k holds over temperature, because OTA2's tail current follows the mobility. The gain_drift row sweeps -40 to 125 °C inside one run at each corner's process, supply and passives and reads at most 1.77 % from k at 27 °C (doc/notes/gain-drift.md). Supply ripple on VDD moves Io by at most 0.043 % FS per 100 mV at 100 kHz and 0.86 % FS at 1 MHz with VMID held, and by 0.050 and 0.97 % FS with VMID made as VDD/2 (doc/notes/supply-ripple.md, doc/notes/vmid-ripple.md, doc/notes/ota1-twin.md). The margins at 1 MHz are thin, 14 and 3 % of the limits, because the offset-setting devices grew for the four-quadrant version. No deck of any configuration reaches ngspice's transient operating point at any corner in either range, and the command benches fail if one does (doc/notes/op-convergence.md). The plots below are from the same run, core extracted.
 
 ![k against temperature](doc/plots/drift.png)
 
 ![Io per 100 mV of ripple on VDD, on VMID, and on VDD with VMID as VDD/2, against frequency](doc/plots/ripple.png)
 
-The drawn core is 192.74 × 142.40 um, 27446 um² (core.area_um2 of `signoff run signoff/core.toml`). Its floorplan is in doc/notes/core-layout.md.
+The drawn core is 228.12 × 163.84 um, 37375 um² (core.area_um2 of `signoff run signoff/core.toml`). Its floorplan is in doc/notes/core-layout.md.
 
 ![Layout of the core](doc/plots/core_layout.png)
 
 The row benches were also run at nine crossing corners outside CI (`make crossings`, doc/notes/crossings.md). Every row holds there, and the untrimmed gain stays within 0.953 to 1.036 of nominal.
+
+## Four-quadrant version
+
+circuits/multiplier4q.sp is the four-quadrant version, for a bridgeless or totem-pole PFC that senses the line unrectified, and for power metering. It has the same pins and delivers Io = k·Iin·(IBP − IBN) with Iin signed. It is built from the same leaf blocks: one bias block, so one trigger selects the range of both conveyors, two transconductors, the second with FB and VREF swapped, one input network whose Y and YB drive both cores, and two tail mirrors, cores and output mirrors, the second output mirror with GA and GB swapped so that it sinks what the first sources.
+
+```
+ FB ──┬─►┌────────────────┐ IBP ┌─────────────┐ ┌──────┐ GA, GB ┌───────────────┐
+ VREF ┼─►│ transconductor │────►│ tail_mirror │►│ core │───────►│ output_mirror │──┐
+      │  └────────────────┘     └─────────────┘ └──────┘        └───────────────┘  ├──► IOUT
+      │  ┌────────────────┐ IBN ┌─────────────┐ ┌──────┐ GB, GA ┌───────────────┐  │
+      └─►│ transconductor │────►│ tail_mirror │►│ core │───────►│ output_mirror │──┘
+  (FB and VREF swapped)         └─────────────┘ └──────┘        └───────────────┘
+ IIN ─►┌───────────────┐ Y and YB to both OTA1 pairs, M = VMID to both cores
+       │ input_network │
+       └───────────────┘      one bias block: every bias line and RH, RL to both conveyors
+```
+
+IBP = I_mid + B·(i_REF − i_FB) and IBN = I_mid − B·(i_REF − i_FB), so their sum does not move with FB. The transconductor's own I_mid is 64.4 to 64.8 uA at FB = VREF, and with each IB within 20 to 100 uA, IBP − IBN spans ±70 uA. Full scale is therefore FS4 = 35 uA in the high range and 7 uA in the low range, and the version's rows are in % FS4. Each core runs at the one-quadrant operating point. The figures below come from signoff/multiplier4q.toml in the same run, with both cores extracted (doc/notes/four-quadrant.md).
+
+| row | limit | figure | where |
+|---|---|---|---|
+| nl4q, deviation from the best-fit k·Iin·(IBP − IBN), 21 × 17 signed grid | ≤ 1.5 % FS4 | 0.449 % FS4 | ss_cold, low range |
+| quadrants, sign of Io at the four corners of the grid | all four right | 4 of 4 | every corner |
+| feedthrough_x, largest change of Io over Iin at IBP = IBN | ≤ 0.5 % FS4 | 0.012 % FS4 | ff_hot, high range |
+| feedthrough_y, largest change of Io over IBP − IBN at Iin = 0 | ≤ 0.5 % FS4 | 0.152 % FS4 | ff_hot, high range |
+| offset4q, \|mean\| + 3σ at Iin = 0 and IBP = IBN, 30 samples | ≤ 8 % FS4 | 5.14 % FS4 | tt, low range |
+| offset4q, the same over 300 samples (outside CI) | ≤ 8 % FS4 | OFFSET4Q300 % FS4 | tt, OFFSET4Q300RANGE range |
+| bandwidth4q, Io/Iin at Iin = +50 uA, IBP − IBN = +35 uA (1/5 low) | ≥ 1 MHz | 1.96 MHz | ss_hot, low range |
+| supply4q, at full-scale Iin and IBP | ≤ 2.4 mA | 1.146 mA | tt |
+| range_departure4q, settled Io over a RANGE staircase | ≤ 1 % FS4 | 0.0031 % FS4 | ss_hot |
+| model4q, Verilog-A model against the transistors on the nl4q grid | ≤ 0.5 % FS4 | 0.053 % FS4 | ff_hot |
+| feedthrough_x_mismatch (stretch), 3σ over 30 samples | within ±2 % FS4 | 4.36 % FS4, missed | tt, low range |
+| feedthrough_y_mismatch (stretch), 3σ over 30 samples | within ±2 % FS4 | 2.82 % FS4, missed | tt, high range |
+
+Under mismatch the two cores' gains and offsets differ, and the feedthroughs miss their stretch window of 2 % FS4. Two cores add their offsets in quadrature, so the devices that set the offset grew for this version (doc/notes/offset.md). The planted fault leaves the second output mirror unswapped, and the quadrants row catches it.
+
+![Io against signed Iin at five levels of IBP − IBN, both ranges](doc/plots/four_quadrant.png)
 
 ## Pins
 
@@ -97,7 +136,7 @@ The row benches were also run at nine crossing corners outside CI (`make crossin
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the build machine (`signoff help`). It runs the benches of signoff/multiplier.toml at every corner and holds each figure to the locked rows of signoff/multiplier.limits.toml. signoff/core.toml, of kind analog, runs DRC and LVS on the drawn core and holds the linearity of its extraction to signoff/core.limits.toml. Each block that is still a schematic has a configuration of kind analog of its own (signoff/bias.toml, transconductor.toml, tail_mirror.toml, input_network.toml and output_mirror.toml), with the one locked row that its capacitance moves once it is drawn. Until then that row runs on the schematic and fails as not drawn, and it stands in signoff/pending. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make check` prints at the end.
+The project needs `signoff`, the sign-off tool installed on the build machine (`signoff help`). It runs the benches of signoff/multiplier.toml at every corner and holds each figure to the locked rows of signoff/multiplier.limits.toml. signoff/multiplier4q.toml, of the same kind, holds the four-quadrant version to rows of its own, which are not locked. signoff/core.toml, of kind analog, runs DRC and LVS on the drawn core and holds the linearity of its extraction to signoff/core.limits.toml. Each block that is still a schematic has a configuration of kind analog of its own (signoff/bias.toml, transconductor.toml, tail_mirror.toml, input_network.toml and output_mirror.toml), with the one locked row that its capacitance moves once it is drawn. Until then that row runs on the schematic and fails as not drawn, and it stands in signoff/pending. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make check` prints at the end.
 
 The models are Verilog-A, and `make model` compiles them with OpenVAF (`openvaf`, installed on the build machine) into build/model. The conveyor's model, build/model/multiplier.osdi, is loaded by the [spice] section of signoff/multiplier.toml, and the four-quadrant version's, build/model/multiplier4q.osdi, by that of signoff/multiplier4q.toml.
 
@@ -108,7 +147,7 @@ export PDK_ROOT=/opt/pdk
 python3 -m pip install pytest numpy klayout
 ```
 
-Then `make check` compiles the model, runs the tests, draws the core with KLayout, runs `signoff run` whole on each configuration in signoff/ (the multiplier, the drawn core and the five undrawn blocks), and prints signoff/pending. The whole of `.ci/run` took 9 minutes 17 seconds on 8 cores.
+Then `make check` compiles the models, runs the tests, draws the core with KLayout, runs `signoff run` whole on each configuration in signoff/ (the multiplier, its four-quadrant version, the drawn core and the five undrawn blocks), and prints signoff/pending. The whole of `.ci/run` took 9 minutes 17 seconds on 8 cores.
 
 | target | what it does |
 |---|---|
@@ -118,11 +157,12 @@ Then `make check` compiles the model, runs the tests, draws the core with KLayou
 | `make check` | tests, the layout, every configuration, then the open items |
 | `make op` | Vds - Vdsat of every tail, cascode, follower and OTA2 tail source at the 115 uA clamp, five corners, both ranges |
 | `make tail-ratio` | OTA1's tail current against the tail mirror's units over the IB span, five corners |
+| `make offset-budget RUN=folder` | the offset's sigma by device group, from one sample folder of a schematic offset or offset4q run |
 | `make thd-stages` | the second harmonic that each conveyor stage adds along the THD bench's sine, and with OTA2's tail current forced, five corners |
 | `make layout-rules` | latch-up distance and wide-line spacing of the drawn core, measured by scripts/layout_rules.py |
 | `make crossings` | the row and block benches at the nine crossing corners, outside CI |
 | `make gm-law` | gm/√Id of the OTA1 and OTA3 pairs and the grid-fit metric, five corners |
-| `make plots` | redraws the datasheet's curves in doc/plots/ from the last `make check` (needs matplotlib) |
+| `make plots` | redraws the datasheet's curves in doc/plots/ from the last `make check`, or from RUN= and RUN4Q= spec folders (needs matplotlib) |
 
 While you design, run one bench at one corner, for example `signoff sim signoff/multiplier.toml linearity --corner ss_hot`.
 
@@ -130,7 +170,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 | folder | contents |
 |---|---|
-| circuits/ | one block a file, hand-written SPICE subcircuits |
+| circuits/ | one block a file, hand-written SPICE subcircuits, and the conveyor and multiplier of each version |
 | layout/ | the klayout.db script that draws the core |
 | model/ | the Verilog-A models of the conveyor and of the four-quadrant version |
 | benches/ | the decks and command benches of the rows, and in benches/blocks/ a bench for each block |

@@ -1,6 +1,6 @@
 # zamar-mult current-reference multiplier
 
-zamar-mult is the current-reference multiplier of a boost PFC controller, built in IHP SG13G2 with sg13_hv devices for a 3.0 to 3.6 V supply from -40 to 125 °C. It delivers Io = k·Iin·IB from the IOUT pin into a next stage held at 1.5 V. Iin is the rectified-line sense current at the IIN pin. IB is set by the FB pin against VREF through a transconductor with a negative slope, so a high FB lowers Io. The RANGE pin selects one of two ranges. Every current at the pins scales by 1/5 in the low range, while the core keeps one operating point. The product is formed by an electronically tunable second-generation current conveyor with three OTAs, and a Verilog-A model of the conveyor is delivered with it.
+zamar-mult is the current-reference multiplier of a boost PFC controller, built in IHP SG13G2 with sg13_hv devices for a 3.0 to 3.6 V supply from -40 to 125 °C. It delivers Io = k·Iin·IB from the IOUT pin into a next stage held at 1.5 V. Iin is the rectified-line sense current at the IIN pin. IB is set by the FB pin against VREF through a transconductor with a negative slope, so a high FB lowers Io. The RANGE pin selects one of two ranges. Every current at the pins scales by 1/5 in the low range, while the core keeps one operating point. The product is formed by an electronically tunable second-generation current conveyor with three OTAs, and a Verilog-A model of the conveyor is delivered with it. A four-quadrant version built from two conveyors multiplies a signed Iin by IBP − IBN, and has its own model.
 
 All figures here were simulated in ngspice with the kit's PSP models. The three-OTA core is drawn and extracted (capacitance only), and every other block is simulated as its schematic, with junction areas computed by the models and estimated wire loads. Unless a row says otherwise, the figures come from one run of `.ci/run` (`make check`, which runs `signoff run signoff/multiplier.toml`) on a clean clone with an empty HOME. In that run signoff/multiplier.toml and signoff/core.toml are SIGNOFF PASS, and the five configurations of the undrawn blocks are SIGNOFF OPEN, each with only its block's not-drawn row in signoff/pending. A figure marked model comes from the Verilog-A model, fitted at the same corner in the same run.
 
@@ -84,7 +84,7 @@ Min and max are taken over the five corners, and typ is the tt figure. The netli
 
 The nonlinearity is the worst deviation of Io from the least-squares k·Iin·IB over a 21 × 17 grid of Iin and IB (5 % steps), in % of the range's FS, with Iin, IB and Io taken as the currents measured at the pins. The whole-channel error is the same figure on a 1 ms transient with Iin a full-wave rectified 5 kHz sine of 100 uA peak and FB driven so that IB is a 1 kHz triangle from 20 to 100 uA. For the THD rows, min is the best figure and max the worst.
 
-The offset rows are untrimmed. One run of 300 samples at tt (`signoff sim signoff/multiplier.toml offset --corner tt --samples 300 --at high_range=1,0`, core extracted) gave |mean| + 3σ of 5.88 % FS in the high range and 6.18 % FS in the low range (doc/notes/offset.md).
+The offset rows are untrimmed. One run of 300 samples at tt (`signoff sim signoff/multiplier.toml offset --corner tt --samples 300 --at high_range=1,0`, core extracted) gave |mean| + 3σ of 4.45 % FS in the high range and 4.70 % FS in the low range (doc/notes/offset.md).
 
 ## Gain over temperature
 
@@ -164,6 +164,51 @@ The IIN net's own capacitance is yours. Its pad, protection and wiring capacitan
 ## Range pin
 
 RANGE passes through a Schmitt trigger, so every pin voltage selects exactly one range. The staircase bench steps RANGE through its 1 kohm from 0 to VDD and back. RH switches on the way up at 65.6 to 68.7 % of VDD and on the way down at 31.3 to 34.4 % of VDD over the five corners (schematic of the bias block, doc/notes/range-pin.md). Over the staircase the settled Io stays within 0.012 % FS of the nearer range's own reading, and the supply current stays at or under 0.650 mA. Hold RANGE at a rail in operation, because between the thresholds the trigger draws 5 to 20 uA more.
+
+## Four-quadrant version
+
+circuits/multiplier4q.sp delivers Io = k·Iin·(IBP − IBN) with Iin signed, for a PFC stage that senses the AC line unrectified or for power metering. It is built from the same leaf blocks as the multiplier: one bias block, so one Schmitt trigger selects the range of both conveyors, two transconductors, the second with FB and VREF swapped, one input network whose Y and YB drive both cores, and two tail mirrors, cores and output mirrors. The second output mirror takes GB on its A side, so it sinks k·Iin·IBN while the first sources k·Iin·IBP. Its pins are those of the multiplier.
+
+| pin | use in this version |
+|---|---|
+| IIN | signed sense current, -100 to 100 uA (high) or -20 to 20 uA (low), returned to VMID |
+| FB, VREF | FB under VREF makes IBP larger than IBN and a positive product, FB over VREF a negative one |
+| IOUT | sources or sinks Io into the next stage |
+| VDD, VSS, VMID, IREF, RANGE | as for the multiplier |
+
+IBP = I_mid + B·(i_REF − i_FB) and IBN = I_mid − B·(i_REF − i_FB). At FB = VREF each is 64.4 to 64.8 uA (12.9 uA low), so with each IB within its one-quadrant span IBP − IBN spans ±70 uA (±14 uA low).
+
+| quantity | high range | low range |
+|---|---|---|
+| Iin | -100 to 100 uA | -20 to 20 uA |
+| IBP − IBN | -70 to 70 uA | -14 to 14 uA |
+| full scale FS4, Io at full-scale Iin and IBP − IBN | 35 uA | 7 uA |
+| nominal k | 5000 1/A | 25000 1/A |
+
+The rows below come from signoff/multiplier4q.toml in the same run, with both cores extracted and the other blocks as schematics. The grid benches drive the conveyor pair with bench sources about I_mid, IBP = I_mid + d and IBN = I_mid − d, each through 10 Mohm, and the supply and range benches drive the whole version from its pins. The feedthroughs are the largest change of Io along a line of the grid from its reading where the other input is zero. Min and max are over the five corners, and typ is tt.
+
+| quantity | range | min | typ | max | unit | limit | netlist |
+|---|---|---|---|---|---|---|---|
+| nonlinearity, 21 × 17 signed grid | high | 0.364 | 0.364 | 0.441 | % FS4 | ≤ 1.5 | cores extracted |
+| the same | low | 0.309 | 0.363 | 0.449 | % FS4 | ≤ 1.5 | cores extracted |
+| corners of the grid with the sign of k·Iin·(IBP − IBN) | both | 4 | 4 | 4 | of 4 | all four | cores extracted |
+| feedthrough of Iin at IBP = IBN | high | 0.0001 | 0.0013 | 0.012 | % FS4 | ≤ 0.5 | cores extracted |
+| the same | low | 0.0001 | 0.0013 | 0.012 | % FS4 | ≤ 0.5 | cores extracted |
+| feedthrough of IBP − IBN at Iin = 0 | high | 0.003 | 0.036 | 0.153 | % FS4 | ≤ 0.5 | cores extracted |
+| the same | low | 0.002 | 0.035 | 0.150 | % FS4 | ≤ 0.5 | cores extracted |
+| output at Iin = 0 and IBP = IBN, mean of 30 samples ± 3σ | high | -4.81 | | 4.63 | % FS4 | within ±8 | cores extracted, tt |
+| the same | low | -5.14 | | 4.97 | % FS4 | within ±8 | cores extracted, tt |
+| Io/Iin bandwidth at Iin = +50 uA and IBP − IBN = +35 uA | high | 2.44 | 3.35 | 4.11 | MHz | ≥ 1 | cores extracted |
+| the same at +10 uA and +7 uA | low | 1.96 | 2.60 | 3.13 | MHz | ≥ 1 | cores extracted |
+| supply current at Iin = 100 uA and IBP = 100 uA, tt | high | | 1.146 | | mA | ≤ 2.4 | cores extracted |
+| settled Io over a RANGE staircase, from the nearer range | both | 0.0014 | 0.0023 | 0.0031 | % FS4 | ≤ 1 | cores extracted |
+| model against the transistors, 21 × 17 signed grid, worse range | both | 0.010 | 0.018 | 0.053 | % FS4 | ≤ 0.5 | model, cores extracted |
+
+Under mismatch the two cores differ, and the feedthroughs grow. Over the 30 samples at tt, mean ± 3σ of the Iin feedthrough is -3.08 to 2.82 % FS4 in the high range and -4.31 to 4.35 % FS4 in the low range, and that of the IBP − IBN feedthrough -2.82 to 2.28 and -2.70 to 2.53 % FS4. Their stretch window of ±2 % FS4 is missed. The offset over 300 samples is in doc/notes/offset.md.
+
+model/multiplier4q.va is the version's Verilog-A model, which `make model` compiles into build/model/multiplier4q.osdi. One input resistor per range runs from iin to vmid, ibp and ibn are pins like the conveyor model's ib, and each range writes Io = f(Iin, IBP) − f(Iin, IBN) with f = k·Iin·IB·(1 + px·x + pxx·x² + pyy·y²) + a·y + b·√y, x = Iin/Iin,FS and y = IB/IB,FS, behind a single pole. The two cores share k and the polynomial terms, and each has its own offset terms. The model4q bench fits it at each corner on an 11 × 5 signed grid and compares it on the 21 × 17 grid (doc/notes/model-terms.md). It is fitted along IBP + IBN = 2·I_mid, which the transconductors hold.
+
+![Io against signed Iin at five levels of IBP − IBN, both ranges, tt](plots/four_quadrant.png)
 
 ## Model
 
