@@ -59,7 +59,7 @@ The project adds rows of its own: four on the transconductor from the transfer b
 | range_idd, largest settled IDD over the staircase | ≤ 1.2 mA | 0.650 mA | ss_cold |
 | servo_stability, phase margin of the tail mirror's follower and drain loops | ≥ 60° | 67.0° | ff_cold, high range |
 | ota2_step, undershoot of VL after a closed-loop current step into VL | ≤ 15 % | 12.8 % | ff_cold, high range |
-| startup, Io after power-up against the operating point | ≤ 0.5 % FS | 0.00001 % FS | ss_hot, high range |
+| startup, Io after power-up against the operating point | ≤ 0.5 % FS | 0.00001 % FS | ss_cold, high range |
 | model_gain_ratio, low-to-high gain ratio of the fitted model | 4.85 to 5.15 | 4.9991 | ff_hot |
 | model_pole, dominant pole of the fitted model, lower range | ≥ 1 MHz | 1.68 MHz | ss_hot |
 | gain_drift, worst \|k(T)/k(27 °C) − 1\| from -40 to 125 °C, IB at 20, 60 and 100 % | ≤ 3 % | 1.77 % | ff_cold, low range |
@@ -107,9 +107,9 @@ IBP = I_mid + B·(i_REF − i_FB) and IBN = I_mid − B·(i_REF − i_FB), so th
 | nl4q, deviation from the best-fit k·Iin·(IBP − IBN), 21 × 17 signed grid | ≤ 1.5 % FS4 | 0.449 % FS4 | ss_cold, low range |
 | quadrants, sign of Io at the four corners of the grid | all four right | 4 of 4 | every corner |
 | feedthrough_x, largest change of Io over Iin at IBP = IBN | ≤ 0.5 % FS4 | 0.012 % FS4 | ff_hot, high range |
-| feedthrough_y, largest change of Io over IBP − IBN at Iin = 0 | ≤ 0.5 % FS4 | 0.152 % FS4 | ff_hot, high range |
+| feedthrough_y, largest change of Io over IBP − IBN at Iin = 0 | ≤ 0.5 % FS4 | 0.153 % FS4 | ff_hot, high range |
 | offset4q, \|mean\| + 3σ at Iin = 0 and IBP = IBN, 30 samples | ≤ 8 % FS4 | 5.14 % FS4 | tt, low range |
-| offset4q, the same over 300 samples (outside CI) | ≤ 8 % FS4 | OFFSET4Q300 % FS4 | tt, OFFSET4Q300RANGE range |
+| offset4q, the same over 300 samples (outside CI) | ≤ 8 % FS4 | 7.11 % FS4 | tt, low range |
 | bandwidth4q, Io/Iin at Iin = +50 uA, IBP − IBN = +35 uA (1/5 low) | ≥ 1 MHz | 1.96 MHz | ss_hot, low range |
 | supply4q, at full-scale Iin and IBP | ≤ 2.4 mA | 1.146 mA | tt |
 | range_departure4q, settled Io over a RANGE staircase | ≤ 1 % FS4 | 0.0031 % FS4 | ss_hot |
@@ -117,7 +117,7 @@ IBP = I_mid + B·(i_REF − i_FB) and IBN = I_mid − B·(i_REF − i_FB), so th
 | feedthrough_x_mismatch (stretch), 3σ over 30 samples | within ±2 % FS4 | 4.36 % FS4, missed | tt, low range |
 | feedthrough_y_mismatch (stretch), 3σ over 30 samples | within ±2 % FS4 | 2.82 % FS4, missed | tt, high range |
 
-Under mismatch the two cores' gains and offsets differ, and the feedthroughs miss their stretch window of 2 % FS4. Two cores add their offsets in quadrature, so the devices that set the offset grew for this version (doc/notes/offset.md). The planted fault leaves the second output mirror unswapped, and the quadrants row catches it.
+Under mismatch the two cores' gains and offsets differ, and the feedthroughs miss their stretch window of 2 % FS4. Two cores add their offsets in quadrature, so the devices that set the offset grew for this version (doc/notes/offset.md). Over 300 samples the offset meets its limit of 8 % FS4 in both ranges but misses the design target of 6.5 % FS4, by 0.10 (high) and 0.61 (low) % FS4, because growing the devices further broke the one-quadrant rows on supply ripple and bandwidth. The planted fault leaves the second output mirror unswapped, and the quadrants row catches it.
 
 ![Io against signed Iin at five levels of IBP − IBN, both ranges](doc/plots/four_quadrant.png)
 

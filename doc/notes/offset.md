@@ -70,5 +70,7 @@ The extracted core draws mismatch for each finger, which averages within a devic
 | netlist | range | mean (% FS4) | sigma (% FS4) | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|---|
 | one-quadrant devices, core extracted, 30 samples | low | 0.09 | 3.06 | -9.09 | 9.27 |
-| four-quadrant sizes, core extracted | high | FQ_HIGH |
-| four-quadrant sizes, core extracted | low | FQ_LOW |
+| four-quadrant sizes, core extracted | high | 0.08 | 2.17 | -6.44 | 6.60 |
+| four-quadrant sizes, core extracted | low | 0.08 | 2.34 | -6.95 | 7.11 |
+
+None of the 600 runs reached ngspice's transient operating point. Both ranges meet the row's limit of 8 % FS4, and both miss the design target of 6.5 % FS4, by 0.10 % FS4 in the high range and 0.61 % FS4 in the low range. The 30-sample figures of `make check` read 1.8 to 2.0 % FS4 lower, which is about two scatters of a 30-sample estimate. The same run gives the feedthroughs over 300 samples, mean ± 3σ of -3.18 to 3.08 % FS4 (Iin, high range), -4.67 to 4.55 (Iin, low), -2.85 to 2.71 (IBP − IBN, high) and -3.03 to 2.94 (IBP − IBN, low), all over their stretch window of ±2 % FS4. Meeting the target would take OTA1's load, OTA3's pair or OTA2's load larger still, and each of those moved a one-quadrant row on ripple or bandwidth past its limit in the table above.
