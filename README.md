@@ -82,7 +82,7 @@ The drawn core is 228.12 × 163.84 um, 37375 um² (core.area_um2 of `signoff run
 
 ![Layout of the core](doc/plots/core_layout.png)
 
-The row benches were also run at nine crossing corners outside CI (`make crossings`, doc/notes/crossings.md). Every row holds there, and the untrimmed gain stays within 0.953 to 1.036 of nominal.
+The row benches were also run at nine crossing corners outside CI (`make crossings`, doc/notes/crossings.md). Every locked row holds there, and the untrimmed gain stays within 0.975 to 1.035 of nominal. Two of the project's own rows miss at one crossing each since the four-quadrant sizes: ota2_step reads 16.2 % (limit 15) at ff_3v6_cold_wcs and supply_mid_1m 1.40 % FS (limit 1) at ss_3v0_hot_bcs. Both stand in signoff/pending, and gain_drift reads 2.97 % (limit 3) at ss_3v0_hot_bcs.
 
 ## Four-quadrant version
 
