@@ -2,7 +2,7 @@
 
 zamar-mult is the current-reference multiplier of a boost PFC controller, built in IHP SG13G2 with sg13_hv devices for a 3.0 to 3.6 V supply from -40 to 125 °C. It delivers Io = k·Iin·IB from the IOUT pin into a next stage held at 1.5 V. Iin is the rectified-line sense current at the IIN pin. IB is set by the FB pin against VREF through a transconductor with a negative slope, so a high FB lowers Io. The RANGE pin selects one of two ranges. Every current at the pins scales by 1/5 in the low range, while the core keeps one operating point. The product is formed by an electronically tunable second-generation current conveyor with three OTAs, and a Verilog-A model of the conveyor is delivered with it. A four-quadrant version built from two conveyors multiplies a signed Iin by IBP − IBN, and has its own model.
 
-All figures here were simulated in ngspice with the kit's PSP models. The three-OTA core is drawn and extracted (capacitance only), and every other block is simulated as its schematic, with junction areas computed by the models and estimated wire loads. Unless a row says otherwise, the figures come from one run of `.ci/run` (`make check`, which runs `signoff run signoff/multiplier.toml`) on a clean clone with an empty HOME. In that run signoff/multiplier.toml and signoff/core.toml are SIGNOFF PASS, and the five configurations of the undrawn blocks are SIGNOFF OPEN, each with only its block's not-drawn row in signoff/pending. A figure marked model comes from the Verilog-A model, fitted at the same corner in the same run.
+All figures here were simulated in ngspice with the kit's PSP models. The three-OTA core is drawn and extracted (capacitance only), and every other block is simulated as its schematic, with junction areas computed by the models and estimated wire loads. Unless a row says otherwise, the figures come from one run of `make check`, which runs `signoff run` on every configuration in signoff/. In that run signoff/multiplier.toml, signoff/multiplier4q.toml and signoff/core.toml are SIGNOFF PASS, and the five configurations of the undrawn blocks are SIGNOFF OPEN, each with only its block's not-drawn row in signoff/pending. A figure marked model comes from the Verilog-A model, fitted at the same corner in the same run.
 
 ## Pins
 
@@ -47,42 +47,43 @@ Min and max are taken over the five corners, and typ is the tt figure. The netli
 
 | quantity | range | min | typ | max | unit | limit | netlist |
 |---|---|---|---|---|---|---|---|
-| nonlinearity, 21 × 17 grid | high | 0.237 | 0.237 | 0.572 | % FS | ≤ 1.5 | core extracted |
-| nonlinearity, 21 × 17 grid | low | 0.264 | 0.264 | 0.563 | % FS | ≤ 2 | core extracted |
-| gain k over nominal | high | 0.997 | 1.008 | 1.012 | | 0.8 to 1.2 (stretch) | core extracted |
-| gain k over nominal | low | 0.998 | 1.008 | 1.012 | | | core extracted |
-| k_low/k_high against 5 | both | -0.016 | -0.006 | 0.066 | % | within ±3 | core extracted |
-| output at Iin = 0 and full-scale IB, mean of 30 samples ± 3σ | high | -6.24 | | 6.39 | % FS | within ±8 | core extracted, tt |
-| the same | low | -6.11 | | 6.58 | % FS | within ±8 | core extracted, tt |
-| Io/Iin bandwidth at mid-scale Iin and IB | high | 2.12 | 2.70 | 3.18 | MHz | ≥ 1 | core extracted |
-| Io/Iin bandwidth at mid-scale Iin and IB | low | 1.93 | 2.43 | 2.84 | MHz | ≥ 1 | core extracted |
-| OTA2 loop phase margin | high | 68.3 | 71.3 | 74.5 | deg | ≥ 60 | core extracted |
-| OTA2 loop phase margin | low | 68.2 | 71.2 | 74.4 | deg | ≥ 60 | core extracted |
-| OTA2 loop, undershoot of a closed-loop step into VL | high | 2.5 | 6.1 | 9.2 | % | ≤ 15 | core extracted |
-| the same | low | 2.5 | 6.1 | 9.1 | % | ≤ 15 | core extracted |
-| tail mirror loops, phase margin, worse loop and IB end | high | 67.7 | 69.1 | 69.9 | deg | ≥ 60 | core extracted |
-| tail mirror loops, phase margin, worse loop and IB end | low | 81.1 | 87.0 | 87.9 | deg | ≥ 60 | core extracted |
-| whole-channel error | high | 0.320 | 0.374 | 0.579 | % FS | ≤ 3 | core extracted |
+| nonlinearity, 21 × 17 grid | high | 0.226 | 0.226 | 0.591 | % FS | ≤ 1.5 | core extracted |
+| nonlinearity, 21 × 17 grid | low | 0.251 | 0.251 | 0.582 | % FS | ≤ 2 | core extracted |
+| gain k over nominal | high | 0.999 | 1.009 | 1.015 | | 0.8 to 1.2 (stretch) | core extracted |
+| gain k over nominal | low | 1.000 | 1.009 | 1.015 | | | core extracted |
+| k_low/k_high against 5 | both | -0.017 | -0.007 | 0.063 | % | within ±3 | core extracted |
+| k_low/k_high against 5, mean of 30 samples ± 3σ | both | -8.07 | | 8.57 | % | within ±3 (stretch), missed | core extracted, tt |
+| output at Iin = 0 and full-scale IB, mean of 30 samples ± 3σ | high | -3.93 | | 3.66 | % FS | within ±8 | core extracted, tt |
+| the same | low | -3.44 | | 2.97 | % FS | within ±8 | core extracted, tt |
+| Io/Iin bandwidth at mid-scale Iin and IB | high | 1.91 | 2.47 | 2.94 | MHz | ≥ 1 | core extracted |
+| Io/Iin bandwidth at mid-scale Iin and IB | low | 1.68 | 2.14 | 2.52 | MHz | ≥ 1 | core extracted |
+| OTA2 loop phase margin | high | 63.8 | 67.4 | 71.2 | deg | ≥ 60 | core extracted |
+| OTA2 loop phase margin | low | 64.0 | 67.5 | 71.2 | deg | ≥ 60 | core extracted |
+| OTA2 loop, undershoot of a closed-loop step into VL | high | 2.8 | 8.1 | 12.8 | % | ≤ 15 | core extracted |
+| the same | low | 2.8 | 7.9 | 12.4 | % | ≤ 15 | core extracted |
+| tail mirror loops, phase margin, worse loop and IB end | high | 66.9 | 68.3 | 69.2 | deg | ≥ 60 | core extracted |
+| tail mirror loops, phase margin, worse loop and IB end | low | 81.3 | 87.0 | 87.9 | deg | ≥ 60 | core extracted |
+| whole-channel error | high | 0.371 | 0.447 | 0.644 | % FS | ≤ 3 | core extracted |
 | supply current at full-scale Iin and IB, tt | high | | 0.771 | | mA | ≤ 1.2 | core extracted |
-| supply ripple to Io at 100 kHz, per 100 mV on VDD, VMID held | high | 0.025 | 0.028 | 0.037 | % FS | ≤ 0.1 | core extracted |
-| the same | low | 0.037 | 0.041 | 0.050 | % FS | ≤ 0.1 | core extracted |
-| supply ripple to Io at 1 MHz, per 100 mV on VDD, VMID held | high | 0.056 | 0.091 | 0.141 | % FS | ≤ 1 | core extracted |
-| the same | low | 0.572 | 0.604 | 0.758 | % FS | ≤ 1 | core extracted |
-| supply ripple to Io at 100 kHz, per 100 mV on VDD, VMID made as VDD/2 | high | 0.009 | 0.033 | 0.058 | % FS | ≤ 0.1 | core extracted |
-| the same | low | 0.016 | 0.029 | 0.047 | % FS | ≤ 0.1 | core extracted |
-| supply ripple to Io at 1 MHz, per 100 mV on VDD, VMID made as VDD/2 | high | 0.357 | 0.357 | 0.464 | % FS | ≤ 1 | core extracted |
-| the same | low | 0.204 | 0.267 | 0.486 | % FS | ≤ 1 | core extracted |
-| Io 190 us after power-up, against the operating point | high | 2·10⁻⁶ | 6·10⁻⁶ | 8·10⁻⁶ | % FS | ≤ 0.5 | core extracted |
-| the same | low | 8·10⁻⁸ | 8·10⁻⁸ | 3·10⁻⁶ | % FS | ≤ 0.5 | core extracted |
-| model against the transistors, 21 × 17 grid | high | 0.122 | 0.144 | 0.149 | % FS | ≤ 0.5 | model, core extracted |
-| model against the transistors, 21 × 17 grid | low | 0.130 | 0.149 | 0.154 | % FS | | model, core extracted |
-| model's low-to-high gain ratio | both | 4.9991 | 4.9998 | 4.9998 | | 4.85 to 5.15 | model |
-| model's dominant pole | high | 2.12 | 2.70 | 3.18 | MHz | ≥ 1 | model |
-| model's dominant pole | low | 1.93 | 2.43 | 2.84 | MHz | ≥ 1 | model |
-| THD of Io, 50 uA sine on 50 uA at full-scale IB | high | -78.0 | -78.0 | -59.1 | dBc | ≤ -50 (stretch) | model |
-| quasi-static THD of the transistors' DC curve, same drive | high | -77.9 | -74.5 | -60.3 | dBc | | core extracted |
+| supply ripple to Io at 100 kHz, per 100 mV on VDD, VMID held | high | 0.028 | 0.029 | 0.037 | % FS | ≤ 0.1 | core extracted |
+| the same | low | 0.036 | 0.036 | 0.043 | % FS | ≤ 0.1 | core extracted |
+| supply ripple to Io at 1 MHz, per 100 mV on VDD, VMID held | high | 0.089 | 0.105 | 0.132 | % FS | ≤ 1 | core extracted |
+| the same | low | 0.639 | 0.685 | 0.860 | % FS | ≤ 1 | core extracted |
+| supply ripple to Io at 100 kHz, per 100 mV on VDD, VMID made as VDD/2 | high | 0.018 | 0.021 | 0.041 | % FS | ≤ 0.1 | core extracted |
+| the same | low | 0.023 | 0.030 | 0.050 | % FS | ≤ 0.1 | core extracted |
+| supply ripple to Io at 1 MHz, per 100 mV on VDD, VMID made as VDD/2 | high | 0.091 | 0.091 | 0.282 | % FS | ≤ 1 | core extracted |
+| the same | low | 0.555 | 0.687 | 0.970 | % FS | ≤ 1 | core extracted |
+| Io 190 us after power-up, against the operating point | high | 1·10⁻⁷ | 7·10⁻⁶ | 8·10⁻⁶ | % FS | ≤ 0.5 | core extracted |
+| the same | low | 4·10⁻⁷ | 3·10⁻⁶ | 5·10⁻⁶ | % FS | ≤ 0.5 | core extracted |
+| model against the transistors, 21 × 17 grid | high | 0.123 | 0.144 | 0.150 | % FS | ≤ 0.5 | model, core extracted |
+| model against the transistors, 21 × 17 grid | low | 0.131 | 0.150 | 0.156 | % FS | | model, core extracted |
+| model's low-to-high gain ratio | both | 4.9991 | 4.9997 | 4.9997 | | 4.85 to 5.15 | model |
+| model's dominant pole | high | 1.91 | 2.47 | 2.94 | MHz | ≥ 1 | model |
+| model's dominant pole | low | 1.68 | 2.14 | 2.52 | MHz | ≥ 1 | model |
+| THD of Io, 50 uA sine on 50 uA at full-scale IB | high | -80.3 | -80.3 | -58.8 | dBc | ≤ -50 (stretch) | model |
+| quasi-static THD of the transistors' DC curve, same drive | high | -75.9 | -75.9 | -60.0 | dBc | | core extracted |
 
-The nonlinearity is the worst deviation of Io from the least-squares k·Iin·IB over a 21 × 17 grid of Iin and IB (5 % steps), in % of the range's FS, with Iin, IB and Io taken as the currents measured at the pins. The whole-channel error is the same figure on a 1 ms transient with Iin a full-wave rectified 5 kHz sine of 100 uA peak and FB driven so that IB is a 1 kHz triangle from 20 to 100 uA. For the THD rows, min is the best figure and max the worst.
+The nonlinearity is the worst deviation of Io from the least-squares k·Iin·IB over a 21 × 17 grid of Iin and IB (5 % steps), in % of the range's FS, with Iin, IB and Io taken as the currents measured at the pins. The whole-channel error is the same figure on a 1 ms transient with Iin a full-wave rectified 5 kHz sine of 100 uA peak and FB driven so that IB is a 1 kHz triangle from 20 to 100 uA. The ratio over mismatch fits each range's own grid in every sample, and it misses its stretch window of ±3 %. For the THD rows, min is the best figure and max the worst.
 
 The offset rows are untrimmed. One run of 300 samples at tt (`signoff sim signoff/multiplier.toml offset --corner tt --samples 300 --at high_range=1,0`, core extracted) gave |mean| + 3σ of 4.45 % FS in the high range and 4.70 % FS in the low range (doc/notes/offset.md).
 
@@ -92,9 +93,9 @@ OTA2's tail current mostly follows the mobility, as the transconductances of the
 
 | quantity | range | min | typ | max | unit | limit |
 |---|---|---|---|---|---|---|
-| worst \|k(T)/k(27 °C) − 1\| | high | 0.74 | 1.15 | 1.65 | % | ≤ 3 |
-| the same | low | 0.81 | 1.23 | 1.75 | % | ≤ 3 |
-| k at 27 °C over nominal, full-scale IB | high | 1.002 | 1.009 | 1.016 | | |
+| worst \|k(T)/k(27 °C) − 1\| | high | 0.75 | 1.17 | 1.67 | % | ≤ 3 |
+| the same | low | 0.82 | 1.25 | 1.77 | % | ≤ 3 |
+| k at 27 °C over nominal, full-scale IB | high | 1.003 | 1.010 | 1.018 | | |
 
 ![k against temperature at full-scale IB, each corner's process, supply and passives](plots/drift.png)
 
@@ -109,7 +110,7 @@ IB = I_mid + B·(i_REF − i_FB), with I_mid = 65 uA and B·T = 50 uA in the hig
 | FB span, low range over high range | 0.981 | 0.985 | 0.987 | | 0.9 to 1.1 |
 | sign of dIB/dFB | -1 | -1 | -1 | | ≤ -0.5 |
 
-The FB span from IB = 100 uA to 20 uA is 0.42 V at tt and moves from 0.37 V (ff_cold) to 0.52 V (ss_hot), as the transfer bench prints. A PFC voltage loop that you design around this block sees that change of gain.
+The FB span from IB = 100 uA to 20 uA is 0.43 V at tt and moves from 0.37 V (ff_cold) to 0.52 V (ss_hot), as the transfer bench prints. A PFC voltage loop that you design around this block sees that change of gain.
 
 ## Sensitivities
 
@@ -118,17 +119,18 @@ The sensitivity bench drives the whole multiplier from its pins at mid-scale Iin
 | change | range | min | typ | max | unit |
 |---|---|---|---|---|---|
 | of k per % of IREF | both | -1.10 | -1.04 | -0.98 | % |
-| of IB per % of IREF | both | 0.988 | 0.990 | 0.993 | % |
-| of Io per % of IREF | high | -0.035 | -0.016 | 0.005 | % FS |
-| of Io per % of IREF | low | -0.036 | -0.016 | 0.005 | % FS |
-| of Io per 100 mV of VMID | high | -0.020 | 0.014 | 0.037 | % FS |
-| of Io per 100 mV of VMID | low | -0.019 | 0.015 | 0.037 | % FS |
-| of Io per 100 mV of VDD, DC | high | -0.038 | -0.030 | -0.027 | % FS |
-| of Io per 100 mV of VDD, DC | low | -0.036 | -0.029 | -0.027 | % FS |
-| of Io per 100 mV of VDD ripple at 10 kHz | high | 0.027 | 0.030 | 0.038 | % FS |
-| of Io per 100 mV of VDD ripple at 10 kHz | low | 0.027 | 0.029 | 0.037 | % FS |
+| of IB per % of IREF | high | 0.990 | 0.991 | 0.993 | % |
+| of IB per % of IREF | low | 0.988 | 0.990 | 0.992 | % |
+| of Io per % of IREF | high | -0.036 | -0.016 | 0.005 | % FS |
+| of Io per % of IREF | low | -0.036 | -0.017 | 0.005 | % FS |
+| of Io per 100 mV of VMID | high | -0.021 | 0.013 | 0.036 | % FS |
+| of Io per 100 mV of VMID | low | -0.020 | 0.014 | 0.036 | % FS |
+| of Io per 100 mV of VDD, DC | high | -0.036 | -0.028 | -0.025 | % FS |
+| of Io per 100 mV of VDD, DC | low | -0.034 | -0.028 | -0.025 | % FS |
+| of Io per 100 mV of VDD ripple at 10 kHz | high | 0.025 | 0.028 | 0.036 | % FS |
+| of Io per 100 mV of VDD ripple at 10 kHz | low | 0.025 | 0.028 | 0.035 | % FS |
 
-The supply coupling is flat up to a few tens of kHz and rises above it, most in the low range, where it reaches about 2 % FS per 100 mV near 3 MHz. At 100 kHz and 1 MHz it is held by the rows supply_100k and supply_1m (Characteristics), from the ripple bench of `make check`, which the sensitivity bench repeats to the same figures. At a PFC stage's switching frequency of 100 kHz, 100 mV of ripple on VDD moves Io by less than 0.06 % FS, with VMID held or made as VDD/2, so ripple of that size needs no filter on the supply. A reference that drifts by 1 % moves Io at mid-scale by less than 0.04 % FS, because the rise of IB and the fall of k nearly cancel, while k alone moves by about 1.1 %. VMID's own coupling is in the next section.
+The supply coupling is flat up to a few tens of kHz and rises above it, most in the low range, where it reaches 1.3 to 1.9 % FS per 100 mV at 3 MHz and 4.3 to 5.1 % FS at 10 MHz, the end of the ripple bench's sweep in `make check`. At 100 kHz and 1 MHz it is held by the rows supply_100k and supply_1m (Characteristics), from the ripple bench of `make check`, which the sensitivity bench repeats to the same figures. At a PFC stage's switching frequency of 100 kHz, 100 mV of ripple on VDD moves Io by 0.050 % FS or less, with VMID held or made as VDD/2, so ripple of that size needs no filter on the supply. A reference that drifts by 1 % moves Io at mid-scale by less than 0.04 % FS, because the rise of IB and the fall of k nearly cancel, while k alone moves by about 1.1 %. VMID's own coupling is in the next section.
 
 
 ## VMID
@@ -163,7 +165,7 @@ The IIN net's own capacitance is yours. Its pad, protection and wiring capacitan
 
 ## Range pin
 
-RANGE passes through a Schmitt trigger, so every pin voltage selects exactly one range. The staircase bench steps RANGE through its 1 kohm from 0 to VDD and back. RH switches on the way up at 65.6 to 68.7 % of VDD and on the way down at 31.3 to 34.4 % of VDD over the five corners (schematic of the bias block, doc/notes/range-pin.md). Over the staircase the settled Io stays within 0.012 % FS of the nearer range's own reading, and the supply current stays at or under 0.650 mA. Hold RANGE at a rail in operation, because between the thresholds the trigger draws 5 to 20 uA more.
+RANGE passes through a Schmitt trigger, so every pin voltage selects exactly one range. The staircase bench steps RANGE through its 1 kohm from 0 to VDD and back. RH switches on the way up at 65.6 to 68.7 % of VDD and on the way down at 31.3 to 34.4 % of VDD over the five corners (schematic of the bias block, doc/notes/range-pin.md). Over the staircase the settled Io stays within 0.079 % FS of the nearer range's own reading, the most at ss_hot on the step where RH switches, and the supply current stays at or under 0.650 mA (rows range_departure and range_idd in `make check`). Hold RANGE at a rail in operation, because between the thresholds the trigger draws 5 to 20 uA more.
 
 ## Four-quadrant version
 
@@ -232,35 +234,35 @@ The model bench fits every parameter at its corner from simulations of the trans
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| k | 5024 | 4926 | 5079 | 4921 | 5058 | 1/A |
-| p1 | -0.0193 | -0.0206 | -0.0180 | -0.0198 | -0.0198 | |
-| p2 | -0.0010 | 0.0085 | -0.0234 | 0.0281 | -0.0143 | |
-| p3 | 0.0188 | 0.0170 | 0.0186 | 0.0190 | 0.0242 | |
-| dIB | 0.58 | 1.02 | 0.37 | 0.86 | -0.01 | % of IB,FS |
-| a | 0.046 | 0.075 | 0.140 | 0.016 | 0.017 | % FS |
-| b | -0.109 | -0.099 | -0.176 | -0.114 | -0.165 | % FS |
-| pole | 2.70 | 3.08 | 2.12 | 3.18 | 2.19 | MHz |
+| k | 5027 | 4929 | 5078 | 4929 | 5058 | 1/A |
+| p1 | -0.0193 | -0.0207 | -0.0179 | -0.0198 | -0.0195 | |
+| p2 | -0.0004 | 0.0085 | -0.0230 | 0.0291 | -0.0124 | |
+| p3 | 0.0190 | 0.0171 | 0.0187 | 0.0192 | 0.0241 | |
+| dIB | 0.57 | 1.01 | 0.37 | 0.85 | -0.002 | % of IB,FS |
+| a | 0.051 | 0.071 | 0.119 | 0.029 | 0.018 | % FS |
+| b | -0.098 | -0.089 | -0.147 | -0.102 | -0.135 | % FS |
+| pole | 2.47 | 2.74 | 1.91 | 2.94 | 2.06 | MHz |
 | rin | 711 | 853 | 1018 | 550 | 661 | ohm |
 | vib | 1.569 | 1.782 | 1.483 | 1.557 | 1.261 | V |
-| rib | 1836 | 1645 | 2405 | 1552 | 2309 | ohm |
+| rib | 1836 | 1645 | 2404 | 1552 | 2309 | ohm |
 
-The model's THD tracks the transistors' quasi-static THD within 3.5 dB at every corner, and is 3.5 dB optimistic at tt (doc/notes/model-terms.md). Both are worst at the corners where the OTA2 tail current is furthest from its balance with OTA3, ff_hot and ss_cold, and HD2 makes up almost all of it there (doc/notes/hd2.md). The model holds no mismatch, so its output at Iin = 0 is the mean offset only, and it does not model the supply current, the range pin's trigger or the transconductor.
+The model's THD tracks the transistors' quasi-static THD within 4.4 dB at every corner, and is 4.4 dB optimistic at tt (doc/notes/model-terms.md). Both are worst at the corners where the OTA2 tail current is furthest from its balance with OTA3, ff_hot and ss_cold, and HD2 makes up almost all of it there (doc/notes/hd2.md). The model holds no mismatch, so its output at Iin = 0 is the mean offset only, and it does not model the supply current, the range pin's trigger or the transconductor.
 
 ## Area
 
-The three-OTA core is drawn in common centroid (doc/notes/core-layout.md). Its cell is 192.74 × 142.40 um, 27446 um² (core.area_um2 of `signoff run signoff/core.toml` in the same run), with zero DRC errors and an LVS match.
+The three-OTA core is drawn in common centroid (doc/notes/core-layout.md). Its cell is 228.12 × 163.84 um, 37375 um² (core.area_um2 of `signoff run signoff/core.toml` in the same run), with zero DRC errors and an LVS match.
 
-The other blocks are drawn only as schematics, so their areas below are estimates. `make area` (scripts/area_estimate.py, here on the same run) sums the device area of each block, with MOS devices counted as their active area and resistors and MIM capacitors as their body. It then scales every block by one layout factor of 3.01, which is the drawn core's area over its own device area. Wiring between the blocks is not included. The tail mirror's figure is mostly its 6 pF and 1 pF MIM capacitors, which can sit over other circuitry, so its estimate likely reads high.
+The other blocks are drawn only as schematics, so their areas below are estimates. `make area` (scripts/area_estimate.py, here on the same run) sums the device area of each block, with MOS devices counted as their active area and resistors and MIM capacitors as their body. It then scales every block by one layout factor of 2.83, which is the drawn core's area over its own device area. Wiring between the blocks is not included. The tail mirror's figure is mostly its 6 pF and 1 pF MIM capacitors, which can sit over other circuitry, so its estimate likely reads high.
 
 | block | cell area | from |
 |---|---|---|
-| core | 27446 um² | drawn layout |
-| tail mirror | 17483 um² | estimate |
-| output mirror | 14549 um² | estimate |
-| transconductor | 9339 um² | estimate |
-| bias | 9165 um² | estimate |
-| input network | 710 um² | estimate |
-| multiplier, total | 78692 um² (about 0.079 mm²) | drawn core and estimates |
+| core | 37375 um² | drawn layout |
+| output mirror | 18857 um² | estimate |
+| tail mirror | 16448 um² | estimate |
+| transconductor | 8786 um² | estimate |
+| bias | 8622 um² | estimate |
+| input network | 1337 um² | estimate |
+| multiplier, total | 91425 um² (about 0.091 mm²) | drawn core and estimates |
 
 ![Layout of the core](plots/core_layout.png)
 
