@@ -141,25 +141,25 @@ VMID is the core's signal ground. Iin returns to it through R, it is OTA1's refe
 |---|---|
 | DC level | VDD/2 (the benches drive VDD/2 through 100 ohm) |
 | source resistance | 1 kohm or less from DC to 10 MHz |
-| current out of the pin into its source, Iin returned to VMID | 0.16 to 10.0 uA with FB at VREF, and -7.5 to 10.0 uA with IB on its clamp, over the Iin span |
+| current out of the pin into its source, Iin returned to VMID | 0.14 to 10.0 uA with FB at VREF, and -7.5 to 10.0 uA with IB on its clamp, over the Iin span |
 | current out of the pin with Iin from elsewhere | the above plus Iin, up to 100 uA |
 
-The current out of the pin is the string's 10 uA less the conveyor's X current, which OTA3 returns to M (vmid_pin bench, `signoff sim signoff/multiplier.toml vmid_pin --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_range=1,0`, core extracted). The benches return the IIN source's 10 Mohm and 2 pF to VMID, so Iin itself does not pass through the VMID source there.
+The current out of the pin is the string's 10 uA less the conveyor's X current, which OTA3 returns to M (vmid_pin bench, `signoff sim signoff/multiplier.toml vmid_pin --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_range=1,0 --out build/vmid_pin`, core extracted, outside `make check`). The benches return the IIN source's 10 Mohm and 2 pF to VMID, so Iin itself does not pass through the VMID source there.
 
-OTA2's loop closes partly through the VMID source, because OTA3 returns its current to M and the string stands VL0 on it. The stability bench's broken-loop DC gain is 85 dB with 1 ohm of source resistance, 35 dB with 100 ohm and 16 dB with 1 kohm (tt, high range), while the closed loop keeps a phase margin of 68.8 to 71.6°, with a step undershoot of 7.2 % or less, and the VMID coupling at 100 kHz moves by under 1 % (`signoff sim signoff/multiplier.toml stability ripple --corner tt --at high_range=1,0 --at rmid=1,100,1000`, core extracted).
+OTA2's loop closes partly through the VMID source, because OTA3 returns its current to M and the string stands VL0 on it. The stability bench's broken-loop DC gain is 81 dB with 1 ohm of source resistance, 35 dB with 100 ohm and 16 dB with 1 kohm (tt, high range), while the closed loop keeps a phase margin of 64.6 to 67.8°, with a step undershoot of 9.3 % or less, and the VMID coupling at 100 kHz moves by 3.1 % or less between 1 ohm and 1 kohm (`signoff sim signoff/multiplier.toml stability ripple --corner tt --at high_range=1,0 --at rmid=1,100,1000 --out build/rmid`, core extracted, outside `make check`).
 
 | coupling, Io per 100 mV of ripple | range | 1 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|---|
-| on VMID alone, VDD held | high | 0.009 to 0.037 | 0.030 to 0.113 | 0.90 to 1.19 |
-| the same | low | 0.009 to 0.037 | 0.035 to 0.121 | 0.35 to 1.38 |
-| on VDD, VMID made as VDD/2 (rows supply_mid_100k and supply_mid_1m) | high | | 0.009 to 0.058 | 0.36 to 0.46 |
-| the same | low | | 0.016 to 0.047 | 0.20 to 0.49 |
-| on VDD, VMID held (rows supply_100k and supply_1m) | high | | 0.025 to 0.037 | 0.06 to 0.14 |
-| the same | low | | 0.037 to 0.050 | 0.57 to 0.76 |
+| on VMID alone, VDD held | high | 0.007 to 0.036 | 0.018 to 0.062 | 0.39 to 0.66 |
+| the same | low | 0.008 to 0.036 | 0.017 to 0.047 | 0.02 to 0.62 |
+| on VDD, VMID made as VDD/2 (rows supply_mid_100k and supply_mid_1m) | high | | 0.018 to 0.041 | 0.09 to 0.28 |
+| the same | low | | 0.023 to 0.050 | 0.55 to 0.97 |
+| on VDD, VMID held (rows supply_100k and supply_1m) | high | | 0.028 to 0.037 | 0.09 to 0.13 |
+| the same | low | | 0.036 to 0.043 | 0.64 to 0.86 |
 
-Figures are % FS over the five corners, from the ripple bench in `make check`, core extracted, with Iin at mid-scale and FB at VREF. A VMID made as VDD/2 carries half the supply ripple, and its coupling stays within the supply rows' limits at 100 kHz and 1 MHz.
+Figures are % FS over the five corners, from the ripple bench in `make check`, core extracted, with Iin at mid-scale and FB at VREF. A VMID made as VDD/2 carries half the supply ripple, and its coupling stays within the supply rows' limits at 100 kHz and 1 MHz. The margin at 1 MHz is thin, 0.97 % FS against 1 in the low range at ff_hot.
 
-The IIN net's own capacitance is yours. Its pad, protection and wiring capacitance to VSS turns VMID ripple into input current, whatever the core does, so the rows leave it out and return the IIN source to VMID. The ripple bench adds 1 pF from IIN to VSS in a last run and prints the difference. Each pF adds 0.041 % FS per 100 mV of VMID ripple at 100 kHz in the high range and 0.20 % FS in the low range, and 0.39 and 1.9 % FS at 1 MHz, within 3 % at 100 kHz and 7 % at 1 MHz over the corners. With VMID made as VDD/2, per 100 mV of VDD ripple, the share is half that. Keep the IIN net short, or return its capacitance to VMID.
+The IIN net's own capacitance is yours. Its pad, protection and wiring capacitance to VSS turns VMID ripple into input current, whatever the core does, so the rows leave it out and return the IIN source to VMID. The ripple bench adds 1 pF from IIN to VSS in a last run and prints the difference. Each pF adds 0.041 % FS per 100 mV of VMID ripple at 100 kHz in the high range and 0.20 % FS in the low range, and 0.39 and 1.9 % FS at 1 MHz (tt), and every corner lies within 2 % of these at 100 kHz and 6 % at 1 MHz. With VMID made as VDD/2, per 100 mV of VDD ripple, the share is half that. Keep the IIN net short, or return its capacitance to VMID.
 
 ![Io per 100 mV of ripple on VDD with VMID held, on VMID alone, and on VDD with VMID as VDD/2, against frequency](plots/ripple.png)
 
