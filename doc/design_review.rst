@@ -16,14 +16,14 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
    * - R1
      - At ss with 125 °C and 3.0 V, VMID is 1.5 V and a pair sized for the cold drive leaves about 0.09 V for OTA1's tail at IB = 100 uA, so the tail leaves saturation and the gain falls at the top of the span.
      - serious
-     - ss_hot and ff_cold are locked corners. OTA1's pair is w/l 5 at l = 10 um with 250 ohm of degeneration, and its tail is five TU units of w/l 20.
-     - Linearity and channel rows at ss_hot (0.34 and 0.48 % FS). ``make op`` prints Vds - Vdsat of every tail and cascode at the 115 uA clamp (schematic), and the lowest is 54 mV, the tail mirror's units at ss_hot.
+     - ss_hot and ff_cold are locked corners. OTA1's pair is w/l 5 at l = 20 um with 250 ohm of degeneration, and its tail is five TU units of w/l 20.
+     - Linearity and channel rows at ss_hot (0.34 and 0.57 % FS). ``make op`` prints Vds - Vdsat of every tail and cascode at the 115 uA clamp (schematic), and the lowest is 57 mV, the tail mirror's units at ss_hot.
      - yes
    * - R2
      - Uncascoded OTA outputs put 0.4 to 0.9 V between the diode and output sides of each load, which leaves an offset proportional to IB of 3 to 7 % FS at Iin = 0 that no fit removes.
      - serious
      - Every OTA has NMOS cascodes on its pair drains (VC) and cascoded PMOS loads (VCPL), so each matched pair sees drain voltages within tens of millivolts.
-     - The linearity bench prints io_zero_pct_fs at every corner (−0.02 to −0.18 % FS). The offset row's mean at tt is within 0.15 % FS in both ranges, over 30 and over 300 samples.
+     - The linearity bench prints io_zero_pct_fs at every corner (−0.02 to −0.16 % FS). The offset row's mean at tt is −0.13 % FS (high) and −0.23 % FS (low) over 30 samples, and within 0.03 % FS in both ranges over 300.
      - yes
    * - R3
      - A 10 Mohm IIN source impedance to ground draws 0.18 uA from a pin at mid-rail, which the fit would book as 0.9 % FS of nonlinearity and a −0.95 % ratio error in the low range.
@@ -47,7 +47,7 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - k follows R·√(μCox) and moves from 0.73 to 1.34 of nominal, so drive levels sized at nominal overdrive OTA3 at the ss_cold full-scale output.
      - serious
      - R_H is 510 ohm, OTA3's tail is 0.6 of OTA1's and N = 3, sized at ss_cold. There the gain is 1.15 of nominal, and OTA3's drive (Io/N over its tail) comes to about 0.30.
-     - nl_high at ss_cold (0.39 % FS). The gain stretch row is printed at every corner (0.83 to 1.18 with R_H at 497 ohm and a fixed OTA2 tail, 0.997 to 1.012 now).
+     - nl_high at ss_cold (0.41 % FS). The gain stretch row is printed at every corner (0.83 to 1.18 with R_H at 497 ohm and a fixed OTA2 tail, 0.999 to 1.015 now).
      - yes
    * - R7
      - With IB = I_mid + B·(i_FB − i_REF) a rising FB raises IB, which is positive feedback around a PFC voltage loop, and the channel bench's calibration would hide it.
@@ -59,7 +59,7 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - Every offset scales with a tail current, so a constant model offset fitted over y = 0.2 to 1 leaves up to 1.4 % FS at Iin = 0.
      - serious
      - The model's offset is Ios(y) = a·y + b·√y, fitted at each corner by the model bench.
-     - Model row, 0.122 to 0.167 % FS over the corners. tests/test_measure_model.py fits a 2 % FS c·y offset beside a cubic that the surface cannot follow, within 0.05 % FS.
+     - Model row, 0.123 to 0.150 % FS over the corners. tests/test_measure_model.py fits a 2 % FS c·y offset beside a cubic that the surface cannot follow, within 0.05 % FS.
      - yes
    * - m1
      - The nonlinearity split added its systematic terms and came to 1.3 % against a 1.0 % target.
@@ -71,7 +71,7 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - A single R_L strip differs from 5·R_H by about 4 % through its contact resistance.
      - minor
      - R_L is five R_H units in series.
-     - The ratio row, 0.07 % at worst.
+     - The ratio row, 0.063 % at worst.
      - yes
    * - m3
      - OTA1's tail Vds swings over the IB span and adds 0.1 to 0.3 % FS through its output conductance.
@@ -95,18 +95,18 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - OTA1's tail copied its mirror 2.3 to 2.8 % less at IB = 100 uA than at 20 uA, because the tail's Vds fell with IB while the unit diodes sat at their Vgs.
      - serious
      - The units' common drain is held at t1 (the core's gate-only port T1) by a cascode whose gate a small amplifier drives, and a follower from the IB pin drives TAIL. A first cut that drove TAIL from the amplifier left no operating point for Newton iteration and was replaced.
-     - ``make tail-ratio``: drift 0.02 % at worst (schematic). nl_high 0.63 % FS at worst (ff_cold). servo_stability row, 67.6° or more on both loops; startup row. doc/notes/tail-servo.md.
+     - ``make tail-ratio``: drift 0.02 % at worst (schematic). nl_high 0.59 % FS at worst (ff_cold). servo_stability row, 66.9° or more on both loops; startup row. doc/notes/tail-servo.md.
      - yes
    * - H3
      - RANGE held at VDD/2 through its 1 kohm left RH and RL both part-way on, so Io was 70 uA where the high range gives 14 uA (ff_hot) and IDD reached 0.9 mA.
      - serious
      - A CMOS Schmitt trigger on RANGE in the bias block, with thresholds near 2/3 and 1/3 of VDD, drives full-swing RH and RL.
-     - The range bench ramps RANGE as a staircase from 0 to VDD and back; rows range_departure (0.013 % FS at worst) and range_idd (0.64 mA at worst). doc/notes/range-pin.md.
+     - The range bench ramps RANGE as a staircase from 0 to VDD and back; rows range_departure (0.079 % FS at worst, ss_hot) and range_idd (0.65 mA at worst). doc/notes/range-pin.md.
      - yes
    * - H4
      - A fresh draw of the 30 offset samples could fail the met offset row, because the OTA2 and OTA3 pairs took 4.7 % FS of the 3σ where the plan gave them 2.
      - serious
-     - OTA2's pair is w=40u l=10u and OTA3's w=64u l=6.4u, about 400 um² a device at the same W/L. The larger gate capacitance on VL cost the OTA2 loop its margin, which a lead resistor in series with the VL cmim restores.
+     - OTA2's pair is w=40u l=10u and OTA3's w=64u l=6.4u, about 400 um² a device at the same W/L. The larger gate capacitance on VL cost the OTA2 loop its margin, which a lead resistor in series with the VL cmim restores. Since the four-quadrant sizes OTA2's pair is w=48u l=12u (576 um²) and the lead resistor 8.4 kohm.
      - Offset row at 30 samples; one 300-sample run on the extracted core in doc/notes/offset.md. Stability and bandwidth rows (doc/notes/ota2-phase-margin.md).
      - yes
    * - H5
@@ -119,31 +119,31 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - No realistic layout slip moves a figure of a short bench, because the extraction is capacitance only and the mismatch models have no gradient.
      - serious
      - The layout fault leaves out the tie rows between the NMOS rows, which DRC sees as LU.b errors.
-     - signoff's faults check in signoff/core.toml (10 LU.b errors; farthest N+ point 69.8 um from a tie against 11.5 um as drawn, doc/notes/core-layout.md).
+     - signoff's faults check in signoff/core.toml (11 LU.b errors; farthest N+ point 80.35 um from a tie against 14.06 um as drawn, doc/notes/core-layout.md).
      - yes
    * - H7
      - The five-term surface Iin·IB·(c0 + c1·x + c2·y) + a·y + b·√y met the model row at every corner, but its THD at full-scale IB was -58.7 to -60.2 dBc, while the transistors' quasi-static THD was -67.1 to -78.7 dBc.
      - minor
      - The surface gained an x·y term and a fixed current dIB beside IB, Io = k·Iin·(IB·(1 + p1·x + p2·y + p3·x·y) + dIB) + a·y + b·√y.
-     - THD bench, which prints the model's THD and the transistors' quasi-static THD (within 5.3 dB at every corner, 3.5 dB now). doc/notes/model-terms.md.
+     - THD bench, which prints the model's THD and the transistors' quasi-static THD (within 5.3 dB at every corner, 4.4 dB now). doc/notes/model-terms.md.
      - yes
    * - G1
      - With OTA2's tail a fixed copy of IREF, k at tt and full-scale IB was 1.093 of its 27 °C value at -40 °C and 0.866 at 125 °C, a 13.4 % drift on the gain drift bench, and the untrimmed gain left its window at two crossing corners. A start-up trim cannot follow the temperature after start-up.
      - serious
      - OTA2's tail follows the mobility. A square-law device biased IREF·R_b/2 above a threshold replica sets IB2, 20 uA at tt and 27 °C. In transistors that current alone holds k, where the plan had expected to blend it with a fixed copy (doc/notes/gain-drift.md).
-     - Row gain_drift, 0.74 to 1.75 % over the corners and both ranges (limit 3 %), 2.95 % at the worst crossing. Gain stretch row 0.997 to 1.012. Sensitivity bench: k -0.98 to -1.10 % per % of IREF. The square-law IB2 spread left the second harmonic at -56.6 dBc (ff_hot), so one sixteenth of IB2 is now fixed and R_H is 425 ohm; ``make thd-stages`` shows the balance of OTA2 against OTA3 at each corner, and the THD row reads -59.1 dBc at worst, the transistors' quasi-static THD -60.3 dBc (doc/notes/hd2.md).
+     - Row gain_drift, 0.75 to 1.77 % over the corners and both ranges (limit 3 %), 2.97 % at the worst crossing. Gain stretch row 0.999 to 1.015. Sensitivity bench: k -0.98 to -1.10 % per % of IREF. The square-law IB2 spread left the second harmonic at -56.6 dBc (ff_hot), so one sixteenth of IB2 is now fixed and R_H is 425 ohm; ``make thd-stages`` shows the balance of OTA2 against OTA3 at each corner, and the THD row reads -58.8 dBc at worst, the transistors' quasi-static THD -60.0 dBc (doc/notes/hd2.md).
      - yes
    * - G2
      - With 1 V of AC on VDD, Iin at mid-scale and FB at VREF, Io moved by 0.80 % FS per 100 mV at 100 kHz and 7.6 % FS at 1 MHz at tt, through the VDD divider that made VL0 and VC.
      - serious
      - VL0 and VC come from a current into an rppd string on VMID, fed from a short local diode line. The tail mirror's follower drains into a cascode on VC (doc/notes/supply-ripple.md, five attempts).
-     - Rows supply_100k, 0.025 to 0.050 % FS (limit 0.1), and supply_1m, 0.056 to 0.76 % FS (limit 1), from the ripple bench in both ranges. doc/plots/ripple.png.
+     - Rows supply_100k, 0.028 to 0.043 % FS (limit 0.1), and supply_1m, 0.089 to 0.86 % FS (limit 1), from the ripple bench in both ranges. doc/plots/ripple.png.
      - yes
    * - G3
      - With RANGE at a rail, the operating point of the whole multiplier at tt was found only by ngspice's transient fallback, which gives no sign when it lands wrong. A sweep of Iin with IB on its clamp read its first point 0.057 % FS off the line through the next two.
      - serious
      - Long devices on PB and NB give the Schmitt trigger's idle stack nodes about 50 nA, which leaves the thresholds in place (doc/notes/op-convergence.md).
-     - No deck of any configuration reaches the fallback at any corner, so signoff's run notes list none. benches/runs.py fails a command bench on a fallback in its log (tests/test_bench_runs.py). benches/clamp_sweep.sp reads its first point 0.002 to 0.015 % FS from the line over the five corners and both ranges, all without the fallback.
+     - No deck of any configuration reaches the fallback at any corner, so signoff's run notes list none. benches/runs.py fails a command bench on a fallback in its log (tests/test_bench_runs.py). benches/clamp_sweep.sp reads its first point 0.0002 to 0.013 % FS from the line over the five corners and both ranges, all without the fallback (``signoff sim signoff/multiplier.toml clamp_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_range=1,0``, outside ``make check``).
      - yes
    * - G4
      - With I_mid = 65 uA and each IB held within 20 to 100 uA, IBP − IBN of the four-quadrant version reaches only ±70 uA, so its full scale is 35 uA, not the 40 uA that the plan first gave.
@@ -167,13 +167,13 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - VMID became the core's signal ground when VL0 and VC moved onto a string from it, but 1 V of AC on VMID alone moved Io by 1.35 % FS per 100 mV at 100 kHz and 12.7 at 1 MHz (tt, high range), and VMID made as VDD/2 moved it by 0.69 and 6.4 % FS per 100 mV of VDD. Even at 1 kHz it moved by 0.077.
      - serious
      - OTA2's compensation returns to M. A cmim on d1b feeds VL, through OTA1's load, the current that VL's gates draw when VMID moves. OTA2's tail is cascoded on the NB line, so IB2 no longer follows t2 (doc/notes/vmid-ripple.md, four attempts). When OTA1's pair grew for the four-quadrant version, its M-side gate moved onto a twin of the input resistor, so both gates lag M alike, and the cmim grew to 1.4 pF (doc/notes/ota1-twin.md).
-     - Rows supply_mid_100k, 0.009 to 0.058 % FS (limit 0.1), and supply_mid_1m, 0.20 to 0.49 % FS (limit 1), from the ripple bench in both ranges, which also prints the VMID-alone coupling, 0.030 to 0.121 % FS per 100 mV at 100 kHz. The supply rows hold (0.025 to 0.050 and 0.056 to 0.76 % FS). doc/plots/ripple.png.
+     - Rows supply_mid_100k, 0.018 to 0.050 % FS (limit 0.1), and supply_mid_1m, 0.091 to 0.97 % FS (limit 1), from the ripple bench in both ranges, which also prints the VMID-alone coupling, 0.017 to 0.062 % FS per 100 mV at 100 kHz. The supply rows hold (0.028 to 0.043 and 0.089 to 0.86 % FS). doc/plots/ripple.png.
      - yes
    * - G11
      - The stability bench broke OTA2's loop while a second loop stayed closed through M and the string, so the broken loop read ±180° at DC, and its fold printed 406.5° for a loop with 46.5° (compensation returned to VL0, schematic, tt).
      - serious
      - measure/loop.py reads each margin as the distance of the phase at unity gain from ±180°, refuses a loop that never crosses unity and a locus that turns clockwise around -1, and reads a closed-loop step into VL beside it (doc/notes/ota2-phase-margin.md).
-     - tests/test_measure_loop.py: -A/((1 - s/p1)(1 + s/p2)) read at its exact margin, the latch -A/((1 + s/p1)(1 + s/p2)) refused, a loop that never crosses unity and truncated tables refused. Rows stability (68.2° at worst) and the new ota2_step, step undershoot 2.5 to 9.2 % (limit 15 %).
+     - tests/test_measure_loop.py: -A/((1 - s/p1)(1 + s/p2)) read at its exact margin, the latch -A/((1 + s/p1)(1 + s/p2)) refused, a loop that never crosses unity and truncated tables refused. Rows stability (63.8° at worst) and the new ota2_step, step undershoot 2.8 to 12.8 % (limit 15 %).
      - yes
    * - G12
      - The ripple rows return the IIN source's 2 pF to VMID, but on a die the IIN net's pad and wiring capacitance goes to VSS and turns VMID ripple into input current, whatever the core does.
