@@ -16,35 +16,35 @@ The five locked corners pair slow devices with low supply and fast devices with 
 
 ## Results
 
-The table gives the worst figure of each row over both ranges and, where a row has them, both IB ends, from one run of `make crossings` (build/crossings/spec/values.csv, 7 minutes on 8 cores) on the extracted core, with the core following VMID (doc/notes/vmid-ripple.md) and one sixteenth of IB2 fixed (doc/notes/hd2.md). Units are those of the rows in the README.
+The table gives the worst figure of each row over both ranges and, where a row has them, both IB ends, from one run of `make crossings` (build/crossings/spec/values.csv, about 6 minutes on 8 cores) on the extracted core, with the four-quadrant sizes (doc/notes/offset.md) and OTA1's gate twin (doc/notes/ota1-twin.md). Units are those of the rows in the README, and a figure in bold misses its row's limit.
 
 | row | limit | ff_3v0_hot_bcs | ff_3v0_hot_wcs | ss_3v0_hot_bcs | ss_3v0_cold_bcs | ff_3v6_cold_wcs | sf_3v0_hot | fs_3v0_hot | tt_3v0_hot | tt_3v6_cold |
 |---|---|---|---|---|---|---|---|---|---|---|
-| nl_high | ≤ 1.5 | 0.395 | 0.194 | 0.198 | 0.682 | 0.47 | 0.149 | 0.2 | 0.146 | 0.345 |
-| nl_low | ≤ 2 | 0.388 | 0.226 | 0.196 | 0.667 | 0.502 | 0.183 | 0.198 | 0.144 | 0.384 |
-| gain | 0.8 to 1.2 (stretch) | 1 | 1 | 0.993 | 1.03 | 0.974 | 0.999 | 1 | 1 | 1 |
-| ratio | ±3 | 0.0511 | 0.0593 | 0.0103 | -0.0277 | -6.6e-04 | 0.0455 | 0.0138 | 0.0284 | -0.00745 |
-| bandwidth | ≥ 1 | 1.97 | 1.97 | 1.94 | 2.82 | 2.83 | 1.93 | 1.98 | 1.96 | 2.82 |
-| stability | ≥ 60 | 71 | 72.7 | 72.7 | 70.5 | 71.9 | 73 | 72.2 | 72.6 | 70.7 |
-| channel | ≤ 3 | 0.533 | 0.48 | 0.505 | 0.653 | 0.348 | 0.49 | 0.477 | 0.484 | 0.335 |
+| nl_high | ≤ 1.5 | 0.417 | 0.2 | 0.221 | 0.707 | 0.464 | 0.145 | 0.211 | 0.158 | 0.332 |
+| nl_low | ≤ 2 | 0.409 | 0.233 | 0.218 | 0.692 | 0.495 | 0.179 | 0.209 | 0.157 | 0.37 |
+| gain | 0.8 to 1.2 (stretch) | 1 | 1 | 0.995 | 1.04 | 0.975 | 1 | 1 | 1 | 1 |
+| ratio | ±3 | 0.0483 | 0.0573 | 0.00812 | -0.0287 | -0.0011 | 0.0433 | 0.0118 | 0.0263 | -0.00819 |
+| bandwidth | ≥ 1 | 1.79 | 1.73 | 1.74 | 2.46 | 2.42 | 1.73 | 1.75 | 1.74 | 2.46 |
+| stability | ≥ 60 | 66.4 | 69.2 | 68.4 | 66.6 | 67.5 | 69.1 | 68.2 | 68.7 | 66.8 |
+| channel | ≤ 3 | 0.618 | 0.572 | 0.616 | 0.717 | 0.376 | 0.593 | 0.58 | 0.587 | 0.399 |
 | supply | ≤ 1.2 | 0.744 | 0.754 | 0.748 | 0.781 | 0.8 | 0.75 | 0.748 | 0.749 | 0.787 |
 | ib_floor | ≥ 0 | 22 | 22.6 | 21.6 | 21.5 | 21.3 | 22 | 22.3 | 22.2 | 21 |
 | ib_clamp | ≥ 0 | 13.6 | 13.6 | 13 | 13 | 13.7 | 13.2 | 13.4 | 13.3 | 13.5 |
 | ib_sign | ≤ -0.5 | -1 | -1 | -1 | -1 | -1 | -1 | -1 | -1 | -1 |
 | fb_span_match | 0.9 to 1.1 | 0.98 | 0.981 | 0.981 | 0.987 | 0.986 | 0.982 | 0.981 | 0.981 | 0.987 |
-| range_departure | ≤ 1 | 0.00819 | 0.00713 | 0.0407 | 9.2e-04 | 8.8e-04 | 0.00839 | 0.00979 | 0.00623 | 9.4e-04 |
+| range_departure | ≤ 1 | 0.0127 | 0.0511 | 0.0341 | 0.0012 | 0.0012 | 0.0028 | 0.0244 | 0.121 | 0.0012 |
 | range_idd | ≤ 1.2 | 0.596 | 0.606 | 0.597 | 0.634 | 0.663 | 0.601 | 0.6 | 0.6 | 0.648 |
-| servo_stability | ≥ 60 | 68.7 | 70.7 | 68.2 | 68 | 70.4 | 69.3 | 69.6 | 69.4 | 69.1 |
-| ota2_step | ≤ 15 | 2.76 | 4.4 | 1.41 | 6.74 | 11.5 | 2.33 | 3.13 | 2.69 | 8.81 |
-| startup | ≤ 0.5 | 2.1e-06 | 2.7e-06 | 8.2e-06 | 7.8e-06 | 4.8e-06 | 1.6e-06 | 4.5e-07 | 4.0e-06 | 5.6e-06 |
-| gain_drift | ≤ 3 | 1.92 | 1.47 | 2.95 | 2.95 | 1.66 | 1.51 | 1.12 | 1.33 | 1.16 |
-| supply_100k | ≤ 0.1 | 0.0385 | 0.0408 | 0.04 | 0.0478 | 0.0477 | 0.0376 | 0.0445 | 0.0405 | 0.0456 |
-| supply_1m | ≤ 1 | 0.724 | 0.686 | 0.797 | 0.611 | 0.558 | 0.697 | 0.789 | 0.737 | 0.565 |
-| supply_mid_100k | ≤ 0.1 | 0.0507 | 0.0327 | 0.0447 | 0.0749 | 0.0333 | 0.027 | 0.0279 | 0.0269 | 0.0408 |
-| supply_mid_1m | ≤ 1 | 0.534 | 0.426 | 0.616 | 0.569 | 0.353 | 0.381 | 0.391 | 0.385 | 0.348 |
+| servo_stability | ≥ 60 | 68 | 69.9 | 67.6 | 67.8 | 69.6 | 68.5 | 68.8 | 68.7 | 68.3 |
+| ota2_step | ≤ 15 | 4.98 | 5.55 | 2.75 | 8.14 | **16.2** | 3.34 | 4.51 | 3.89 | 11.7 |
+| startup | ≤ 0.5 | 6.3e-07 | 9.9e-06 | 4.1e-06 | 4.2e-06 | 3.8e-06 | 9.4e-06 | 3.6e-06 | 4.8e-06 | 1.2e-06 |
+| gain_drift | ≤ 3 | 1.93 | 1.45 | 2.97 | 2.97 | 1.63 | 1.53 | 1.14 | 1.34 | 1.18 |
+| supply_100k | ≤ 0.1 | 0.038 | 0.0364 | 0.0389 | 0.0429 | 0.0404 | 0.0366 | 0.0395 | 0.0377 | 0.0398 |
+| supply_1m | ≤ 1 | 0.842 | 0.768 | 0.942 | 0.702 | 0.606 | 0.799 | 0.913 | 0.849 | 0.631 |
+| supply_mid_100k | ≤ 0.1 | 0.0403 | 0.0296 | 0.0598 | 0.0827 | 0.0393 | 0.026 | 0.0229 | 0.0241 | 0.0368 |
+| supply_mid_1m | ≤ 1 | **1.16** | 0.69 | **1.4** | **1.21** | 0.536 | 0.904 | 0.976 | 0.933 | 0.599 |
 
-Every row holds at every crossing, and no deck reached ngspice's transient operating point. The untrimmed gain stays within 0.974 to 1.03 of nominal, inside the design target of 0.9 to 1.1. With the first circuit's fixed OTA2 tail it left its ±20 % window at two crossings (0.796 at ss_3v0_hot_bcs and 1.205 at ff_3v6_cold_wcs), because k followed R·√(μCox) and devices and resistors at opposite corners moved it furthest. The gain drift now has the least margin: 2.95 % of 3 at ss with 3.0 V and bcs passives, whose one temperature sweep serves ss_3v0_hot_bcs and ss_3v0_cold_bcs. With a square-law IB2 alone it was 2.71 % at worst (ff_3v6_cold_wcs), and the fixed sixteenth that holds the second harmonic down moves it to slow devices with low-resistance passives, where the square-law part is smallest. The ota2_step row reads 11.5 % at ff_3v6_cold_wcs, against 9.2 % at the locked corners. The offset row's mismatch samples and the model row were not run at the crossings.
+Two rows miss at the crossings. ota2_step reads 16.2 % at ff_3v6_cold_wcs in the high range and 15.7 % in the low range, against its limit of 15 % and 12.8 % at the locked corners. supply_mid_1m reads 1.40 % FS at ss_3v0_hot_bcs, 1.21 at ss_3v0_cold_bcs and 1.16 at ff_3v0_hot_bcs, all in the low range, against its limit of 1 and 0.97 at the locked corners. Both rose with the changes for the four-quadrant version (doc/notes/offset.md, doc/notes/ota1-twin.md). The run before them read 11.5 % and 0.616 % FS at worst. Neither is mended, so both stand here as misses. Every other row holds at every crossing, and no deck reached ngspice's transient operating point. The untrimmed gain stays within 0.975 to 1.035 of nominal, inside the design target of 0.9 to 1.1. With the first circuit's fixed OTA2 tail it left its ±20 % window at two crossings (0.796 at ss_3v0_hot_bcs and 1.205 at ff_3v6_cold_wcs), because k followed R·√(μCox) and devices and resistors at opposite corners moved it furthest. Of the rows that hold, the gain drift has the least margin: 2.97 % of 3 at ss with 3.0 V and bcs passives, whose one temperature sweep serves ss_3v0_hot_bcs and ss_3v0_cold_bcs. With a square-law IB2 alone it was 2.71 % at worst (ff_3v6_cold_wcs), and the fixed sixteenth that holds the second harmonic down moves it to slow devices with low-resistance passives, where the square-law part is smallest. The offset row's mismatch samples and the model row were not run at the crossings.
 
 ## Block benches
 
-The six block benches ran at every crossing in the same run without an ngspice error. The tail mirror's unit copy stays within 0.05 % of its input, and the output mirror's ratio N within 0.12 % of 10/3. The core block bench, which feeds the core from ideal diodes and an ideal input, reads 0.26 to 0.81 % FS of nonlinearity, the most at ff_3v6_cold_wcs; no row reads that bench.
+The six block benches ran at every crossing in the same run without an ngspice error. The tail mirror's unit copy stays within 0.05 % of its input, and the output mirror's ratio N within 0.12 % of 10/3. The core block bench, which feeds the core from ideal diodes and an ideal input, reads 0.24 to 0.80 % FS of nonlinearity, the most at ff_3v6_cold_wcs; no row reads that bench.
