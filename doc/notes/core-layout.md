@@ -22,13 +22,13 @@ Five NMOS rows are stacked above the bottom of the substrate ring, and four PMOS
 | OTA3 load | xm3qa/xm3qb, dummy, xm3pa/xm3pb, dummy | as OTA1 load |
 | OTA3 return | xm3rac/xm3rbc, dummy, xm3ra/xm3rb, dummy | as OTA1 load |
 
-The tail drain order is symmetric about the centre of the row, so the 20 OTA1 fingers and the 12 OTA3 fingers share one centroid. The OTA1 pair's eight fingers are 25 um wide and 20 um long, and with its dummies and cascodes the row is 220 um long, which sets the width of the core. The four degeneration strips stand side by side at the right end of the tail row, interleaved, with their source ends at the top. The OTA3 strips are 10.55 um long and reach above the 10 um tail fingers, so the height of the tail row follows the tallest strip. The cmim xcc is placed right of the OTA2 row, beyond the OTA2 tail and away from the pairs. Its 48 um lead resistor xrcc stands upright beside it and reaches down to the level of the tail row. The follower capacitor xcn, a second cmim 30 um square, stands above xcc, clear of the n-well. Each dummy is one finger of the size of the fingers beside it, with gate, source and drain tied to the row's rail, so LVS drops it.
+The tail drain order is symmetric about the centre of the row, so the 20 OTA1 fingers and the 12 OTA3 fingers share one centroid. The OTA1 pair's eight fingers are 25 um wide and 20 um long, and with its dummies and cascodes the row is 220 um long, which sets the width of the core. The four degeneration strips stand side by side at the right end of the tail row, interleaved, with their source ends at the top. The OTA3 strips are 10.55 um long and reach above the 10 um tail fingers, so the height of the tail row follows the tallest strip. The cmim xcc is placed right of the OTA2 row, beyond the OTA2 tail and away from the pairs. Its 32 um lead resistor xrcc stands upright beside it and reaches down to the level of the OTA3 pair row. The follower capacitor xcn, a second cmim 30 um square, stands above xcc, clear of the n-well. Each dummy is one finger of the size of the fingers beside it, with gate, source and drain tied to the row's rail, so LVS drops it.
 
 A ptap1 ring 1 um wide surrounds the core, and a ptap1 tie row 1 um wide runs between every two NMOS rows and ends just past the longer of the two. The farthest N+ point lies in the middle of the OTA1 pair's fingers. Each PMOS row is ringed by ntap1 lines 1 um wide, shared between neighbouring rows, and the n-well encloses them by 0.7 um. One ThickGateOx rectangle covers the whole cell.
 
 ## Wiring
 
-Each row carries one horizontal Metal2 track per net over its Activ, in the order given in the row table of layout/core.py, and every source and drain strip has a via onto its own track. The gates of the nets listed as top nets are strapped in poly above the row and those of the other nets below it, each net on one Metal1 bar. Nets that leave a row run on vertical Metal3 columns, each at one x, which meet their own tracks and bars with vias and cross everything else. The four degeneration nets have their columns over the resistor strips, and the NB and TAIL2 columns run down the middle of their gate bars. Y and YB run side by side, 1 um apart, up the middle of the OTA1 pair. YB's column goes on past its bar under the row to the top of the row, as high as Y's, so that both gate lines cross the same tracks. VL reaches the cmim's top plate on Metal4 and TopMetal1, and the bottom plate meets xrcc on Metal5. xrcc's foot runs on Metal4 along the tie row between the tail and OTA3 pair rows to the M column. d1b leaves the OTA1 row on its track to a column beside the capacitors and reaches xcn's bottom plate on Metal5, and xcn's top plate reaches the ring on TopMetal1 and Metal4. Metal2 tracks and Metal3 columns are 0.3 um wide, under the wide-line widths of the kit.
+Each row carries one horizontal Metal2 track per net over its Activ, in the order given in the row table of layout/core.py, and every source and drain strip has a via onto its own track. The gates of the nets listed as top nets are strapped in poly above the row and those of the other nets below it, each net on one Metal1 bar. Nets that leave a row run on vertical Metal3 columns, each at one x, which meet their own tracks and bars with vias and cross everything else. The four degeneration nets have their columns over the resistor strips, and the NB and TAIL2 columns run down the middle of their gate bars. Y and YB run side by side, 1 um apart, up the middle of the OTA1 pair. YB's column goes on past its bar under the row to the top of the row, as high as Y's, so that both gate lines cross the same tracks. VL reaches the cmim's top plate on Metal4 and TopMetal1, and the bottom plate meets xrcc on Metal5. xrcc's foot runs down on Metal4 to the tie row between the tail and OTA3 pair rows, and along it to the M column. d1b leaves the OTA1 row on its track to a column beside the capacitors and reaches xcn's bottom plate on Metal5, and xcn's top plate reaches the ring on TopMetal1 and Metal4. Metal2 tracks and Metal3 columns are 0.3 um wide, under the wide-line widths of the kit.
 
 Every port is a Metal3 pin (30/2) with its label (30/25) at the end of its column, at the core's edge.
 
@@ -46,7 +46,7 @@ All figures below come from the extracted layout unless the row says schematic. 
 | DRC errors | 0 | `signoff run signoff/core.toml` |
 | LVS | 50 devices and 17 ports match | `signoff run signoff/core.toml` |
 | core.area_um2 | 37375 um² (228.12 x 163.84 um) | `signoff run signoff/core.toml` |
-| core.wiring_fF | 1959 fF | `signoff run signoff/core.toml` |
+| core.wiring_fF | 1956 fF | `signoff run signoff/core.toml` |
 
 The high-range nonlinearity (nl_high, at most 1.5 % FS) from `signoff run signoff/core.toml`, which `make check` also runs, is listed below. The capacitance-only extraction leaves every DC figure as on the schematic, and `signoff sim signoff/core.toml linearity --schematic` gives the same values to four digits.
 
@@ -70,7 +70,7 @@ In signoff/multiplier.toml the core has its own [[cell]] entry with layout and p
 | bandwidth | ss_hot | Io/Iin, high range | 1.841 MHz | 1.874 MHz |
 | offset, 30 samples | tt | \|mean\| + 3σ, worse range | 3.90 % FS (high) | 5.95 % FS (low) |
 
-The table was made with circuits/core.sp and the layout as they now stand. In the schematic offset run, one high-range sample took its operating point from ngspice's transient fallback after gmin and source stepping had failed. The extraction draws mismatch for each finger, so its offset samples differ from the schematic's. An earlier draft of the layout, with the same devices and wiring placed a fraction of a micrometre differently, gave 4.94 % FS from the same command, so a redraw of the layout can move the offset figure by about 2 % FS.
+The table was made with circuits/core.sp and the layout as they stood with a 12.5 kohm lead resistor (48 um), before it was shortened to 8.4 kohm (doc/notes/op-convergence.md). With the present core, `make check` reads a phase margin of 63.8° at ff_cold and a low-range bandwidth of 1.68 MHz at ss_hot, extracted (datasheet, Characteristics). In the schematic offset run, one high-range sample took its operating point from ngspice's transient fallback after gmin and source stepping had failed. The extraction draws mismatch for each finger, so its offset samples differ from the schematic's. An earlier draft of the layout, with the same devices and wiring placed a fraction of a micrometre differently, gave 4.94 % FS from the same command, so a redraw of the layout can move the offset figure by about 2 % FS.
 
 ## Latch-up distance and wide lines
 

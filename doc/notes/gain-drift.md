@@ -27,4 +27,4 @@ The square-law current alone is therefore the design, at 20 uA so that k at tt a
 
 From `signoff run signoff/multiplier.toml` with the core extracted, gain_drift is 1.30 to 1.60 % over the five corners and both ranges (limit 3 %), the worst at ss in the low range at 20 % IB, and the gain stretch row is 0.994 to 1.016. k now falls as IREF rises, by 1.00 to 1.11 % per % of IREF, while IB rises by 0.99 % per %, so Io at mid-scale falls by only 0.003 to 0.038 % FS per % of IREF (sensitivity bench at the five corners, both ranges).
 
-IB2, the current of the TAIL2 diode, now spans 14.0 uA (ff_hot) to 26.5 uA (ss_cold) in the tuning decks. OTA2's phase margin stays 71.0° or more, and the bandwidth, offset and nonlinearity rows hold. The THD stretch row's worst moved from -67.1 dBc (ss_cold) to -56.6 dBc at ff_hot, where IB2 is lowest, and still meets its -50 dBc. The quasi-static THD on transistors there is -57.6 dBc, almost all of it HD2 (doc/notes/model-terms.md). doc/notes/hd2.md isolates the cause. One sixteenth of IB2 is now a fixed copy of IREF, and OTA2's tail is cascoded (doc/notes/vmid-ripple.md), which together move the worst gain drift to 1.75 % at the corners (ff, low range) and 2.95 % at the worst crossing (ss, 3.0 V, bcs passives).
+IB2, the current of the TAIL2 diode, now spans 14.0 uA (ff_hot) to 26.5 uA (ss_cold) in the tuning decks. OTA2's phase margin stays 71.0° or more, and the bandwidth, offset and nonlinearity rows hold. The THD stretch row's worst moved from -67.1 dBc (ss_cold) to -56.6 dBc at ff_hot, where IB2 is lowest, and still meets its -50 dBc. The quasi-static THD on transistors there is -57.6 dBc, almost all of it HD2 (doc/notes/model-terms.md). doc/notes/hd2.md isolates the cause. One sixteenth of IB2 is now a fixed copy of IREF, and OTA2's tail is cascoded (doc/notes/vmid-ripple.md), which together move the worst gain drift to 1.75 % at the corners (ff, low range) and 2.95 % at the worst crossing (ss, 3.0 V, bcs passives). With the four-quadrant sizes (doc/notes/offset.md) it is 1.77 % at the corners in `make check` and 2.97 % at the same crossing in `make crossings`.

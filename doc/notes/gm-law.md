@@ -36,4 +36,4 @@ The core therefore takes three steps together, each visible in the table:
 2. OTA3 carries 0.6 of the OTA1 tail (three TU units against five), so its drive stays under 0.35 at the ss_cold full-scale output.
 3. A pedestal I0 of 5 uA is added to the tail mirror's input (1 uA in the low range, where one unit diode carries the current), so the tails are 1·(IB + I0) and 0.6·(IB + I0). The pedestal turns the remaining power-law rise into a product that fits k·Iin·IB within 0.16 to 0.56 % FS.
 
-The sizes were chosen by this metric, first with ideal loads and then with the whole core at the five corners. The transistor figures of the full channel are in the README. The first circuit still showed a 1 % drop of the gain at IB = 100 uA at ss_hot, beyond what this bench predicts. Its cause was the OTA1 tail, whose Vds fell from about 0.5 to 0.3 V over the IB span while the unit diodes of the tail mirror stayed at their Vgs. doc/notes/tail-servo.md measures that drift and describes the regulated drain that removes it. The OTA2 and OTA3 pairs were later grown for the offset (w=40u l=10u and w=64u l=6.4u), and this bench was not rerun with those sizes.
+The sizes were chosen by this metric, first with ideal loads and then with the whole core at the five corners. The transistor figures of the full channel are in the README. The first circuit still showed a 1 % drop of the gain at IB = 100 uA at ss_hot, beyond what this bench predicts. Its cause was the OTA1 tail, whose Vds fell from about 0.5 to 0.3 V over the IB span while the unit diodes of the tail mirror stayed at their Vgs. doc/notes/tail-servo.md measures that drift and describes the regulated drain that removes it. The OTA2 and OTA3 pairs were later grown for the offset (w=40u l=10u and w=64u l=6.4u), and this bench was not rerun with those sizes. For the four-quadrant version OTA1's pair grew to w=100u l=20u and OTA2's to w=48u l=12u (doc/notes/offset.md), and the bench was not rerun with those either.

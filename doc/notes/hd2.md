@@ -129,3 +129,5 @@ The design takes one sixteenth fixed (xmsqf, an NU/4 copy of the NB line, 1.25 u
 
 From `make check` with the core extracted, the quasi-static THD of the transistors is -60.3 dBc at worst (ss_cold) and -60.5 dBc at ff_hot, so the transistors meet the design target of -60 dBc at every corner with 0.3 dB to spare. The THD row, on the model, reads -60.8 dBc at ss_cold and -59.1 dBc at ff_hot, so the model misses the design target at ff_hot by 0.9 dB while meeting the row's -50 dBc. The model reads 1.4 dB worse than the transistors there. With one tenth fixed the model read -59.7 dBc at ff_hot (extracted) at 2.30 % of gain drift, so that step was not taken. gain_drift is 1.75 % at the corners and 2.95 % at ss with bcs passives, the worst crossing (doc/notes/crossings.md).
 
+With the four-quadrant sizes (doc/notes/offset.md), `make check` with the core extracted reads a quasi-static THD of -60.0 dBc at ff_hot and -60.5 dBc at ss_cold, so the transistors now meet the design target at ff_hot by less than 0.1 dB. The THD row reads -58.8 dBc at ff_hot and -61.1 dBc at ss_cold, 1.2 dB short of the design target at ff_hot, while it meets the row's -50 dBc. gain_drift is 1.77 % at the corners and 2.97 % at ss_3v0_hot_bcs (doc/notes/crossings.md). `make thd-stages` was not rerun on these sizes.
+

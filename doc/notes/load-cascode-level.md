@@ -10,4 +10,4 @@ A wide-swing diode holds its cascode's drain at VDD - Vsg of the load. The core'
 
 ## Fix
 
-The bias block makes a second level, VCPL, from a PMOS diode of PU/3 (VDD - 1.52 V at tt). The core's loads and the output mirror's PMOS copies use VCPL, while the transconductor keeps VCP. `make op` shows the diode-side cascodes at 177 mV or more at every corner.
+The bias block makes a second level, VCPL, from a PMOS diode of PU/3 (VDD - 1.52 V at tt). The core's loads and the output mirror's PMOS copies use VCPL, while the transconductor keeps VCP. `make op` showed the diode-side cascodes at 177 mV or more at every corner. With OTA2's load grown to 143 um² for the four-quadrant version the least is 165 mV, OTA2's xm2qa at ff_hot.

@@ -54,6 +54,20 @@ With OTA2's tail cascoded, one sixteenth of IB2 fixed and R_H at 425 ohm (doc/no
 
 The model follows the transistors' THD within 3.5 dB at every corner, optimistic at tt and 1.4 dB pessimistic at ff_hot.
 
+## After the four-quadrant sizes
+
+With OTA1's pair at 2000 um², OTA2's pair and load grown, the gate twin and the 8.4 kohm lead resistor (doc/notes/offset.md, doc/notes/ota1-twin.md), the refit in `make check` (core extracted) gives:
+
+| corner | seven terms, error | seven terms, THD | transistors, quasi-static THD |
+|---|---|---|---|
+| tt | 0.144 % FS | -80.3 dBc | -75.9 dBc |
+| ss_cold | 0.138 % FS | -61.1 dBc | -60.5 dBc |
+| ss_hot | 0.123 % FS | -74.2 dBc | -75.6 dBc |
+| ff_cold | 0.150 % FS | -75.8 dBc | -72.9 dBc |
+| ff_hot | 0.149 % FS | -58.8 dBc | -60.0 dBc |
+
+The model follows the transistors' THD within 4.4 dB at every corner, 4.4 dB optimistic at tt and 1.2 dB pessimistic at ff_hot.
+
 ## Four-quadrant version
 
 The four-quadrant model writes Io = f(Iin, IBP) − f(Iin, IBN) with one core's output

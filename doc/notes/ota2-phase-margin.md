@@ -29,10 +29,14 @@ A closed-loop step stands beside the margin, because it does not depend on the s
 | foot on VL0, schematic, tt, high range | 46.5° | 8.60 MHz | 53 % | 168 ns |
 | the design, foot on M, extracted, tt, high range | 71.3° | 5.10 MHz | 6.1 % | 163 ns |
 
-The compensation's foot now returns to M (doc/notes/vmid-ripple.md). Over the five corners and both ranges in `make check`, with the core extracted, the margin is 68.2° or more (ff_cold, low range), and the step undershoot is at most 9.2 % (ff_cold, high range) and settles within 196 ns.
+The compensation's foot now returns to M (doc/notes/vmid-ripple.md). Over the five corners and both ranges in `make check`, with the core extracted, the margin was then 68.2° or more (ff_cold, low range), and the step undershoot at most 9.2 % (ff_cold, high range), settling within 196 ns. The present figures follow the four-quadrant sizes, below.
 
 ## Larger OTA2 and OTA3 pairs
 
 Growing the OTA2 pair from w=20u l=5u to w=40u l=10u and the OTA3 pair from w=40u l=4u to w=64u l=6.4u for the offset (doc/notes/offset.md) kept gm2 but lowered the pair's fT about fourfold. The loop then crossed at 5.7 MHz with 59.7° at ff_cold in the low range, under the 60° limit (`signoff sim signoff/multiplier.toml stability --corner ff_cold`, schematic). A larger cmim alone needed about 48 × 48 um for 64° and took the low-range bandwidth at ss_hot from 2.29 to 1.99 MHz.
 
-The 2 pF cmim now returns to VSS through about 4.2 kohm of rppd (w=1u l=16u), which puts a zero near 19 MHz against the pair's phase lag. The worst margin is 67.0° (ff_hot, low range) and the low-range bandwidth at ss_hot is 2.14 MHz, both on the schematic from the same benches.
+The 2 pF cmim then returned to VSS through about 4.2 kohm of rppd (w=1u l=16u), which put a zero near 19 MHz against the pair's phase lag. The worst margin was 67.0° (ff_hot, low range) and the low-range bandwidth at ss_hot 2.14 MHz, both on the schematic from the same benches.
+
+## Four-quadrant sizes
+
+For the four-quadrant version OTA2's pair grew to w=48u l=12u (576 um²) and its load to 143 um² (doc/notes/offset.md). The lead resistor is now 8.4 kohm (w=1u l=32u), which puts the zero near 9.5 MHz, and its foot returns to M. In `make check` with the core extracted the margin is 63.8° or more (ff_cold, high range), and the step undershoot is at most 12.8 % (ff_cold, high range), settling within 199 ns. At the crossing ff_3v6_cold_wcs the undershoot reaches 16.2 %, over the ota2_step row's 15 % (doc/notes/crossings.md).

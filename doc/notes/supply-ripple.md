@@ -31,4 +31,4 @@ The bias block makes VL0 and VC from 10 uA into an rppd string on VMID, 22 kohm 
 
 From `signoff run signoff/multiplier.toml` with the core extracted, supply_100k is 0.030 to 0.057 % FS per 100 mV and supply_1m 0.13 to 0.83 % FS per 100 mV over the five corners and both ranges, both worst in the low range. The largest path left at 1 MHz is PB's lag through the transconductor's I_mid sources, which matters most in the low range, where one 13 uA source carries I_mid. doc/plots/ripple.png gives the coupling against frequency.
 
-Returning OTA2's compensation to M moved supply_1m to 0.98 % FS at ss_hot in the low range, and the changes that made the core follow VMID brought it back to 0.76 % FS (doc/notes/vmid-ripple.md, which also gives the present figures with VMID made as VDD/2).
+Returning OTA2's compensation to M moved supply_1m to 0.98 % FS at ss_hot in the low range, and the changes that made the core follow VMID brought it back to 0.76 % FS (doc/notes/vmid-ripple.md, which also gives the present figures with VMID made as VDD/2). With the four-quadrant sizes `make check` reads 0.86 % FS there.

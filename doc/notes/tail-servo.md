@@ -20,7 +20,7 @@ The diodes sit at their Vgs while the OTA1 tail node t1 falls as IB rises, so th
 
 The units' common drain d is regulated at t1, which the core brings out as the gate-only port T1. IB enters at the top of an NMOS cascode (xcas) whose source is d. A small PMOS-input amplifier compares T1 with d and drives the cascode's gate. An NMOS follower from the IB pin drives the TAIL line, so the units are still closed as diodes, but through the follower's level shift, and d can sit above TAIL. A 6 pF cmim from the IB pin to the follower's output closes the units as plain diodes above the follower's bandwidth, and 1 pF on the amplifier's output sets that loop's crossing near 0.5 MHz. Both loops leave the block on port pairs (TAILF to TAIL, SERVO to CASC), which the conveyor joins, so the stability bench opens each of them there.
 
-With the regulated drain the tail follows the units within 0.05 % at every corner and d sits 2 to 6 mV below t1 (`make tail-ratio`, schematic). The IB pin now sits at 1.3 to 1.9 V. The transconductor's cascoded output was swept at ss_cold and ss_hot from 0.5 to 2.1 V at IB near 100 uA and moved by 0.015 % at most (transconductor_block bench with its pin sweep widened, schematic, not kept). nl_high on the 21 × 17 grid is 0.27 % FS at tt and 0.63 % FS at the worst corner, ff_cold (`signoff sim signoff/multiplier.toml linearity --corner C`, extracted core).
+With the regulated drain the tail follows the units within 0.05 % at every corner and d sits 2 to 6 mV below t1 (`make tail-ratio`, schematic). The IB pin now sits at 1.3 to 1.9 V. The transconductor's cascoded output was swept at ss_cold and ss_hot from 0.5 to 2.1 V at IB near 100 uA and moved by 0.015 % at most (transconductor_block bench with its pin sweep widened, schematic, not kept). nl_high on the 21 × 17 grid was 0.27 % FS at tt and 0.63 % FS at the worst corner, ff_cold (`signoff sim signoff/multiplier.toml linearity --corner C`, extracted core), and with the four-quadrant sizes `make check` reads 0.23 and 0.59 % FS.
 
 ## First cut: a servo on TAIL
 
@@ -28,11 +28,11 @@ The first cut drove TAIL itself from an amplifier that compared the IB pin (the 
 
 ## Loop sizing
 
-With 3 pF from the IB pin to the follower's output the follower loop had 40 to 53° in the high range at ff_cold, ss_cold and tt, because the drain node's pole lies inside that loop, and the amplifier's loop crossed at 10 MHz with 32 to 48°. The present 6 pF and 1 pF give 67.6° or more for both loops at every corner, in both ranges, at the bottom and the top of the IB span (`signoff sim signoff/multiplier.toml stability --corner C`, extracted core, row servo_stability).
+With 3 pF from the IB pin to the follower's output the follower loop had 40 to 53° in the high range at ff_cold, ss_cold and tt, because the drain node's pole lies inside that loop, and the amplifier's loop crossed at 10 MHz with 32 to 48°. The present 6 pF and 1 pF give 66.9° or more for both loops at every corner, in both ranges, at the bottom and the top of the IB span (`make check`, extracted core, row servo_stability).
 
 ## Start-up
 
-The startup bench ramps the supply and VMID from zero in 10 us with every node at zero and compares Io after 190 us with the operating point. Io settles within 1 % FS about 0.2 us after the ramp ends at every corner in both ranges. An earlier version held VMID at VDD/2 from the first instant; at ss_hot the pin junctions then forward-biased while VDD was near zero and ngspice stopped with 'timestep too small', so VMID now ramps with the supply, as a mid-rail reference made from it would.
+The startup bench ramps the supply and VMID from zero in 10 us with every node at zero and compares Io after 190 us with the operating point. Io settles within 1 % FS by 0.4 us after the ramp ends at every corner in both ranges (`make check`). An earlier version held VMID at VDD/2 from the first instant; at ss_hot the pin junctions then forward-biased while VDD was near zero and ngspice stopped with 'timestep too small', so VMID now ramps with the supply, as a mid-rail reference made from it would.
 
 ## Benches without a core
 

@@ -42,8 +42,8 @@ The best capacitor differs between the ranges: the high range wants more than th
 ## Fix
 
 - xrcc returns to M, so the compensation capacitor moves with the core.
-- xcn, a 0.85 pF cmim from d1b to VSS, draws through the diode side of OTA1's load the current that VL's gates draw when VMID moves, and the load's copy delivers it into VL. d1b follows VC, and VC follows VMID through the string, so the capacitor sees the same step as VL.
-- xm2tc, an NMOS cascode of w/l 120 on the NB line (the IREF pin's diode line), holds OTA2's tail drains 109 mV or more over their Vdsat at every corner, with the cascode itself 119 mV or more over its own (`make op`), so IB2 no longer follows t2. The cascode lowered IB2 for a given TAIL2 line by about 4.5 %, because the tail drains now sit under the TAIL2 diode's Vgs, and the IB2 generator was tuned again with the second-harmonic work (doc/notes/hd2.md).
+- xcn, a 0.85 pF cmim from d1b to VSS (1.4 pF since OTA1's pair grew, doc/notes/ota1-twin.md), draws through the diode side of OTA1's load the current that VL's gates draw when VMID moves, and the load's copy delivers it into VL. d1b follows VC, and VC follows VMID through the string, so the capacitor sees the same step as VL.
+- xm2tc, an NMOS cascode of w/l 120 on the NB line (the IREF pin's diode line), holds OTA2's tail drains 109 mV or more over their Vdsat at every corner, with the cascode itself 120 mV or more over its own (`make op`), so IB2 no longer follows t2. The cascode lowered IB2 for a given TAIL2 line by about 4.5 %, because the tail drains now sit under the TAIL2 diode's Vgs, and the IB2 generator was tuned again with the second-harmonic work (doc/notes/hd2.md).
 
 The core's layout carries all three. The cascode sits at the right end of the OTA2 row, its gate on a new NB port, and xcn sits above xcc with its bottom plate on d1b and its top plate on the ring.
 
@@ -57,10 +57,10 @@ From `make check` with the core extracted, after the second-harmonic work had lo
 | VMID alone, VDD held (printed) | 0.037 | 0.121 | 1.38 |
 | VMID made as VDD/2 (rows supply_mid_100k and supply_mid_1m) | | 0.058 | 0.49 |
 
-The README gives the rows, the datasheet the figures at each corner, and doc/plots/ripple.png the curves.
+With the four-quadrant sizes and OTA1's gate twin (doc/notes/ota1-twin.md), the same rows read 0.043 and 0.86 with VMID held and 0.050 and 0.97 with VMID made as VDD/2, and VMID alone moves Io by 0.036, 0.062 and 0.66 at 1 kHz, 100 kHz and 1 MHz. The README gives the rows, the datasheet the figures at each corner, and doc/plots/ripple.png the curves.
 
-One DC path is left. At ff_hot the VMID coupling at 1 kHz was 0.039 % FS per 100 mV (0.037 in the final run), and holding VL to VL0 left 0.032 of it (schematic). Sense sources at ff_hot in the high range put it in OTA3's tail, whose current falls by 1.0 % per volt of VMID. The tail mirror holds its units' drains at T1, which follows VMID as t3 does, but the two tails sit at different voltages (0.53 and 0.82 V at tt), where their output conductances differ. It was not mended, because the tail row's common centroid and OTA1's headroom fix the tails' length and leave no room for a cascode on OTA1's tail, and the rows hold with margin.
+One DC path is left. At ff_hot the VMID coupling at 1 kHz was 0.039 % FS per 100 mV (0.037 in the run above, 0.036 with the four-quadrant sizes), and holding VL to VL0 left 0.032 of it (schematic). Sense sources at ff_hot in the high range put it in OTA3's tail, whose current falls by 1.0 % per volt of VMID. The tail mirror holds its units' drains at T1, which follows VMID as t3 does, but the two tails sit at different voltages (0.53 and 0.82 V at tt), where their output conductances differ. It was not mended, because the tail row's common centroid and OTA1's headroom fix the tails' length and leave no room for a cascode on OTA1's tail, and the rows hold with margin.
 
 ## What VMID must be
 
-OTA2's loop closes partly through VMID's source: the stability bench's broken-loop DC gain is 85 dB with 1 ohm, 35 dB with 100 ohm and 16 dB with 1 kohm (tt, high range). The closed loop hardly depends on it: the phase margin is 71.6, 71.3 and 68.8° and the step undershoot 7.1, 6.1 and 0.0 %, and the VMID coupling at 100 kHz moves by under 1 % between 1 ohm and 1 kohm (`signoff sim signoff/multiplier.toml stability ripple --corner tt --at high_range=1,0 --at rmid=1,100,1000`, extracted). The datasheet gives the requirement.
+OTA2's loop closes partly through VMID's source: the stability bench's broken-loop DC gain is 81 dB with 1 ohm, 35 dB with 100 ohm and 16 dB with 1 kohm (tt, high range). The closed loop hardly depends on it: the phase margin is 67.7, 67.4 and 64.6° and the step undershoot 9.3, 8.1 and 0.0 %, and the VMID coupling at 100 kHz moves by 1.4 % (high range) and 3.1 % (low range) between 1 ohm and 1 kohm (`signoff sim signoff/multiplier.toml stability ripple --corner tt --at high_range=1,0 --at rmid=1,100,1000 --out build/rmid`, extracted, with the four-quadrant sizes). The datasheet gives the requirement.
