@@ -3,7 +3,7 @@
 * Junction areas are left at zero, so the kit's models compute them from w and ng.
 .subckt core VDD VSS Y YB M VL VLFB VL0 TAIL TAIL2 VC VCPL VCN NB GA GB T1
 
-* OTA1 input pair, Y against M
+* OTA1 input pair, Y against YB
 * w/l 5 keeps Vgs under VMID at the ss_hot clamp, 2000 um2 a device holds the four-quadrant offset.
 * The M-side gate takes YB, the twin of Y, so that both gates lag alike when VMID moves.
 xm1a d1a Y s1a VSS sg13_hv_nmos w=100u l=20u ng=4 $ 2000 um2 for the offset share
@@ -29,7 +29,7 @@ xm1cb x1b VC d1b VSS sg13_hv_nmos w=20u l=1u ng=2 $ matches xm1ca
 * When VMID moves, VL must follow VL0. The gates of xm3a and xm2b, whose sources follow at about
 * 0.8 through the body effect, and the wiring then draw current from VL, which OTA2 could only
 * supply through an error on VL. This capacitor draws the same current through the diode side of
-* OTA1's load, whose copy supplies VL. It is sized on the extracted core.
+* OTA1's load, whose copy supplies VL. It is sized with the gate twin in place (doc/notes/ota1-twin.md).
 xcn VSS d1b cap_cmim w=30u l=30u $ about 1.4 pF, bottom plate on d1b
 
 * OTA1 load, diode on the M side

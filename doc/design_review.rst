@@ -155,7 +155,7 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - Two independent cores add their offsets in quadrature. With the one-quadrant devices the four-quadrant output at Iin = 0 and IBP = IBN read 9.27 % FS4 at 3σ over 30 samples in the low range (core extracted), against 8 %, and the feedthroughs under mismatch reached 4 to 5 % FS4.
      - serious
      - OTA1's pair grows to 2000 um² a device with its degeneration strips 4 times as large, OTA2's pair to 576 um², OTA2's load to 143 um² and the output mirror's NMOS units to 355 um². OTA1's load, OTA3's pair and loads and the output mirror's PMOS copies keep their sizes, because growing them broke the rows on supply ripple at 1 MHz or the bandwidth. OTA1's M-side gate takes a twin of the input resistor, which keeps VMID ripple off the larger pair (doc/notes/offset.md, doc/notes/ota1-twin.md).
-     - Row offset4q, 4.81 % FS4 (high) and 5.14 % FS4 (low) at 3σ over 30 samples. The feedthroughs over the same samples are stretch rows with a window of ±2 % FS4, and read 2.82 and 4.36 % FS4 at worst, over it. The one-quadrant offset row reads 3.93 % FS. Over 300 samples (outside CI, doc/notes/offset.md) offset4q reads 6.60 and 7.11 % FS4, within the limit and over the design target of 6.5 % FS4, and the one-quadrant offset 4.45 and 4.70 % FS.
+     - Row offset4q, 4.81 % FS4 (high) and 5.14 % FS4 (low) at 3σ over 30 samples. The feedthroughs over the same samples are stretch rows with a window of ±2 % FS4, and read 2.82 and 4.35 % FS4 at worst, over it. The one-quadrant offset row reads 3.93 % FS. Over 300 samples (outside CI, doc/notes/offset.md) offset4q reads 6.60 and 7.11 % FS4, within the limit and over the design target of 6.5 % FS4, and the one-quadrant offset 4.45 and 4.70 % FS.
      - yes
    * - G8
      - Two bias blocks would give the two conveyors two Schmitt triggers whose thresholds differ by mismatch, and between them the two cores would sit in ranges whose gains differ fivefold.

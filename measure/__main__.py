@@ -103,10 +103,15 @@ def run_feedthrough(args):
     along_x = signed_columns(args.file_x, args, ("iin", "ibp", "ibn", "io"))
     along_y = signed_columns(args.file_y, args, ("iin", "ibp", "ibn", "io"))
 
-    # Check that each sweep held the other input at zero
-    for path, data, held, span in ((args.file_x, along_x, along_x["ibp"] - along_x["ibn"], 2.0 * chosen.ib_swing),
-                                   (args.file_y, along_y, along_y["iin"], chosen.iin_full_scale)):
-        if np.max(np.abs(held)) > 0.01 * span:
+    # Check that each sweep reached both ends of its span and held the other input at zero
+    swing, iin_span = 2.0 * chosen.ib_swing, chosen.iin_full_scale
+    for path, swept, span, held, held_span in (
+            (args.file_x, along_x["iin"], iin_span, along_x["ibp"] - along_x["ibn"], swing),
+            (args.file_y, along_y["ibp"] - along_y["ibn"], swing, along_y["iin"], iin_span)):
+        if abs(np.min(swept) + span) > 0.01 * span or abs(np.max(swept) - span) > 0.01 * span:
+            raise MeasureError(f"{path}: the swept input runs from {np.min(swept) * 1e6:.4g} to "
+                               f"{np.max(swept) * 1e6:.4g} uA, the span is +-{span * 1e6:.4g} uA")
+        if np.max(np.abs(held)) > 0.01 * held_span:
             raise MeasureError(f"{path}: the input held at zero reaches {np.max(np.abs(held)) * 1e6:.4g} uA")
 
     report("feedthrough_x_pct_fs4", change(along_x["iin"], along_x["io"], chosen.full_scale))
@@ -334,6 +339,12 @@ def add_current(parser, role, help_text):
                         help="+1 or -1, applied to the column as read")
 
 
+def add_four_currents(parser):
+    for role, text in (("iin", "Iin pin current"), ("ibp", "IBP pin current"), ("ibn", "IBN pin current"),
+                       ("io", "Io pin current")):
+        add_current(parser, role, text)
+
+
 def add_grid(parser):
     parser.add_argument("--grid", type=int, nargs=2, required=True, metavar=("IIN_LEVELS", "IB_LEVELS"),
                         help="number of Iin and of IB settings that the deck's sweep asks for")
@@ -360,9 +371,7 @@ def build_parser():
 
     four = commands.add_parser("four_quadrant", help="nonlinearity, quadrants and feedthroughs of a signed grid")
     four.add_argument("file")
-    for role, text in (("iin", "Iin pin current"), ("ibp", "IBP pin current"), ("ibn", "IBN pin current"),
-                       ("io", "Io pin current")):
-        add_current(four, role, text)
+    add_four_currents(four)
     four.add_argument("--range", required=True, help="1 (high) or 0 (low): FS4 and the spans of that range")
     add_grid(four)
     four.set_defaults(run=run_four_quadrant)
@@ -370,9 +379,7 @@ def build_parser():
     feedthrough = commands.add_parser("feedthrough", help="signed feedthroughs from a sweep of each input")
     feedthrough.add_argument("file_x", help="Iin swept at IBP = IBN")
     feedthrough.add_argument("file_y", help="IBP - IBN swept at Iin = 0")
-    for role, text in (("iin", "Iin pin current"), ("ibp", "IBP pin current"), ("ibn", "IBN pin current"),
-                       ("io", "Io pin current")):
-        add_current(feedthrough, role, text)
+    add_four_currents(feedthrough)
     feedthrough.add_argument("--range", required=True, help="1 (high) or 0 (low): FS4 of that range")
     feedthrough.set_defaults(run=run_feedthrough)
 

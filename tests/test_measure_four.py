@@ -132,6 +132,16 @@ def test_feedthrough_command_reads_both_sweeps(tmp_path, capsys):
     assert printed["feedthrough_y_pct_fs4"] == pytest.approx(4.5e-8 / 35e-6 * 100)
 
 
+def test_feedthrough_command_refuses_a_sweep_short_of_its_span(tmp_path):
+    along = np.linspace(-1, 1, 21)
+    x = write_table(tmp_path / "x.txt", COLUMNS, [along * 50e-6, 65e-6 + 0 * along, 65e-6 + 0 * along, 0 * along])
+    y = write_table(tmp_path / "y.txt", COLUMNS, [0 * along, 65e-6 + 35e-6 * along, 65e-6 - 35e-6 * along, 0 * along])
+    code = main(["feedthrough", str(x), str(y), "--iin", COLUMNS[0], "--ibp", COLUMNS[1], "--ibn", COLUMNS[2],
+                 "--io", COLUMNS[3], "--range", "1"])
+
+    assert code == 1
+
+
 def test_feedthrough_command_refuses_a_sweep_that_moved_the_other_input(tmp_path):
     along = np.linspace(-1, 1, 21)
     iin = along * 100e-6

@@ -28,7 +28,7 @@ Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone with an empty HOME, with the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run signoff/multiplier.toml, signoff/multiplier4q.toml and signoff/core.toml are SIGNOFF PASS. The five configurations of the blocks that are still schematics are SIGNOFF OPEN, each with one row that the block's own capacitance moves once it is drawn, and signoff/pending lists those five rows and the start-up gain trim, which is not built yet.
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone with an empty HOME, with the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run signoff/multiplier.toml, signoff/multiplier4q.toml and signoff/core.toml are SIGNOFF PASS. The five configurations of the blocks that are still schematics are SIGNOFF OPEN, each with one row that the block's own capacitance moves once it is drawn, and signoff/pending lists those five rows, the start-up gain trim, which is not built yet, and two of the project's own rows that miss at one crossing corner each (below).
 
 | row | limit | figure | where | netlist |
 |---|---|---|---|---|
@@ -114,7 +114,7 @@ IBP = I_mid + B·(i_REF − i_FB) and IBN = I_mid − B·(i_REF − i_FB), so th
 | supply4q, at full-scale Iin and IBP | ≤ 2.4 mA | 1.146 mA | tt |
 | range_departure4q, settled Io over a RANGE staircase | ≤ 1 % FS4 | 0.0031 % FS4 | ss_hot |
 | model4q, Verilog-A model against the transistors on the nl4q grid | ≤ 0.5 % FS4 | 0.053 % FS4 | ff_hot |
-| feedthrough_x_mismatch (stretch), 3σ over 30 samples | within ±2 % FS4 | 4.36 % FS4, missed | tt, low range |
+| feedthrough_x_mismatch (stretch), 3σ over 30 samples | within ±2 % FS4 | 4.35 % FS4, missed | tt, low range |
 | feedthrough_y_mismatch (stretch), 3σ over 30 samples | within ±2 % FS4 | 2.82 % FS4, missed | tt, high range |
 
 Under mismatch the two cores' gains and offsets differ, and the feedthroughs miss their stretch window of 2 % FS4. Two cores add their offsets in quadrature, so the devices that set the offset grew for this version (doc/notes/offset.md). Over 300 samples the offset meets its limit of 8 % FS4 in both ranges but misses the design target of 6.5 % FS4, by 0.10 (high) and 0.61 (low) % FS4, because growing the devices further broke the one-quadrant rows on supply ripple and bandwidth. The planted fault leaves the second output mirror unswapped, and the quadrants row catches it.

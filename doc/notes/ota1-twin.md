@@ -34,4 +34,4 @@ Each line comes from `signoff sim signoff/multiplier.toml ripple --corner tt,ss_
 | twin with steering copies, five corners | 32 um | 0.88 | 0.149 | 1.34 |
 | twin with steering copies, OTA2 grown, lead 12.5 kohm, five corners | 30 um | 0.98 | 0.054 | 0.91 |
 
-The last line is the present circuit on its schematic. Growing OTA1's load and OTA3's pair as well brought supply_1m to 1.29 and supply_mid_1m to 1.99 at xcn of 28 um, and no size of xcn from 28 to 42 um met every row, so those two stay at their one-quadrant sizes (doc/notes/offset.md).
+The last line is the circuit before its lead resistor went to 8.4 kohm (doc/notes/op-convergence.md), on its schematic. The present circuit, core extracted, reads 0.86, 0.050 and 0.97 in `make check`. Growing OTA1's load and OTA3's pair as well brought supply_1m to 1.29 and supply_mid_1m to 1.99 at xcn of 28 um, and no size of xcn from 28 to 42 um met every row, so those two stay at their one-quadrant sizes (doc/notes/offset.md).
