@@ -28,7 +28,7 @@ Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone with an empty HOME, with the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run signoff/multiplier.toml, signoff/multiplier4q.toml and signoff/core.toml are SIGNOFF PASS. The five configurations of the blocks that are still schematics are SIGNOFF OPEN, each with one row that the block's own capacitance moves once it is drawn, and signoff/pending lists those five rows, the start-up gain trim, which is not built yet, and two of the project's own rows that miss at one crossing corner each (below).
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone with an empty HOME, with the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run signoff/multiplier.toml, signoff/multiplier4q.toml and signoff/core.toml are SIGNOFF PASS. The five configurations of the blocks that are still schematics are SIGNOFF OPEN, each with one row that the block's own capacitance moves once it is drawn, and signoff/pending lists those five rows, the start-up gain trim, which is not built yet, and two of the project's own rows that miss at some crossing corners (below).
 
 | row | limit | figure | where | netlist |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ The drawn core is 228.12 × 163.84 um, 37375 um² (core.area_um2 of `signoff run
 
 ![Layout of the core](doc/plots/core_layout.png)
 
-The row benches were also run at nine crossing corners outside CI (`make crossings`, doc/notes/crossings.md). Every locked row holds there, and the untrimmed gain stays within 0.975 to 1.035 of nominal. Two of the project's own rows miss at one crossing each since the four-quadrant sizes: ota2_step reads 16.2 % (limit 15) at ff_3v6_cold_wcs and supply_mid_1m 1.40 % FS (limit 1) at ss_3v0_hot_bcs. Both stand in signoff/pending, and gain_drift reads 2.97 % (limit 3) at ss_3v0_hot_bcs.
+The row benches were also run at nine crossing corners outside CI (`make crossings`, doc/notes/crossings.md). Every locked row holds there, and the untrimmed gain stays within 0.975 to 1.035 of nominal. Two of the project's own rows miss at some crossings since the four-quadrant sizes: ota2_step reads up to 16.2 % (limit 15) at ff_3v6_cold_wcs, and supply_mid_1m up to 1.40 % FS (limit 1) at ss_3v0_hot_bcs, ss_3v0_cold_bcs and ff_3v0_hot_bcs. Both stand in signoff/pending, and gain_drift reads 2.97 % (limit 3) at ss_3v0_hot_bcs.
 
 ## Four-quadrant version
 
@@ -147,7 +147,7 @@ export PDK_ROOT=/opt/pdk
 python3 -m pip install pytest numpy klayout
 ```
 
-Then `make check` compiles the models, runs the tests, draws the core with KLayout, runs `signoff run` whole on each configuration in signoff/ (the multiplier, its four-quadrant version, the drawn core and the five undrawn blocks), and prints signoff/pending. The whole of `.ci/run` took 9 minutes 17 seconds on 8 cores.
+Then `make check` compiles the models, runs the tests, draws the core with KLayout, runs `signoff run` whole on each configuration in signoff/ (the multiplier, its four-quadrant version, the drawn core and the five undrawn blocks), and prints signoff/pending. The whole of `.ci/run` took 12 minutes 10 seconds on 8 cores.
 
 | target | what it does |
 |---|---|

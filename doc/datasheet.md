@@ -2,7 +2,7 @@
 
 zamar-mult is the current-reference multiplier of a boost PFC controller, built in IHP SG13G2 with sg13_hv devices for a 3.0 to 3.6 V supply from -40 to 125 °C. It delivers Io = k·Iin·IB from the IOUT pin into a next stage held at 1.5 V. Iin is the rectified-line sense current at the IIN pin. IB is set by the FB pin against VREF through a transconductor with a negative slope, so a high FB lowers Io. The RANGE pin selects one of two ranges. Every current at the pins scales by 1/5 in the low range, while the core keeps one operating point. The product is formed by an electronically tunable second-generation current conveyor with three OTAs, and a Verilog-A model of the conveyor is delivered with it. A four-quadrant version built from two conveyors multiplies a signed Iin by IBP − IBN, and has its own model.
 
-All figures here were simulated in ngspice with the kit's PSP models. The three-OTA core is drawn and extracted (capacitance only), and every other block is simulated as its schematic, with junction areas computed by the models and estimated wire loads. Unless a row says otherwise, the figures come from one run of `make check`, which runs `signoff run` on every configuration in signoff/. In that run signoff/multiplier.toml, signoff/multiplier4q.toml and signoff/core.toml are SIGNOFF PASS, and the five configurations of the undrawn blocks are SIGNOFF OPEN, each with only its block's not-drawn row in signoff/pending. A figure marked model comes from the Verilog-A model, fitted at the same corner in the same run.
+All figures here were simulated in ngspice with the kit's PSP models. The three-OTA core is drawn and extracted (capacitance only), and every other block is simulated as its schematic, with junction areas computed by the models and estimated wire loads. Unless a row says otherwise, the figures come from one run of `make check`, which runs `signoff run` on every configuration in signoff/, and `.ci/run` on a clean clone with an empty HOME gave the same values.csv for the multiplier, its four-quadrant version and the core. In that run signoff/multiplier.toml, signoff/multiplier4q.toml and signoff/core.toml are SIGNOFF PASS, and the five configurations of the undrawn blocks are SIGNOFF OPEN, each with only its block's not-drawn row in signoff/pending. A figure marked model comes from the Verilog-A model, fitted at the same corner in the same run.
 
 ## Pins
 
