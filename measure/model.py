@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from measure import MeasureError
+from measure.fit import product_fit
 from measure.table import read_table
 
 ROOT_GUARD = 1e-3
@@ -49,11 +50,7 @@ class Surface:
         """Best-fit k of the product part alone over the given points."""
         iin = np.asarray(iin, dtype=float).ravel()
         ib = np.asarray(ib, dtype=float).ravel()
-        product = iin * ib
-        denominator = float(np.sum(product * product))
-        if denominator == 0.0:
-            raise MeasureError("iin*ib is zero at every point, gain is undefined")
-        return float(np.sum((self.evaluate(iin, ib) - self.offset(ib)) * product)) / denominator
+        return product_fit(iin, ib, self.evaluate(iin, ib) - self.offset(ib))
 
 
 def finite_vectors(**named):

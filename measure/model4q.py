@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from measure import MeasureError
+from measure.fit import product_fit
 from measure.model import finite_vectors, fit_line, guarded_root, worst_difference_pct
 from measure.table import read_table
 
@@ -52,12 +53,7 @@ class Surface:
     def gain(self, iin, ibp, ibn):
         """Best-fit k of the product part alone against Iin (IBP - IBN) over the given points."""
         iin, ibp, ibn = (np.asarray(values, dtype=float).ravel() for values in (iin, ibp, ibn))
-        product = iin * (ibp - ibn)
-        denominator = float(np.sum(product * product))
-        if denominator == 0.0:
-            raise MeasureError("Iin*(IBP - IBN) is zero at every point, gain is undefined")
-        difference = self.product(iin, ibp) - self.product(iin, ibn)
-        return float(np.sum(difference * product)) / denominator
+        return product_fit(iin, ibp - ibn, self.product(iin, ibp) - self.product(iin, ibn))
 
 
 def fit_surface(iin, ibp, ibn, io, iin_full_scale, ib_full_scale):
