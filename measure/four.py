@@ -20,7 +20,7 @@ class Grid:
     feedthrough_y_pct_fs4: float
 
 
-def _line(values, level, span):
+def line(values, level, span):
     chosen = np.abs(values - level) <= LINE_TOLERANCE * span
     if not np.any(chosen):
         raise MeasureError(f"no point at {level * 1e6:.4g} uA within {LINE_TOLERANCE:.0%} of the span")
@@ -58,12 +58,12 @@ def grid(iin, ibp, ibn, io, chosen, levels):
     right = 0
     for iin_end in (-iin_span, iin_span):
         for difference_end in (-difference_span, difference_span):
-            corner = _line(iin, iin_end, iin_span) & _line(difference, difference_end, difference_span)
+            corner = line(iin, iin_end, iin_span) & line(difference, difference_end, difference_span)
             right += int(np.all(np.sign(io[corner]) == np.sign(iin_end * difference_end)))
 
     # Read Io along IBP = IBN and along Iin = 0
-    along_x = _line(difference, 0.0, difference_span)
-    along_y = _line(iin, 0.0, iin_span)
+    along_x = line(difference, 0.0, difference_span)
+    along_y = line(iin, 0.0, iin_span)
     return Grid(k=k, nl_pct_fs4=nl, quadrants_right=right,
                 feedthrough_x_pct_fs4=change(iin[along_x], io[along_x], full_scale),
                 feedthrough_y_pct_fs4=change(difference[along_y], io[along_y], full_scale))

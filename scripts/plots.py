@@ -17,7 +17,9 @@ from benches.model import MID_SCALE, REFERENCE_HZ
 from measure import MeasureError
 from measure.drift import gain_drift
 from measure.fit import nonlinearity, product_fit
+from measure.four import line
 from measure.model import PIN_COLUMNS, reference_gain, same_points, worst_difference_pct
+from measure.model4q import PIN_COLUMNS as FOUR_COLUMNS
 from measure.ranges import HIGH, HIGH4Q, LOW, LOW4Q
 from measure.table import read_table
 from measure.transfer import read_sweeps
@@ -303,18 +305,16 @@ def ripple(run):
 
 def four_quadrant(run):
     figure, axes = range_panels()
-    columns = ["i(vin_sense)", "i(vibp_sense)", "i(vibn_sense)", "i(vout_sense)"]
 
     # Io against signed Iin at five levels of IBP - IBN, from the nl4q grid at tt
     for panel, chosen, flag in zip(axes, (HIGH4Q, LOW4Q), (1, 0)):
-        table = read_table(run / f"linearity4q/tt_high_range_{flag}/grid4q.txt", columns)
-        iin, difference, io = table[columns[0]], table[columns[1]] - table[columns[2]], table[columns[3]]
+        table = read_table(run / f"linearity4q/tt_high_range_{flag}/grid4q.txt", FOUR_COLUMNS)
+        iin, ibp, ibn, io = (table[column] for column in FOUR_COLUMNS)
+        difference = ibp - ibn
         swing = 2.0 * chosen.ib_swing
         for share in (-1.0, -0.5, 0.0, 0.5, 1.0):
-            line = np.abs(difference - share * swing) <= 0.01 * swing
-            if not np.any(line):
-                raise MeasureError(f"{chosen.name} range: no grid line at IBP - IBN = {share * swing * 1e6:.3g} uA")
-            panel.plot(iin[line] * 1e6, io[line] * 1e6, linewidth=1, label=f"{share * swing * 1e6:+.0f} uA")
+            level = line(difference, share * swing, swing)
+            panel.plot(iin[level] * 1e6, io[level] * 1e6, linewidth=1, label=f"{share * swing * 1e6:+.0f} uA")
         panel.axhline(0, color="0.6", linewidth=0.6)
         panel.axvline(0, color="0.6", linewidth=0.6)
         panel.set_xlabel("Iin (uA)")
