@@ -26,7 +26,7 @@ vfb_src fb_n 0 {fb}
 rfb fb_n fb 10k
 vref_src ref_n 0 1.5
 rref_pin ref_n vref 1k
-xdut vdd 0 iin fb vref vmid iref range iout multiplier
+xdut vdd 0 iin fb vref vmid iref range iout ten 0 0 0 tc6 tc5 tc4 tc3 tc2 tc1 tc0 tcmp multiplier
 
 * Rectified line current, its 10 Mohm and 2 pF returned to VMID
 bline vmid iin_n i={peak}*abs(sin(2*pi*{line}*time))

@@ -8,13 +8,14 @@
 .include ../circuits/output_mirror.sp
 .include ../circuits/conveyor.sp
 .include pins.sp
+.include trim_pins.sp
 .param vdd=3.3 high_range=1
 .param ifs={high_range ? 100u : 20u}
 .param ib_share=1
 
 * Device under test, IB from a bench source
 xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
-xdut vdd 0 iin vmid ib iout pb vcn iref vcpl tail2 vl0 vc rh rl conveyor
+xdut vdd 0 iin vmid vmid ib iout pb vcn iref vcpl tail2 vl0 vc rh rl ten tc6 tc5 tc4 tc3 tc2 tc1 tc0 conveyor
 
 * Iin, 10 Mohm and 2 pF returned to VMID, pin current sensed in series
 vgrid_x grid_x 0 0

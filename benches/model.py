@@ -29,6 +29,7 @@ SOURCES = """
 .param high_range={high_range}
 .param ifs={full_scale:.9g}
 .include "{pins}"
+.include "{trim_pins}"
 
 * Iin, 10 Mohm and 2 pF returned to VMID
 vgrid_x grid_x 0 {drive}
@@ -47,7 +48,7 @@ vib_sense ib_n ib 0
 TRANSISTORS = """
 {parents}
 xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
-xdut vdd 0 iin vmid ib iout pb vcn iref vcpl tail2 vl0 vc rh rl conveyor
+xdut vdd 0 iin vmid vmid ib iout pb vcn iref vcpl tail2 vl0 vc rh rl ten tc6 tc5 tc4 tc3 tc2 tc1 tc0 conveyor
 """
 
 FITTED = """
@@ -78,7 +79,7 @@ MID_SCALE = ("dc 0.5 ac 1", 0.6)
 
 def deck(chosen, device, analyses, drive=MID_SCALE):
     high_range = 1 if chosen is HIGH else 0
-    sources = SOURCES.format(high_range=high_range, full_scale=chosen.iin_full_scale, pins=ROOT / "benches/pins.sp",
+    sources = SOURCES.format(high_range=high_range, full_scale=chosen.iin_full_scale, pins=ROOT / "benches/pins.sp", trim_pins=ROOT / "benches/trim_pins.sp",
                              drive=drive[0], ib_level=drive[1])
     return sources + device + CONTROL.format(analyses="\n".join(analyses))
 

@@ -10,6 +10,7 @@
 .include ../circuits/conveyor.sp
 .include ../circuits/multiplier.sp
 .include pins.sp
+.include trim_pins.sp
 .param vdd=3.3 high_range=1
 
 * Tighten the truncation-error control for the range switching
@@ -29,7 +30,7 @@ iin_src vmid iin_n 10u
 riin iin_n vmid 10meg
 ciin iin_n vmid 2p
 vin_sense iin_n iin 0
-xdut vdd 0 iin fb vref vmid iref range_pin iout multiplier
+xdut vdd 0 iin fb vref vmid iref range_pin iout ten 0 0 0 tc6 tc5 tc4 tc3 tc2 tc1 tc0 tcmp multiplier
 
 * RANGE through 1 kohm from the staircase
 * The count is a ramp less a periodic sawtooth, so that every edge corner is a PWL breakpoint.

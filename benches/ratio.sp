@@ -12,7 +12,7 @@
 * Supply
 vdd vdd 0 {vdd}
 
-* High-range channel and its pins
+* High-range channel and its pins, the trim idle at the mid-range code
 iref_h_src 0 iref_h 10u
 rref_h iref_h 0 10meg
 vrange_h_src range_h_n 0 {vdd}
@@ -20,7 +20,7 @@ rrange_h range_h_n range_h 1k
 vmid_h_src vmid_h_n 0 {vdd/2}
 rmid_h vmid_h_n vmid_h 100
 xbias_h vdd 0 iref_h range_h vmid_h pb_h vcn_h vcp_h vcpl_h tail2_h vl0_h vc_h rh_h rl_h bias
-xdut_h vdd 0 iin_h vmid_h ib_h iout_h pb_h vcn_h iref_h vcpl_h tail2_h vl0_h vc_h rh_h rl_h conveyor
+xdut_h vdd 0 iin_h vmid_h vmid_h ib_h iout_h pb_h vcn_h iref_h vcpl_h tail2_h vl0_h vc_h rh_h rl_h 0 vdd 0 0 0 0 0 0 conveyor
 vout_h_sense iout_h out_h 0
 rout_h out_h next 1k
 cout_h out_h 0 1p
@@ -33,7 +33,7 @@ rrange_l range_l_n range_l 1k
 vmid_l_src vmid_l_n 0 {vdd/2}
 rmid_l vmid_l_n vmid_l 100
 xbias_l vdd 0 iref_l range_l vmid_l pb_l vcn_l vcp_l vcpl_l tail2_l vl0_l vc_l rh_l rl_l bias
-xdut_l vdd 0 iin_l vmid_l ib_l iout_l pb_l vcn_l iref_l vcpl_l tail2_l vl0_l vc_l rh_l rl_l conveyor
+xdut_l vdd 0 iin_l vmid_l vmid_l ib_l iout_l pb_l vcn_l iref_l vcpl_l tail2_l vl0_l vc_l rh_l rl_l 0 vdd 0 0 0 0 0 0 conveyor
 vout_l_sense iout_l out_l 0
 rout_l out_l next 1k
 cout_l out_l 0 1p

@@ -10,6 +10,7 @@
 .include ../circuits/conveyor.sp
 .include ../circuits/multiplier.sp
 .include pins.sp
+.include trim_pins.sp
 .param vdd=3.3 high_range=1
 .param ifs={high_range ? 100u : 20u}
 .param c_iin=0
@@ -19,7 +20,7 @@ vfb_src fb_n 0 1.5
 rfb fb_n fb 10k
 vref_src ref_n 0 1.5
 rref_pin ref_n vref 1k
-xdut vdd 0 iin fb vref vmid iref range iout multiplier
+xdut vdd 0 iin fb vref vmid iref range iout ten 0 0 0 tc6 tc5 tc4 tc3 tc2 tc1 tc0 tcmp multiplier
 iin_src vmid iin_n {0.5 * ifs}
 riin iin_n vmid 10meg
 ciin iin_n vmid 2p

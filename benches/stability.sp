@@ -7,6 +7,7 @@
 .include ../circuits/core.sp
 .include ../circuits/output_mirror.sp
 .include pins.sp
+.include trim_pins.sp
 .param vdd=3.3 high_range=1
 .param ifs={high_range ? 100u : 20u}
 .param ib_share=1
@@ -15,7 +16,7 @@
 
 * Conveyor built from its blocks, with a probe in each loop
 xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias
-xinput vdd 0 iin vmid y yb rh rl input_network
+xinput vdd 0 iin vmid vmid y yb rh rl ten tc6 tc5 tc4 tc3 tc2 tc1 tc0 input_network
 xtail vdd 0 ib tail tailf servo casc t1 pb vc rh rl tail_mirror
 xcore vdd 0 y yb vmid vl vlfb vl0 tail tail2 vc vcpl vcn iref ga gb t1 core
 xout vdd 0 iout ga gb vcpl vcn rh rl output_mirror

@@ -12,6 +12,9 @@ from measure.table import read_table
 SETTLE_S = 20e-6
 RECORD_S = 30e-6
 
+# The one-quadrant multiplier's trim ports, idle at the mid-range code from the pin sources
+TRIM_PORTS = "ten 0 0 0 tc6 tc5 tc4 tc3 tc2 tc1 tc0 tcmp"
+
 TRANSIENT = """
 .param high_range=1
 {includes}
@@ -49,7 +52,7 @@ def run():
     # Settle the whole multiplier, then average its supply current
     includes = multiplier_includes(four)
     body = TRANSIENT.format(includes=includes, fb=fb, iin=HIGH.iin_full_scale, record=RECORD_S,
-                            cell="multiplier4q" if four else "multiplier")
+                            cell="multiplier4q" if four else TRIM_PORTS + " multiplier")
     record = read_table(simulate("supply", body, "supply.txt"), ["time", "idd"])
     settled = record["idd"][record["time"] >= SETTLE_S]
     progress(f"averaging {len(settled)} samples from {SETTLE_S * 1e6:g} us")

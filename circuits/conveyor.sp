@@ -1,9 +1,9 @@
 * Current-conveyor multiplier channel
 
-.subckt conveyor VDD VSS IIN VMID IB IOUT PB VCN NB VCPL TAIL2 VL0 VC RH RL
+.subckt conveyor VDD VSS IIN IT VMID IB IOUT PB VCN NB VCPL TAIL2 VL0 VC RH RL TEN TC6 TC5 TC4 TC3 TC2 TC1 TC0
 
-* Input resistors and switches, M is the VMID pin
-xinput VDD VSS IIN VMID y yb RH RL input_network
+* Input resistors, trim taps and switches, M is the VMID pin
+xinput VDD VSS IIN IT VMID y yb RH RL TEN TC6 TC5 TC4 TC3 TC2 TC1 TC0 input_network
 
 * Tail mirror, its loops closed from TAILF to TAIL and from SERVO to CASC
 xtail VDD VSS IB tail tail servo servo t1 PB VC RH RL tail_mirror

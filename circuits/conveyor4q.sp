@@ -4,7 +4,8 @@
 
 * One input network, so both cores see the same Iin*R; M is the VMID pin
 * Y and YB carry both OTA1 pairs' gates, and M both OTA3 returns
-xinput VDD VSS IIN VMID y yb RH RL input_network
+* The gain trim is left idle at the mid-range code (TC6 high), its test line on M
+xinput VDD VSS IIN VMID VMID y yb RH RL VSS VDD VSS VSS VSS VSS VSS VSS input_network
 
 * Core P on IBP, its output mirror sourcing k*Iin*IBP
 xtailp VDD VSS IBP tailp tailp servop servop t1p PB VC RH RL tail_mirror

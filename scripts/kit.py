@@ -40,8 +40,9 @@ def conveyor(corner, high_range, tail2="tail2"):
     """The corner, the circuits, the pin sources, the bias block and the conveyor of a standalone deck."""
     return "\n".join([models(corner), f".param high_range={high_range}", includes(CONVEYOR),
                       f'.include "{ROOT}/benches/pins.sp"',
+                      f'.include "{ROOT}/benches/trim_pins.sp"',
                       "xbias vdd 0 iref range vmid pb vcn vcp vcpl tail2 vl0 vc rh rl bias",
-                      f"xdut vdd 0 iin vmid ib iout pb vcn iref vcpl {tail2} vl0 vc rh rl conveyor"])
+                      f"xdut vdd 0 iin vmid vmid ib iout pb vcn iref vcpl {tail2} vl0 vc rh rl ten tc6 tc5 tc4 tc3 tc2 tc1 tc0 conveyor"])
 
 
 @contextlib.contextmanager

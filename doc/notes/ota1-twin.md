@@ -35,3 +35,8 @@ Each line comes from `signoff sim signoff/multiplier.toml ripple --corner tt,ss_
 | twin with steering copies, OTA2 grown, lead 12.5 kohm, five corners | 30 um | 0.98 | 0.054 | 0.91 |
 
 The last line is the circuit before its lead resistor went to 8.4 kohm (doc/notes/op-convergence.md), on its schematic. The present circuit, core extracted, reads 0.86, 0.050 and 0.97 in `make check`. Growing OTA1's load and OTA3's pair as well brought supply_1m to 1.29 and supply_mid_1m to 1.99 at xcn of 28 um, and no size of xcn from 28 to 42 um met every row, so those two stay at their one-quadrant sizes (doc/notes/offset.md).
+
+## Since the gain trim
+
+The gain trim's taps replaced the twin (doc/notes/gain-trim.md). YB now takes a fine tap on the divider next to M, and each fine tap reaches YB's switches through its own copy of Y's source resistance at the mid-range code, which keeps the lag of the two gates alike as the twin did (doc/notes/trim-tap-ripple.md).
+
