@@ -29,8 +29,12 @@ def folder():
     return Path(os.environ["SIGNOFF_DIR"])
 
 
-def simulate(name, body, output):
-    """Run one deck on the corner's models and cells, and return the table it wrote."""
+def simulate(name, body, output, tolerate=None):
+    """Run one deck on the corner's models and cells, and return the table it wrote.
+
+    tolerate is a pattern of log lines that the bench itself handles and checks, such as a transient
+    that stops short and is run again; every other error still fails the run.
+    """
     place = folder()
     deck = place / f"{name}.sp"
     deck.write_text("\n".join([
@@ -45,8 +49,9 @@ def simulate(name, body, output):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=place, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (place / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
-        found = ERROR.search(log)
+    checked = "\n".join(line for line in log.splitlines() if not (tolerate and tolerate.search(line)))
+    if done.returncode != 0 or ERROR.search(checked):
+        found = ERROR.search(checked)
         raise MeasureError(f"ngspice failed on {deck.name}: {found[0] if found else f'exit code {done.returncode}'}")
     if FALLBACK.search(log):
         raise MeasureError(f"{deck.name}: the operating point came from ngspice's transient fallback")
@@ -62,7 +67,8 @@ def parents(*names):
 def multiplier_includes(four=False):
     """The parents of the whole multiplier, or of its four-quadrant version, and the pin sources of the benches."""
     names = ("conveyor4q", "multiplier4q") if four else ("conveyor", "multiplier")
-    return parents(*names) + f'\n.include "{ROOT / "benches/pins.sp"}"'
+    pins = ["pins"] if four else ["pins", "trim_pins"]
+    return parents(*names) + "".join(f'\n.include "{ROOT / "benches" / name}.sp"' for name in pins)
 
 
 def ib_source(name, supply, fb, vref, range_pin):
@@ -113,3 +119,29 @@ def main(run):
     except MeasureError as error:
         print(f"{Path(sys.argv[0]).stem}: {error}", file=sys.stderr)
         return 1
+
+
+def sensed(cell, splits):
+    """The cell's subcircuit as CELL_sensed, each named net cut at one instance by a bench ammeter vsense_NET.
+
+    splits maps a net to the instance on whose side the ammeter sits, so that i(v.xdut.vsense_NET)
+    is the current that flows from the rest of the net into that instance.
+    """
+    text = (CIRCUITS / f"{cell}.sp").read_text()
+    found = re.search(rf"^\.subckt {cell}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise MeasureError(f"circuits/{cell}.sp holds no subcircuit {cell}")
+    lines = found[0].splitlines()
+    lines[0] = re.sub(rf"^\.subckt {cell}\b", f".subckt {cell}_sensed", lines[0], flags=re.I)
+    for net, instance in splits.items():
+        hits = [index for index, line in enumerate(lines) if line.split()[:1] == [instance]]
+        if len(hits) != 1:
+            raise MeasureError(f"{cell} has {len(hits)} instances named {instance}")
+        tokens = lines[hits[0]].split()
+        if tokens[1:-1].count(net) != 1:
+            raise MeasureError(f"{instance} of {cell} does not reach the net {net} exactly once")
+        tokens[tokens.index(net, 1)] = f"{net}_sensed"
+        lines[hits[0]] = " ".join(tokens)
+        lines.insert(-1, f"vsense_{net} {net} {net}_sensed 0")
+    lines[-1] = f".ends {cell}_sensed"
+    return "\n".join(lines) + "\n"

@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.model import MID_SCALE, REFERENCE_HZ
+from benches.trim import CODE_HOLD_S, READINGS, SWEEP_CURRENTS
 from measure import MeasureError
 from measure.drift import gain_drift
 from measure.fit import nonlinearity, product_fit
@@ -22,6 +23,7 @@ from measure.model import PIN_COLUMNS, reference_gain, same_points, worst_differ
 from measure.model4q import PIN_COLUMNS as FOUR_COLUMNS
 from measure.ranges import HIGH, HIGH4Q, LOW, LOW4Q
 from measure.table import read_table
+from measure.trim import MID_CODE, nominal_gain, staircase, sweep_gain
 from measure.transfer import read_sweeps
 from scripts import kit
 
@@ -327,9 +329,34 @@ def four_quadrant(run):
     return figure
 
 
+def trim_codes(run):
+    figure, panels = range_panels()
+    names = ["time"] + SWEEP_CURRENTS
+    for axes, chosen, flag in zip(panels, (HIGH, LOW), (1, 0)):
+        # Mark where the mid-range code leaves k at each corner, the spread the trim removes
+        untrimmed = []
+        for corner in CORNERS:
+            table = read_table(run / f"trim_sweep/{corner}_high_range_{flag}/sweep.txt", names)
+            plus, minus = staircase(table["time"], {name: table[name] for name in SWEEP_CURRENTS}, CODE_HOLD_S, READINGS)
+            k = sweep_gain(plus, minus, SWEEP_CURRENTS) / nominal_gain(plus[SWEEP_CURRENTS[3]][MID_CODE], flag == 1)
+            untrimmed.append(k[MID_CODE])
+            if corner == "tt":
+                axes.plot(np.arange(len(k)), k, ".-", markersize=2, linewidth=0.8, label="k_trim at tt")
+        axes.axhspan(min(untrimmed), max(untrimmed), color="C1", alpha=0.25, label="mid-range code, five corners")
+        axes.axhline(1, color="0.6", linewidth=0.6)
+        axes.axvline(MID_CODE, color="0.6", linewidth=0.6, linestyle=":")
+        axes.set_xlabel("trim code")
+        axes.set_title(f"{chosen.name} range", fontsize=9)
+    panels[0].set_ylabel("k_trim / k_nom")
+    panels[1].legend(fontsize=7)
+    note(figure, EXTRACTED)
+    figure.tight_layout()
+    return figure
+
+
 DRAWINGS = {"linearity": linearity, "residual": residual, "gain": gain, "response": response, "model": model_difference,
             "transconductor": transconductor, "channel": channel, "drift": drift, "ripple": ripple,
-            "four_quadrant": four_quadrant}
+            "four_quadrant": four_quadrant, "trim_codes": trim_codes}
 
 
 def main(arguments=None):

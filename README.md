@@ -3,23 +3,24 @@
 zamar-mult is the current-reference multiplier of a boost power-factor-correction controller, in IHP SG13G2 with sg13_hv devices, for a 3.0 to 3.6 V supply from -40 to 125 °C. It multiplies the rectified-line sense current Iin by the voltage-loop current IB and delivers Io = k·Iin·IB into a next stage held at 1.5 V. A voltage-error transconductor makes IB from the FB pin, and an electronically tunable second-generation current conveyor (ECCCII) forms the product with three OTAs, gmT = gm1·gm3/gm2 = 2·KT·IB, so that Io = 2·KT·R·IB·Iin.
 
 ```
- FB ───►┌────────────────┐ IB ┌─────────────┐ TAIL ┌────────────────────────┐ GA, GB ┌───────────────┐
- VREF ─►│ transconductor │───►│ tail_mirror │─────►│ core                   │───────►│ output_mirror │──► IOUT
-        │ 5 switched     │    │ 5 units, I0 │      │ OTA1 ─► VL ─► OTA3     │        │ 5 unit        │    (1.5 V)
-        │ slices         │    │ drain at T1 │◄─────│   OTA2 = 1/gm2 on VL   │        │ branches      │
-        └────────────────┘    └─────────────┘      └────────────────────────┘        └───────────────┘
- IIN ──►┌───────────────┐  Y and YB (gates of OTA1)          ▲ M
-        │ input_network │──────────────────────────────────────┤
-        │ R_H or 5 R_H  │── M ──► VMID pin ────────────────────┘
-        │ and its twin  │
-        └───────────────┘
- IREF ─►┌──────┐  PB, VCN, VCP, VCPL, TAIL2, VL0, VC, RH, RL to every block, NB to the core
+ FB ───►┌────────────────┐ IBG ┌──────────────┐ IB ┌─────────────┐ TAIL ┌──────────────────────┐ GA, GB ┌───────────────┐ IO ┌──────────────────┐
+ VREF ─►│ transconductor │────►│ trim_sources │───►│ tail_mirror │─────►│ core                 │───────►│ output_mirror │───►│ trim_integrator  │──► IOUT
+        │ 5 switched     │     │ IB_test, It, │    │ 5 units, I0 │      │ OTA1 ─► VL ─► OTA3   │        │ 5 unit        │    │ switch to IOUT,  │    (1.5 V)
+        │ slices         │     │ IRP, ISN     │    │ drain at T1 │◄─────│   OTA2 = 1/gm2 on VL │        │ branches      │    │ integrator, TCMP │──► TCMP
+        └────────────────┘     └──────────────┘    └─────────────┘      └──────────────────────┘        └───────────────┘    └──────────────────┘
+                                      │ IT                                   ▲ Y, YB     ▲ M                           TEN, TPH, TINT, TRST ──┘
+ IIN ──►┌──────────────────────────┐◄─┘                                      │           │
+        │ input_network            │──────────────────────────────────────────┘           │
+        │ R_H or 5 R_H with taps,  │── M ──► VMID pin ──────────────────────────────────────┘
+        │ TC6..TC0 pick Y and YB   │◄── TEN, TC6..TC0
+        └──────────────────────────┘
+ IREF ─►┌──────┐  PB, VCN, VCP, VCPL, TAIL2, VL0, VC, RH, RL to every block, NB to the core and the trim
  RANGE ►│ bias │  RANGE through a Schmitt trigger
  VMID ─►│      │  VL0 and VC on a resistor string from VMID
         └──────┘
 ```
 
-Iin flows through an rppd resistor from Y to M, which the VMID pin holds at mid-rail, so OTA1 sees Iin·R whatever the impedance of the mid-rail reference. OTA1's other gate takes YB from a twin of the selected resistor that carries no current, so both gates lag M alike when VMID moves. OTA2 is diode-connected through VL and VLFB and turns OTA1's output current into a voltage on VL. OTA3 converts it back into a current, which it returns to M and which the output mirror copies to IOUT. Every OTA output is cascoded. The tail mirror's units feed the OTA1 and OTA3 tails through the TAIL line, and their common drain is held at OTA1's tail node, which the core brings out as T1, so the tails copy IB at the same drain voltage over the whole span. The range pin switches unit devices only, so the core runs at the same operating point in both ranges, and a Schmitt trigger gives every RANGE voltage exactly one range. OTA2's tail current TAIL2 is mostly a square-law current of IREF, so that gm2 follows the mobility as gm1·gm3 does and k holds over temperature. One sixteenth of it is a fixed copy of IREF, which narrows its spread over the corners and with it the second harmonic of Io. The cascode levels VL0 and VC stand on VMID through a resistor string, which keeps supply ripple off the OTA inputs and makes VMID the core's signal ground. The core therefore follows VMID: OTA2's compensation returns to M, OTA2's tail is cascoded on the NB line so that IB2 does not move with VMID, and a capacitor on OTA1's diode side feeds VL the current that its gates draw when VMID moves. The devices that set the offset are sized for the four-quadrant version, which adds two cores' offsets (see below).
+Iin flows through an rppd string to M, which the VMID pin holds at mid-rail, and OTA1's gates sense two taps of it through switches that carry no current, Y a coarse tap and YB a fine tap next to M, so OTA1 sees Iin·R whatever the impedance of the mid-rail reference. The start-up gain trim's code picks the taps (see Gain trim below). Each fine tap reaches YB through a copy of Y's source resistance, so both gates lag M alike when VMID moves. OTA2 is diode-connected through VL and VLFB and turns OTA1's output current into a voltage on VL. OTA3 converts it back into a current, which it returns to M and which the output mirror copies to IOUT. Every OTA output is cascoded. The tail mirror's units feed the OTA1 and OTA3 tails through the TAIL line, and their common drain is held at OTA1's tail node, which the core brings out as T1, so the tails copy IB at the same drain voltage over the whole span. The range pin switches unit devices only, so the core runs at the same operating point in both ranges, and a Schmitt trigger gives every RANGE voltage exactly one range. OTA2's tail current TAIL2 is mostly a square-law current of IREF, so that gm2 follows the mobility as gm1·gm3 does and k holds over temperature. One sixteenth of it is a fixed copy of IREF, which narrows its spread over the corners and with it the second harmonic of Io. The cascode levels VL0 and VC stand on VMID through a resistor string, which keeps supply ripple off the OTA inputs and makes VMID the core's signal ground. The core therefore follows VMID: OTA2's compensation returns to M, OTA2's tail is cascoded on the NB line so that IB2 does not move with VMID, and a capacitor on OTA1's diode side feeds VL the current that its gates draw when VMID moves. The devices that set the offset are sized for the four-quadrant version, which adds two cores' offsets (see below).
 
 | range | RANGE | Iin | IB | full scale (FS) | k |
 |---|---|---|---|---|---|
@@ -133,6 +134,12 @@ Under mismatch the two cores' gains and offsets differ, and the feedthroughs mis
 | IREF | current in | 10 uA bias reference |
 | RANGE | logic in | VDD for the high range, VSS for the low range; static |
 | IOUT | current out | Io into a next stage held at 1.5 V |
+| TEN | logic in | trim enable: high while the gain trim runs at start-up, low in operation |
+| TPH | logic in | trim phase: low for +It, high for -It and the integrator's flip |
+| TINT | logic in | high while the integrator takes Io, low while Io is dumped to VMID |
+| TRST | logic in | high to reset the integrator |
+| TC6 to TC0 | logic in | trim code, TC6 the most significant bit; 64 is the mid-range code |
+| TCMP | logic out | high after a comparison when k is under k_nom |
 
 ## Sign-off
 

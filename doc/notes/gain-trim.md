@@ -1,0 +1,49 @@
+# Start-up gain trim
+
+The trim sets k at start-up against k_nom = 1/(20·I_IREF) in the high range and five times that in the low, where I_IREF is the IREF pin's own current. It removes the spread of the process and passives (k within 0.953 to 1.036 of nominal at the corners and crossings) and of mismatch (σ about 1.5 % of k), and runs in the range that the pin selects at start-up, since the range ratio alone spreads by σ 2 % over mismatch.
+
+## Element
+
+The input network senses Iin·R through switches that carry no current, and the trim moves those sense points. Y takes one of eight coarse taps at the boundaries of equal units of the string, and YB, OTA1's M-side gate, takes one of sixteen fine taps on a divider across the unit F next to M. OTA1 reads V(Y) − V(YB), so the code adds coarse and fine steps although each gate sees one tap.
+
+| code bits | selects | high range | low range |
+|---|---|---|---|
+| TC6 to TC4 | Y's tap, base plus 0 to 7 units | unit 14.8 ohm (w = 20 um) | 74 ohm (w = 4 um) |
+| TC3 to TC0 | YB's tap, 15 − (code mod 16) sixteenths of F | divider 16 × 27.7 ohm | 16 × 139 ohm |
+| mid-range code 64 | base + 65/16 units | 425.5 ohm | 2127 ohm |
+
+Every unit of a string is the same rppd strip, so a step is a ratio of like strips and holds over temperature whatever the strips' heads. A break of a strip adds two heads of 8.75 ohm at w = 4 um (the kit's model), so a plain tap string on today's R_H could not reach a step of 0.25 % (about 1.1 ohm). The coarse units are short wide strips, whose heads are part of every unit alike. The divider carries about 3 % of Iin and shunts F, so each coarse unit carries a single strip of the divider's total across it, and every unit is then F in parallel with its shunt. The low range's units are the high range's at a fifth of the width and the same length, and its base is five copies of the high range's base, so the ranges' ratio at the mid-range code stays 5 (4.9987, `benches/blocks/input_network.sp` at tt).
+
+Switched copies of OTA2's square-law tail would also keep their law over temperature, but they would trim through IB2, which moves OTA2's expansion against OTA3's compression and with it the second harmonic (doc/notes/hd2.md), and a 0.25 % step would need copies of 1/400 of IB2 with a current DAC's matching. The tap string changes nothing in the core.
+
+Each gate reaches its tap through a tree of NMOS switches, one level a code bit, so the code bits drive the switches with no decoder. Y's path has three levels, an always-on switch and the range switch, and YB's four levels and the range switch, so both paths have five switches. Each fine tap reaches its leaf through a copy of Y's source resistance at the mid-range code, so that both gates lag M alike when VMID moves and both paths take the same charge from their switches' gates (doc/notes/trim-tap-ripple.md). This replaces the twin of the selected resistor that YB used to take (doc/notes/ota1-twin.md).
+
+The input network's block bench (`signoff sim signoff/multiplier.toml input_network_block --corner tt`) sweeps every code: R runs from 0.8655 to 1.1324 of its mid-range value, the largest step is 0.210 % and the smallest step is 0.999 of the mean in the high range.
+
+## Test sources and steering
+
+At the trim the pins are steered away (circuits/input_network.sp, circuits/trim_sources.sp, circuits/trim_integrator.sp). IIN's current returns to VMID, the test line IT takes the string's top, the transconductor's output is parked at VSS and IB_test feeds the tail mirror, and IOUT is disconnected from the conveyor's output. Every current scales by 1/5 in the low range.
+
+| current | value, high range | made of | what sets it |
+|---|---|---|---|
+| Iin, phase 1 | +It = ITP, about 50 uA | PMOS, always on | cancels |
+| Iin, phase 2 | ITP − ITN, about −50 uA | ITN = 10·IREF, NU copies of the NB line | the difference ITN |
+| IB_test | 6·IREF | PB units | ratio to IRP |
+| IRP (Iref) | 3·IREF | the same PB units | ratio to IB_test |
+| ISN | about 1.5·IREF | NMOS, always on while integrating | cancels |
+
+The trimmed gain is IRP/(ITN·IB_test) = 1/(20·I_IREF). IRP and IB_test come from the same PMOS units, so the turn from NMOS to PMOS cancels in their ratio, and the difference of the test Iin is ITN alone, so ITP's error cancels. The NB diode's own mismatch stays in ITN, about σ 0.35 % of k.
+
+## Integration
+
+Io is integrated on a capacitor that is flipped between the phases. In phase 1 the summing node takes Io(+It) − ISN, and in phase 2 Io(−It) + IRP − ISN, so after phase 2 the output holds (Io(+It) − Io(−It) − IRP)·T/C. The offset of Io and ISN cancel, and TCMP is high when the gain is under k_nom. The capacitor is 20 pF in the high range and 4 pF in the low, so one step of the code leaves about 20 mV in both ranges.
+
+One comparison takes 20 us:
+
+| time | TRST | TINT | TPH |
+|---|---|---|---|
+| 0 to 2 us | high, reset | low | low |
+| 2 to 9 us | low | high, phase 1 | low |
+| 9.1 us | low | low | rises, the capacitor flips |
+| 10.5 to 17.5 us | low | high, phase 2 | high |
+| 19.5 us | | | TCMP is read |
