@@ -26,11 +26,12 @@ FLIP_S = 9.1e-6
 PHASE_TWO = (10.5e-6, 17.5e-6)
 DECISION_S = 19.5e-6
 EDGE_S = 10e-9
-STEP_S = 10e-9
+STEP_S = 40e-9
+SWEEP_STEP_S = 10e-9
 
-# A comparison whose transient stops short with a timestep too small is run once more at half the step;
-# the search's log must hold one retry for each such stop.
-RETRY_STEP_S = 5e-9
+# A comparison whose transient stops short with a timestep too small is run once more at a quarter of
+# the step; the search's log must hold one retry for each such stop.
+RETRY_STEP_S = 10e-9
 STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
 
 # Lines of the multiplier that the bench measures, each cut at the block that takes its current
@@ -45,14 +46,14 @@ GRID_LEVELS = (21, 17)
 
 SOURCES = """
 .param high_range={high_range}
-.param tcode={mid} phase=0 enable=1 iref_skew={skew}
+.param tcode={mid} phase=0 enable=1
 .param ifs={iin_full_scale:.9g}
 {parents}
 .include "{sensed}"
 
 * Supply, reference, range and mid-rail pins as the other benches
 vdd vdd 0 {{vdd}}
-iref_src 0 iref_n {{10u * iref_skew}}
+iref_src 0 iref_n 10u
 rref iref_n 0 10meg
 vref_sense iref_n iref 0
 vrange_src range_n 0 {{high_range * vdd}}
@@ -224,9 +225,15 @@ def bit_sources(steps=None):
 def deck(chosen, body, skew, sweep=None):
     """The deck on the sensed multiplier; sweep gives the PWL of every code bit and of Iin for the code sweep."""
     place = folder()
-    (place / "multiplier_sensed.sp").write_text(sensed("multiplier", SPLITS))
+    text = sensed("multiplier", SPLITS)
+    if skew != 1.0:
+        # Skew the trim's Iref by a bench source beside IRP, which forces k toward one end of the code
+        lines = text.splitlines()
+        lines.insert(-1, f"firp_skew 0 irp_sensed vsense_irp {skew - 1.0:.6g}")
+        text = "\n".join(lines) + "\n"
+    (place / "multiplier_sensed.sp").write_text(text)
     reset, integrate, phase = controls(float(os.environ.get("SIGNOFF_VDD", "3.3")))
-    sources = SOURCES.format(high_range=1 if chosen.name == "high" else 0, mid=MID_CODE, skew=skew,
+    sources = SOURCES.format(high_range=1 if chosen.name == "high" else 0, mid=MID_CODE,
                              iin_full_scale=chosen.iin_full_scale, parents=parents("conveyor"),
                              sensed=place / "multiplier_sensed.sp", reset=reset, integrate=integrate,
                              phase=phase, bits=bit_sources(sweep["bits"] if sweep else None),
@@ -331,7 +338,7 @@ def run_sweep(chosen, vdd):
     """k_trim at every code, the chord at Iin = +-It and IB = IB_test from the pins with the trim idle."""
     fb = fb_sweep(1 if chosen.name == "high" else 0).fb_at(TEST_IB_SHARE * chosen.ib_high)
     codes = list(range(2 ** BITS))
-    body = SWEEP.format(fb=fb, currents=" ".join(SWEEP_CURRENTS), step=STEP_S, stop=len(codes) * CODE_HOLD_S)
+    body = SWEEP.format(fb=fb, currents=" ".join(SWEEP_CURRENTS), step=SWEEP_STEP_S, stop=len(codes) * CODE_HOLD_S)
     waves = {"bits": {bit: staircase_points([vdd * ((code >> bit) & 1) for code in codes], CODE_HOLD_S, 1)
                       for bit in range(BITS)},
              "iin": staircase_points(list(IIN_STEPS) * len(codes), CODE_HOLD_S, len(IIN_STEPS))}
@@ -357,7 +364,8 @@ def run():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--grid", action="store_true", help="also fit the 21 x 17 grid at the final code")
     parser.add_argument("--sweep", action="store_true", help="sweep every code in place of the search")
-    parser.add_argument("--iref-skew", type=float, default=1.0, help="IREF source over its 10 uA")
+    parser.add_argument("--iref-skew", type=float, default=1.0,
+                        help="the integrator's Iref over the trim's own, by a bench source beside IRP")
     args = parser.parse_args()
     if "SIGNOFF_HIGH_RANGE" not in os.environ:
         raise MeasureError("SIGNOFF_HIGH_RANGE is not set; the rows give high_range in at")

@@ -11,8 +11,7 @@ xenp en enb VDD VDD sg13_hv_pmos w=2u l=0.4u
 
 * Pass IO to the IOUT pin in normal operation
 * The drop lands on a current output, so only the mirror's compliance limits it.
-xoutn IO enb IOUT VSS sg13_hv_nmos w=10u l=0.45u $ 32 mV at 60 uA at ss_hot with xoutp
-xoutp IO en IOUT VDD sg13_hv_pmos w=20u l=0.4u
+xoutp IO en IOUT IO sg13_hv_pmos w=20u l=0.4u $ well on IO, so no supply ripple reaches Io through the switch
 
 * Bias the block from its own resistor
 * NL is w=10u l=2u at 5 uA, a low density that leaves 0.15 V of headroom in every sink.

@@ -130,8 +130,7 @@ xish ISN nb_high VSS VSS sg13_hv_nmos w=9.6u l=8u ng=2 $ 2.4 NU
 cw_isn ISN VSS 50f $ wire load estimate
 
 * Pass IBG to IB while TEN is low
-xibn IB enable_b IBG VSS sg13_hv_nmos w=10u l=0.45u $ carries IB up to the clamp
-xibp IB enable IBG VDD sg13_hv_pmos w=40u l=0.4u $ carries most of it, IB sits 1.4 to 1.9 V
+xibp IB enable IBG IB sg13_hv_pmos w=40u l=0.4u $ IB sits 1.4 to 1.9 V; well on IB, so no supply ripple reaches IB through the switch
 cw_ib IB VSS 50f $ wire load estimate
 
 * Park IBG at VSS while TEN is high
