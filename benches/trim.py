@@ -36,7 +36,8 @@ STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
 
 # Lines of the multiplier that the bench measures, each cut at the block that takes its current
 SPLITS = {"it": "xconv", "ib": "xconv", "io": "xint", "irp": "xint"}
-CURRENTS = ["i(v.xdut.vsense_io)", "i(v.xdut.vsense_it)", "i(v.xdut.vsense_ib)", "i(v.xdut.vsense_irp)", "i(vref_sense)"]
+CURRENTS = ["i(v.xdut.vsense_io)", "i(v.xdut.vsense_it)", "i(v.xdut.vsense_ib)", "i(v.xdut.vsense_irp)",
+            "i(vref_sense)"]
 
 # IB_test over the top of the IB span, and It over Iin's full scale
 TEST_IB_SHARE = 0.6
@@ -184,7 +185,7 @@ set wr_vecnames
 """
 
 
-def waveform(points, vdd):
+def waveform(points):
     """A PWL of logic levels from (time, level) corners, with 10 ns edges."""
     corners = []
     level = points[0][1]
@@ -196,11 +197,11 @@ def waveform(points, vdd):
                              ((time, f"vdd * {level}") for time, level in corners)) + ")"
 
 
-def controls(vdd):
+def controls():
     """Reset, integrate and phase waveforms of one comparison; the phase may start high for a DC run."""
-    reset = waveform([(0, 1), (RESET_END_S, 0)], vdd)
-    integrate = waveform([(0, 0), (PHASE_ONE[0], 1), (PHASE_ONE[1], 0), (PHASE_TWO[0], 1), (PHASE_TWO[1], 0)], vdd)
-    phase = waveform([(0, "phase"), (FLIP_S, 1)], vdd)
+    reset = waveform([(0, 1), (RESET_END_S, 0)])
+    integrate = waveform([(0, 0), (PHASE_ONE[0], 1), (PHASE_ONE[1], 0), (PHASE_TWO[0], 1), (PHASE_TWO[1], 0)])
+    phase = waveform([(0, "phase"), (FLIP_S, 1)])
     return reset, integrate, phase
 
 
@@ -232,7 +233,7 @@ def deck(chosen, body, skew, sweep=None):
         lines.insert(-1, f"firp_skew 0 irp_sensed vsense_irp {skew - 1.0:.6g}")
         text = "\n".join(lines) + "\n"
     (place / "multiplier_sensed.sp").write_text(text)
-    reset, integrate, phase = controls(float(os.environ.get("SIGNOFF_VDD", "3.3")))
+    reset, integrate, phase = controls()
     sources = SOURCES.format(high_range=1 if chosen.name == "high" else 0, mid=MID_CODE,
                              iin_full_scale=chosen.iin_full_scale, parents=parents("conveyor"),
                              sensed=place / "multiplier_sensed.sp", reset=reset, integrate=integrate,

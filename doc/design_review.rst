@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the multiplier was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second review of the plan and the specification added one case on the low range. The first circuit was then measured at its corners, at crossing corners and in abuse cases, and the plan for the layout, the model and the faults was reviewed again, which gave H1 to H6. Building the model gave H7. The design with the core drawn was then measured past the specification, at ten crossing corners, in abuse cases and on its supply paths, which gave G1 to G3. The plan past the specification was reviewed with decks of its own, which gave G4 to G8. G4, G5 and G8 are the four-quadrant version's and stand below with it, and G6 and G7 wait for the blocks to be drawn. The same design was measured again on its signal ground, and its benches and measurements were read for figures printed without being measured, which gave G9 to G13. The table keeps each finding with its failing case, the fix that the design carries, and the test or run that covers it. Figures in the test column come from ``signoff run signoff/multiplier.toml``, or ``signoff/multiplier4q.toml`` for G4, G5 and G8, with the core drawn and extracted, unless the entry names another run or says schematic.
+The plan of the multiplier was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second review of the plan and the specification added one case on the low range. The first circuit was then measured at its corners, at crossing corners and in abuse cases, and the plan for the layout, the model and the faults was reviewed again, which gave H1 to H6. Building the model gave H7. The design with the core drawn was then measured past the specification, at ten crossing corners, in abuse cases and on its supply paths, which gave G1 to G3. The plan past the specification was reviewed with decks of its own, which gave G4 to G8. G4, G5 and G8 are the four-quadrant version's and stand below with it, and G6 and G7 wait for the blocks to be drawn. The same design was measured again on its signal ground, and its benches and measurements were read for figures printed without being measured, which gave G9 to G13. The plan of the start-up gain trim was reviewed against the landed schematics, which gave G14 to G17. The table keeps each finding with its failing case, the fix that the design carries, and the test or run that covers it. Figures in the test column come from ``signoff run signoff/multiplier.toml``, or ``signoff/multiplier4q.toml`` for G4, G5 and G8, with the core drawn and extracted, unless the entry names another run or says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +166,14 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
    * - G9
      - VMID became the core's signal ground when VL0 and VC moved onto a string from it, but 1 V of AC on VMID alone moved Io by 1.35 % FS per 100 mV at 100 kHz and 12.7 at 1 MHz (tt, high range), and VMID made as VDD/2 moved it by 0.69 and 6.4 % FS per 100 mV of VDD. Even at 1 kHz it moved by 0.077.
      - serious
-     - OTA2's compensation returns to M. A cmim on d1b feeds VL, through OTA1's load, the current that VL's gates draw when VMID moves. OTA2's tail is cascoded on the NB line, so IB2 no longer follows t2 (doc/notes/vmid-ripple.md, four attempts). When OTA1's pair grew for the four-quadrant version, its M-side gate moved onto a twin of the input resistor, so both gates lag M alike, and the cmim grew to 1.4 pF (doc/notes/ota1-twin.md).
+     - OTA2's compensation returns to M. A cmim on d1b feeds VL, through OTA1's load, the current that VL's gates draw when VMID moves. OTA2's tail is cascoded on the NB line, so IB2 no longer follows t2 (doc/notes/vmid-ripple.md, four attempts). When OTA1's pair grew for the four-quadrant version, its M-side gate moved onto a twin of the input resistor, so both gates lag M alike, and the cmim grew to 1.4 pF (doc/notes/ota1-twin.md). Since the gain trim the M-side gate takes a fine tap through a copy of Y's source resistance (doc/notes/trim-tap-ripple.md).
      - Rows supply_mid_100k, 0.018 to 0.050 % FS (limit 0.1), and supply_mid_1m, 0.091 to 0.97 % FS (limit 1), from the ripple bench in both ranges, which also prints the VMID-alone coupling, 0.017 to 0.062 % FS per 100 mV at 100 kHz. The supply rows hold (0.028 to 0.043 and 0.089 to 0.86 % FS). doc/plots/ripple.png.
+     - yes
+   * - G10
+     - On a real die the offset enters the nonlinearity: over 30 samples at tt the specification's fit k·Iin·IB read up to 3.11 % FS (high) and 4.56 % FS (low), nearly all of it an offset of Iin that scales with IB, and k spread by σ 1.5 %, the range ratio by σ 2.0 %. A trim that read k through that offset, or one code for both ranges, could not hold k.
+     - serious
+     - The gain trim integrates Io at +It and at −It on one capacitor flipped between the phases, so the offset cancels, and it runs in the range that the pin selects (doc/notes/gain-trim.md). An offset trim stays past the specification.
+     - Rows trim_gain_mismatch, k_trim/k_nom − 1 over 30 samples at tt at each die's own final code as mean ± 3σ (limit ±1.5 %), and trim_code_margin_mismatch. The trim's test sources alone spread by σ 0.39 % (high) and 0.48 % (low) over 300 samples, so trim_gain_mismatch stands in signoff/pending; a whole run of these rows has not been completed yet.
      - yes
    * - G11
      - The stability bench broke OTA2's loop while a second loop stayed closed through M and the string, so the broken loop read ±180° at DC, and its fold printed 406.5° for a loop with 46.5° (compensation returned to VL0, schematic, tt).
@@ -186,4 +192,28 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - serious
      - The linearity and ratio commands check the grid's size and that Iin and IB reach full scale. Floor and clamp are reported only where the slope at the sweep's end is at most 10 % of the mid-swing slope. The bandwidth and the model's pole take their reference at 100 Hz, with the decade under it flat within 0.1 dB (doc/notes/grid.md, doc/notes/transconductor.md).
      - tests/test_measure_fit.py (truncated grid, short span), tests/test_measure_transfer.py (no clamp, no floor), tests/test_measure_model.py (droop under the reference). The present figures are unchanged to the fourth digit.
+     - yes
+   * - G14
+     - The trim sets the chord slope at ±It and IB_test, while the k-only grid fit lies 0.1 to 0.56 % from it at the corners and moves by σ 1.6 to 2.6 % with the untrimmed offset, so rows on the grid fit would fail a perfect trim.
+     - serious
+     - The trim's rows read k_trim = (Io(+It) − Io(−It))/((It+ − It−)·IB_test) at the final code from the currents measured on the test lines (benches/trim.py), and the slope of the fit k·Iin·IB + a·IB + c has a row of its own.
+     - Rows trim_gain, trim_gain_mismatch and trim_grid. At tt trim_gain reads 0.116 % (high) and 0.152 % (low) and trim_grid 0.380 and 0.413 % (single-bench runs, doc/notes/gain-trim.md). The fault tests/faults/iref_unit_missing.patch (one Iref unit left out) must fail trim_gain.
+     - yes
+   * - G15
+     - The bench's IREF pin takes 9.89 to 9.90 uA of its 10 uA source, so a k_nom of 5000 1/A would have set the trimmed k about 1 % off.
+     - serious
+     - k_nom = 1/(20·I_IREF) with the pin's measured current, five times that in the low range.
+     - Row trim_gain at every corner, both ranges.
+     - yes
+   * - G16
+     - R_H is one rppd strip of about 1.6 squares, a step of 0.25 % of k is about 1.1 ohm, and each break of a strip adds two heads of 8.75 ohm at w = 4 um, so a tap string on R_H could not reach the step.
+     - serious
+     - Y takes eight coarse taps between equal units of the string, and YB sixteen fine taps on a divider across the unit next to M, every unit the same strip with a shunt like the divider's (circuits/input_network.sp).
+     - Rows trim_step (limit 0.25 %) and trim_monotonic (limit 0.2), from benches/trim.py --sweep over every code at each corner. The block bench of the input network reads a step of 0.210 % and a smallest step of 0.999 of the mean at tt.
+     - yes
+   * - G17
+     - No row held the trim's range or step, so a range of ±4 % or a coarse-to-fine join that reverses would have passed, while the crossings with 3σ mismatch need about ±9 %.
+     - serious
+     - A 7-bit code, coarse steps of 16 fine steps of about 0.21 % of k, from 0.866 to 1.13 of the mid-range code's k.
+     - Rows trim_range_down (limit 0.88), trim_range_up (limit 1.12), trim_step, trim_monotonic, and the code margin at every corner and over the samples. The input network's block bench reads R from 0.8655 to 1.1324 of its value at code 64 at tt.
      - yes

@@ -29,7 +29,7 @@ Iin flows through an rppd string to M, which the VMID pin holds at mid-rail, and
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone with an empty HOME, with the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run signoff/multiplier.toml, signoff/multiplier4q.toml and signoff/core.toml are SIGNOFF PASS. The five configurations of the blocks that are still schematics are SIGNOFF OPEN, each with one row that the block's own capacitance moves once it is drawn, and signoff/pending lists those five rows, the start-up gain trim, which is not built yet, and two of the project's own rows that miss at some crossing corners (below).
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone with an empty HOME, before the gain trim was built, with the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. The gain trim's taps and blocks changed the input network, the IB path and the output since, and a whole run with them has not been completed yet. With them, single-bench runs read supply_1m at 0.931 % FS (ss_hot, low range) and supply_mid_1m at 0.977 % FS (ff_hot, low range) at worst over the five corners (`signoff sim signoff/multiplier.toml ripple`), the offset over 30 samples at −5.20 to 4.72 % FS (tt), whose mismatch draws changed with the netlist's devices, and the bandwidth at 1.70 MHz (ss_hot, low range). Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run signoff/multiplier.toml, signoff/multiplier4q.toml and signoff/core.toml are SIGNOFF PASS. The five configurations of the blocks that are still schematics are SIGNOFF OPEN, each with one row that the block's own capacitance moves once it is drawn, and signoff/pending lists those five rows, the gain trim's logic, which is not built yet, and two of the project's own rows that miss at some crossing corners (below).
 
 | row | limit | figure | where | netlist |
 |---|---|---|---|---|
@@ -84,6 +84,20 @@ The drawn core is 228.12 × 163.84 um, 37375 um² (core.area_um2 of `signoff run
 ![Layout of the core](doc/plots/core_layout.png)
 
 The row benches were also run at nine crossing corners outside CI (`make crossings`, doc/notes/crossings.md). Every locked row holds there, and the untrimmed gain stays within 0.975 to 1.035 of nominal. Two of the project's own rows miss at some crossings since the four-quadrant sizes: ota2_step reads up to 16.2 % (limit 15) at ff_3v6_cold_wcs, and supply_mid_1m up to 1.40 % FS (limit 1) at ss_3v0_hot_bcs, ss_3v0_cold_bcs and ff_3v0_hot_bcs. Both stand in signoff/pending, and gain_drift reads 2.97 % (limit 3) at ss_3v0_hot_bcs.
+
+## Gain trim
+
+At start-up the gain trim sets k to k_nom = 1/(20·I_IREF), five times that in the low range, with I_IREF the IREF pin's own current, in the range that RANGE selects. Y takes one of eight coarse taps of the input string and YB one of sixteen fine taps on a divider next to M, so the 7-bit code TC6..TC0 moves k in steps of about 0.21 % from 0.87 to 1.13 of its mid-range value. While TEN is high, test currents made from IREF take the pins' places (circuits/trim_sources.sp), and the conveyor's output is integrated on a capacitor flipped between +It and −It against Iref (circuits/trim_integrator.sp), so the offset cancels and TCMP says whether k is under k_nom. A successive approximation takes one 20 us comparison a bit. Its logic is not built yet: benches/trim.py drives the trim's inputs and runs the search on the transistors, at every corner and over 30 mismatch samples (doc/notes/gain-trim.md). Every other row is measured at the mid-range code 64 with the trim idle.
+
+The trim's rows are in signoff/multiplier.toml. Their figures so far come from `signoff sim` runs of single benches on the schematic of every block but the core, which is extracted, and a whole run of the configuration with them has not been completed yet.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| trim_gain, abs(k_trim/k_nom − 1) at the final code | ≤ 0.5 % | 0.12 % (high) and 0.15 % (low) at tt, codes 63 | `signoff sim ... trim --corner tt --at high_range=1,0` |
+| trim_grid, slope of k·Iin·IB + a·IB + c at the final code | ≤ 1 % | 0.38 % (high) and 0.41 % (low) at tt | `... trim_grid --corner tt`, before the IOUT and IB switches became single PMOS devices |
+| trim_nl_high and trim_nl_low at the final code | ≤ 1.5 and ≤ 2 % FS | 0.225 and 0.224 % FS at tt | the same run |
+| k with the integrator's Iref at 0.9 and 1.1 of its own | | code 16, −9.98 %, and code 111, +9.96 % of k_nom, high range at tt | `... trim_skew_low trim_skew_high --corner tt --at high_range=1`, the same circuit |
+| trim_gain_mismatch, mean ± 3σ over 30 samples | within ±1.5 % | pending, see signoff/pending | |
 
 ## Four-quadrant version
 

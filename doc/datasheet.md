@@ -16,6 +16,12 @@ All figures here were simulated in ngspice with the kit's PSP models. The three-
 | IREF | current in | 10 uA bias reference |
 | RANGE | logic in | VDD for the high range, VSS for the low range, held static |
 | IOUT | current out | Io into a next stage held at 1.5 V |
+| TEN | logic in | gain-trim enable, high while the trim runs at start-up |
+| TPH | logic in | trim phase, low for +It, high for −It |
+| TINT | logic in | high while the integrator takes Io |
+| TRST | logic in | high to reset the integrator |
+| TC6 to TC0 | logic in | trim code, TC6 the most significant bit |
+| TCMP | logic out | high after a comparison when k is under k_nom |
 
 ## Operating conditions
 
@@ -38,7 +44,7 @@ All figures here were simulated in ngspice with the kit's PSP models. The three-
 | IB | 20 to 100 uA | 4 to 20 uA |
 | full scale (FS), Io at full-scale Iin and IB | 50 uA | 10 uA |
 | nominal k | 5000 1/A | 25000 1/A |
-| input resistor R | 425 ohm (R_H) | 2.12 kohm (5 R_H) |
+| input resistor R at the mid-range code | 425.5 ohm (R_H) | 2.13 kohm (5 R_H) |
 | tail current of OTA1 | IB + 5 uA | 5·(IB + 1 uA) |
 
 ## Characteristics
@@ -167,9 +173,38 @@ The IIN net's own capacitance is yours. Its pad, protection and wiring capacitan
 
 RANGE passes through a Schmitt trigger, so every pin voltage selects exactly one range. The staircase bench steps RANGE through its 1 kohm from 0 to VDD and back. RH switches on the way up at 65.6 to 68.7 % of VDD and on the way down at 31.3 to 34.4 % of VDD over the five corners (schematic of the bias block, doc/notes/range-pin.md). Over the staircase the settled Io stays within 0.079 % FS of the nearer range's own reading, the most at ss_hot on the step where RH switches, and the supply current stays at or under 0.650 mA (rows range_departure and range_idd in `make check`). Hold RANGE at a rail in operation, because between the thresholds the trigger draws 5 to 20 uA more.
 
+## Gain trim
+
+At start-up a gain trim sets k to k_nom = 1/(20·I_IREF) in the range that the RANGE pin selects, five times that in the low range, where I_IREF is the IREF pin's own current. It removes the spread of the process, the passives and mismatch. Offsets stay untrimmed. The trim moves the points where Y and YB sense the input string (doc/notes/gain-trim.md). Its logic is not built yet, so in this release the trim's inputs come from outside: the search below runs in a command bench that drives TEN, TPH, TINT, TRST and the code through 1 kohm with 10 ns edges and reads TCMP.
+
+| quantity | value |
+|---|---|
+| code | 7 bits, TC6 to TC0; 64 is the mid-range code |
+| R between Y and YB over the code, against its value at code 64 | 0.8655 to 1.1324 (high), 0.8657 to 1.1322 (low) |
+| largest change of R between adjacent codes | 0.210 % of R at code 64 |
+| search | successive approximation, one two-phase comparison a bit, 20 us each |
+| time from the first comparison to the last decision | 139.5 us |
+| supply current while trimming at tt | 0.80 mA (high range), 0.47 mA (low range) |
+
+The figures of R come from the input network's block bench (`signoff sim signoff/multiplier.toml input_network_block --corner tt`, schematic). The time and supply current come from the search at tt below.
+
+While TEN is high, IIN's current returns to VMID, the transconductor's output is parked, IOUT is disconnected from the conveyor, and test currents made from IREF take their places: Iin = +It or −It with It = 5·I_IREF, IB_test = 6·I_IREF and Iref = 3·I_IREF, each a fifth in the low range. In each comparison Io is integrated on a capacitor for 7 us at +It and, with the capacitor flipped, for 7 us at −It against Iref, so the offset cancels and TCMP reads high when k is under k_nom. The search keeps each trial bit while TCMP is high. Hold TEN low in operation, with the code the search found on TC6 to TC0.
+
+| quantity | range | value | limit | run |
+|---|---|---|---|---|
+| abs(k_trim/k_nom − 1) at the final code, tt | high | 0.116 % (code 63) | ≤ 0.5 % | search at tt |
+| the same | low | 0.152 % (code 63) | ≤ 0.5 % | search at tt |
+| slope of the fit k·Iin·IB + a·IB + c at the final code, against k_nom, tt | high | −0.380 % | within ±1 % | grid at tt |
+| the same | low | −0.413 % | within ±1 % | grid at tt |
+| nonlinearity at the final code, 21 × 17 grid, tt | high | 0.225 % FS | ≤ 1.5 % FS | grid at tt |
+| the same | low | 0.224 % FS | ≤ 2 % FS | grid at tt |
+| k with the integrator's Iref at 0.9 and at 1.1 of its own, tt | high | −9.98 % (code 16), +9.96 % (code 111) | | skewed search at tt |
+
+k_trim is the chord (Io(+It) − Io(−It))/((It+ − It−)·IB_test) at the final code from the currents that the bench measures on the test lines, and k_nom uses the IREF pin's measured current. The search at tt is the nominal run of `signoff sim signoff/multiplier.toml trim --corner tt --samples 30 --at high_range=0,1`. The grid and the skewed searches ran before the IOUT and IB switches became single PMOS devices (`signoff sim ... trim_grid` and `trim_skew_low trim_skew_high --corner tt`). The rows at every corner, over the 30 samples and over every code are in signoff/multiplier.toml; a whole run of them has not been completed yet, and the spread over mismatch stands in signoff/pending.
+
 ## Four-quadrant version
 
-circuits/multiplier4q.sp delivers Io = k·Iin·(IBP − IBN) with Iin signed, for a PFC stage that senses the AC line unrectified or for power metering. It is built from the same leaf blocks as the multiplier: one bias block, so one Schmitt trigger selects the range of both conveyors, two transconductors, the second with FB and VREF swapped, one input network whose Y and YB drive both cores, and two tail mirrors, cores and output mirrors. The second output mirror takes GB on its A side, so it sinks k·Iin·IBN while the first sources k·Iin·IBP. Its pins are those of the multiplier.
+circuits/multiplier4q.sp delivers Io = k·Iin·(IBP − IBN) with Iin signed, for a PFC stage that senses the AC line unrectified or for power metering. It is built from the same leaf blocks as the multiplier: one bias block, so one Schmitt trigger selects the range of both conveyors, two transconductors, the second with FB and VREF swapped, one input network whose Y and YB drive both cores, and two tail mirrors, cores and output mirrors. The second output mirror takes GB on its A side, so it sinks k·Iin·IBN while the first sources k·Iin·IBP. Its pins are those of the multiplier without the trim's, and its input network is held at the mid-range code.
 
 | pin | use in this version |
 |---|---|
@@ -252,17 +287,19 @@ The model's THD tracks the transistors' quasi-static THD within 4.4 dB at every 
 
 The three-OTA core is drawn in common centroid (doc/notes/core-layout.md). Its cell is 228.12 × 163.84 um, 37375 um² (core.area_um2 of `signoff run signoff/core.toml` in the same run), with zero DRC errors and an LVS match.
 
-The other blocks are drawn only as schematics, so their areas below are estimates. `make area` (scripts/area_estimate.py, here on the same run) sums the device area of each block, with MOS devices counted as their active area and resistors and MIM capacitors as their body. It then scales every block by one layout factor of 2.83, which is the drawn core's area over its own device area. Wiring between the blocks is not included. The tail mirror's figure is mostly its 6 pF and 1 pF MIM capacitors, which can sit over other circuitry, so its estimate likely reads high.
+The other blocks are drawn only as schematics, so their areas below are estimates. `make area` (scripts/area_estimate.py, here on the same run) sums the device area of each block, with MOS devices counted as their active area and resistors and MIM capacitors as their body. It then scales every block by one layout factor of 2.83, which is the drawn core's area over its own device area. Wiring between the blocks is not included. The tail mirror's figure is mostly its 6 pF and 1 pF MIM capacitors, which can sit over other circuitry, so its estimate likely reads high, as do the trim integrator's with its 20 pF integrating capacitor and the input network's with its 7.6 pF rail filter.
 
 | block | cell area | from |
 |---|---|---|
 | core | 37375 um² | drawn layout |
+| trim integrator | 51004 um² | estimate |
+| input network | 29803 um² | estimate |
 | output mirror | 18857 um² | estimate |
 | tail mirror | 16448 um² | estimate |
+| trim sources | 13580 um² | estimate |
 | transconductor | 8786 um² | estimate |
 | bias | 8622 um² | estimate |
-| input network | 1337 um² | estimate |
-| multiplier, total | 91425 um² (about 0.091 mm²) | drawn core and estimates |
+| multiplier, total | 184475 um² (about 0.18 mm²) | drawn core and estimates |
 
 ![Layout of the core](plots/core_layout.png)
 

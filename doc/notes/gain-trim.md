@@ -32,7 +32,9 @@ At the trim the pins are steered away (circuits/input_network.sp, circuits/trim_
 | IRP (Iref) | 3·IREF | the same PB units | ratio to IB_test |
 | ISN | about 1.5·IREF | NMOS, always on while integrating | cancels |
 
-The trimmed gain is IRP/(ITN·IB_test) = 1/(20·I_IREF). IRP and IB_test come from the same PMOS units, so the turn from NMOS to PMOS cancels in their ratio, and the difference of the test Iin is ITN alone, so ITP's error cancels. The NB diode's own mismatch stays in ITN, about σ 0.35 % of k.
+The trimmed gain is IRP/(ITN·IB_test) = 1/(20·I_IREF). IRP and IB_test come from the same PMOS units, so the turn from NMOS to PMOS cancels in their ratio, and the difference of the test Iin is ITN alone, so ITP's error cancels. The NB diode's own mismatch stays in ITN.
+
+Over 300 samples at tt the block's ratio IRP/(ITN·IB_test)·20·I_IREF spreads by σ 0.390 % in the high range and 0.478 % in the low (`signoff sim signoff/multiplier.toml trim_sources_block --corner tt --samples 300`, schematic). With the mismatch of chosen devices turned off in copies of that bench, the bias block's NB diode alone gives 0.352 %, ITN's units 0.136 % (high) and 0.277 % (low, four NU units), and the PMOS units about 0.1 %. The diode is shared by every NB mirror, so a larger one means new NB mirrors of its geometry, and at the NU density a copy of a longer device differs by up to 3.4 % (ff_hot) from a copy at the NU length.
 
 ## Integration
 
@@ -47,3 +49,24 @@ One comparison takes 20 us:
 | 9.1 us | low | low | rises, the capacitor flips |
 | 10.5 to 17.5 us | low | high, phase 2 | high |
 | 19.5 us | | | TCMP is read |
+
+The code buffers regenerate the bits from a filtered rail (doc/notes/trim-tap-ripple.md). A code change takes the gate charge of the trees' switches from that rail, which then recovers with a time constant of about 0.76 us, and while it recovers the switches' channels couple the change into Y and YB. The 2 us of reset at the start of each comparison let it settle. The sweep of every code reads Io 3 us and 4 us after each code change. Read 1 us and 2 us after it, at tt in the low range, the steps at the coarse joins came to 0.32 %, and 2 us and 3 us after it to 0.249 %, though the static steps are 0.21 %.
+
+## Results
+
+Each figure below names its run. Every block is its schematic except the core, which is extracted.
+
+| run | range | final code | k_trim against k_nom |
+|---|---|---|---|
+| search at tt (nominal run of `signoff sim signoff/multiplier.toml trim --corner tt --samples 30 --at high_range=0,1`) | high | 63 | −0.116 % |
+| the same | low | 63 | −0.152 % |
+| integrator's Iref at 0.9 of its own (`trim_skew_low`, tt), before the IOUT and IB switches became single PMOS devices | high | 16 | −9.98 % |
+| integrator's Iref at 1.1 of its own (`trim_skew_high`, tt), the same circuit | high | 111 | +9.96 % |
+
+With Iref skewed by 10 % the search follows it to within 0.04 % of the skewed target, 48 codes from the mid-range code, so the range and the search hold toward both ends. At tt the untrimmed k at code 64 lies within one step over k_nom, and the search ends on 63. The search ends on the largest code whose k is under k_nom, so it sits half a step, about 0.1 %, under k_nom on average.
+
+Before the last revision of the integrator's phase logic, the search read at the five corners −0.01 to −0.21 % (worst at ff_cold, low range) with final codes from 59 to 70 (`signoff sim signoff/multiplier.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_range=1,0`), and the sweep of every code, read 1 us and 2 us after each code change, from 0.864 to 1.132 of k at code 64 at tt and ss_hot.
+
+The search over 30 samples at tt had not finished when this note was written: its first samples in the low range read −0.36 and −0.28 %. The test sources alone spread by σ 0.48 % in the low range, so mean ± 3σ reaches about 1.5 %, and trim_gain_mismatch stands in signoff/pending. A larger NB diode with NB mirrors of its own geometry is the fix this points to.
+
+A search takes seven transients of 20 us and two operating points of the whole multiplier, about 4 to 8 minutes of one core depending on the machine's load. The comparisons run at a 40 ns step; a comparison whose transient stops with a timestep too small is run again at 10 ns, and the bench prints the count as retries.
