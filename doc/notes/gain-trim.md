@@ -67,6 +67,6 @@ With Iref skewed by 10 % the search follows it to within 0.04 % of the skewed ta
 
 Before the last revision of the integrator's phase logic, the search read at the five corners −0.01 to −0.21 % (worst at ff_cold, low range) with final codes from 59 to 70 (`signoff sim signoff/multiplier.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_range=1,0`), and the sweep of every code, read 1 us and 2 us after each code change, from 0.864 to 1.132 of k at code 64 at tt and ss_hot.
 
-The search over 30 samples at tt had not finished when this note was written. Its first four samples in the low range read −0.47 (code 48), −1.17 (code 69), −0.36 (code 68) and −0.28 % (code 63), which puts mean ± 3σ past 1.5 %, and trim_gain_mismatch stands in signoff/pending. The test sources alone spread by σ 0.48 % in the low range; the second sample lies further out than they account for, and the integrator's and comparator's share under mismatch is not split yet. A larger NB diode with NB mirrors of its own geometry is the fix that the sources point to.
+The search over 30 samples at tt had not finished when this note was written. Its first nine samples in the low range read −1.17 to +0.31 % with codes from 48 to 74, a mean of −0.26 % and σ 0.43 %, so abs(mean) + 3σ comes to about 1.56 %, and trim_gain_mismatch stands in signoff/pending. The test sources alone spread by σ 0.48 % in the low range. One sample at −1.17 % lies further out than they account for, and the integrator's and comparator's share under mismatch is not split yet. A larger NB diode with NB mirrors of its own geometry is the fix that the sources point to.
 
 A search takes seven transients of 20 us and two operating points of the whole multiplier, about 4 to 8 minutes of one core depending on the machine's load. The comparisons run at a 40 ns step; a comparison whose transient stops with a timestep too small is run again at 10 ns, and the bench prints the count as retries.
