@@ -40,6 +40,10 @@ Over 300 samples at tt the block's ratio IRP/(ITN·IB_test)·20·I_IREF spreads 
 
 Io is integrated on a capacitor that is flipped between the phases. In phase 1 the summing node takes Io(+It) − ISN, and in phase 2 Io(−It) + IRP − ISN, so after phase 2 the output holds (Io(+It) − Io(−It) − IRP)·T/C. The offset of Io and ISN cancel, and TCMP is high when the gain is under k_nom. The capacitor is 20 pF in the high range and 4 pF in the low, so one step of the code leaves about 20 mV in both ranges.
 
+The integrator's block bench (`signoff sim signoff/multiplier.toml trim_integrator_block --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, schematic, at the block's first commit) drives it with bench currents for Io, IRP and ISN. Every case decided right at every corner, with 19.0 to 23.3 mV at the output for one step of the code. A phase-1 offset of ±2 uA (high) or ±0.4 uA (low) leaves a residual of up to 0.10 and 0.18 of a step. The residual comes from plate B's parasitic, which charges to the phase-1 output and joins X at the flip, so the drawn block must keep B's wiring short. The comparator's threshold sits 0.8 to 1.4 mV above VR, and switch charge leaves at most 0.006 of a step. Over the 9 samples of a mismatch run that finished, the decision's offset stayed within −0.09 to +0.13 of a step; the 30-sample run was not completed. The block draws 40 to 67 uA while it runs and under 20 nA with TEN low.
+
+At second order, about one run in 15 to 60 of that bench stopped with a timestep too small when several of the block's gates switched together, at the TINT and TPH edges or at the flip delay's crossing. First-order integration finished every run at about three times the cost, and the search bench instead runs such a comparison again at a finer step.
+
 One comparison takes 20 us:
 
 | time | TRST | TINT | TPH |
