@@ -138,6 +138,7 @@ alterparam phase = {phase}
 reset
 save {currents}
 op
+{lets}
 echo "phase {phase} {values}"
 destroy all
 """
@@ -243,14 +244,11 @@ def deck(chosen, body, skew, sweep=None):
 
 
 def phase_runs(code):
-    echoed = " ".join(f"$&{name}" for name in ("io", "it", "ib", "irp", "iref"))
-    steps = []
-    for phase in (0, 1):
-        lets = "\n".join(f"let {name} = {current}" for name, current in
-                         zip(("io", "it", "ib", "irp", "iref"), CURRENTS))
-        steps.append(PHASES.format(code=code, phase=phase, currents=" ".join(CURRENTS),
-                                   values=echoed).replace("op\n", f"op\n{lets}\n"))
-    return "".join(steps)
+    names = ("io", "it", "ib", "irp", "iref")
+    lets = "\n".join(f"let {name} = {current}" for name, current in zip(names, CURRENTS))
+    echoed = " ".join(f"$&{name}" for name in names)
+    return "".join(PHASES.format(code=code, phase=phase, currents=" ".join(CURRENTS), lets=lets, values=echoed)
+                   for phase in (0, 1))
 
 
 def grid_levels(chosen):
@@ -335,6 +333,13 @@ def staircase_points(values, hold, halves):
     return " ".join(f"{point:.9g}" for point in points)
 
 
+def read_sweep(path, high):
+    """k_trim at every code from a sweep's table, and k_nom from the IREF pin's current at the mid-range code."""
+    table = read_table(path, ["time"] + SWEEP_CURRENTS)
+    plus, minus = staircase(table["time"], {name: table[name] for name in SWEEP_CURRENTS}, CODE_HOLD_S, READINGS)
+    return sweep_gain(plus, minus, SWEEP_CURRENTS), nominal_gain(plus[SWEEP_CURRENTS[3]][MID_CODE], high)
+
+
 def run_sweep(chosen, vdd):
     """k_trim at every code, the chord at Iin = +-It and IB = IB_test from the pins with the trim idle."""
     fb = fb_sweep(1 if chosen.name == "high" else 0).fb_at(TEST_IB_SHARE * chosen.ib_high)
@@ -343,12 +348,10 @@ def run_sweep(chosen, vdd):
     waves = {"bits": {bit: staircase_points([vdd * ((code >> bit) & 1) for code in codes], CODE_HOLD_S, 1)
                       for bit in range(BITS)},
              "iin": staircase_points(list(IIN_STEPS) * len(codes), CODE_HOLD_S, len(IIN_STEPS))}
-    table = read_table(simulate(f"sweep_{chosen.name}", deck(chosen, body, 1.0, waves), "sweep.txt"),
-                       ["time"] + SWEEP_CURRENTS)
-    plus, minus = staircase(table["time"], {name: table[name] for name in SWEEP_CURRENTS}, CODE_HOLD_S, READINGS)
-    figures = code_sweep(sweep_gain(plus, minus, SWEEP_CURRENTS))
-    iref = plus[SWEEP_CURRENTS[3]][MID_CODE]
-    untrimmed = figures.k_mid / nominal_gain(iref, chosen.name == "high")
+    k, k_nom = read_sweep(simulate(f"sweep_{chosen.name}", deck(chosen, body, 1.0, waves), "sweep.txt"),
+                          chosen.name == "high")
+    figures = code_sweep(k)
+    untrimmed = figures.k_mid / k_nom
     progress(f"{chosen.name} range: k from {figures.down:.4f} to {figures.up:.4f} of the mid-range code's, "
              f"largest step {figures.step_pct:.4g} %, smallest step {figures.monotonic:.3g} of the mean, "
              f"mid-range code at {untrimmed:.4f} of k_nom")

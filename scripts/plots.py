@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.model import MID_SCALE, REFERENCE_HZ
-from benches.trim import CODE_HOLD_S, READINGS, SWEEP_CURRENTS
+from benches.trim import read_sweep
 from measure import MeasureError
 from measure.drift import gain_drift
 from measure.fit import nonlinearity, product_fit
@@ -23,7 +23,7 @@ from measure.model import PIN_COLUMNS, reference_gain, same_points, worst_differ
 from measure.model4q import PIN_COLUMNS as FOUR_COLUMNS
 from measure.ranges import HIGH, HIGH4Q, LOW, LOW4Q
 from measure.table import read_table
-from measure.trim import MID_CODE, nominal_gain, staircase, sweep_gain
+from measure.trim import MID_CODE
 from measure.transfer import read_sweeps
 from scripts import kit
 
@@ -331,14 +331,12 @@ def four_quadrant(run):
 
 def trim_codes(run):
     figure, panels = range_panels()
-    names = ["time"] + SWEEP_CURRENTS
     for axes, chosen, flag in zip(panels, (HIGH, LOW), (1, 0)):
         # Mark where the mid-range code leaves k at each corner, the spread the trim removes
         untrimmed = []
         for corner in CORNERS:
-            table = read_table(run / f"trim_sweep/{corner}_high_range_{flag}/sweep.txt", names)
-            plus, minus = staircase(table["time"], {name: table[name] for name in SWEEP_CURRENTS}, CODE_HOLD_S, READINGS)
-            k = sweep_gain(plus, minus, SWEEP_CURRENTS) / nominal_gain(plus[SWEEP_CURRENTS[3]][MID_CODE], flag == 1)
+            k, k_nom = read_sweep(run / f"trim_sweep/{corner}_high_range_{flag}/sweep.txt", flag == 1)
+            k = k / k_nom
             untrimmed.append(k[MID_CODE])
             if corner == "tt":
                 axes.plot(np.arange(len(k)), k, ".-", markersize=2, linewidth=0.8, label="k_trim at tt")
