@@ -24,13 +24,22 @@ build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# Run the tests, draw the core, then run every configuration whole and print what stays open
+# Run the tests, draw the core, then run every configuration whole and print what stays open.
+# The multiplier's configuration, which holds the trim's searches, runs beside the others, whose
+# runs would otherwise wait for it; its output is printed when it ends.
+LONGEST := signoff/multiplier.toml
+
 check: test layout model
 	@status=0; \
-	for config in $(CONFIGS); do \
+	mkdir -p build/check; \
+	signoff run $(LONGEST) > build/check/multiplier.log 2>&1 & longest=$$!; \
+	for config in $(filter-out $(LONGEST),$(CONFIGS)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
+	wait $$longest || status=1; \
+	echo "== signoff run $(LONGEST)"; \
+	cat build/check/multiplier.log; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status

@@ -29,17 +29,18 @@ def folder():
     return Path(os.environ["SIGNOFF_DIR"])
 
 
-def simulate(name, body, output, tolerate=None):
+def simulate(name, body, output, tolerate=None, header=None):
     """Run one deck on the corner's models and cells, and return the table it wrote.
 
     tolerate is a pattern of log lines that the bench itself handles and checks, such as a transient
-    that stops short and is run again; every other error still fails the run.
+    that stops short and is run again; every other error still fails the run. header replaces the
+    corner's header, for a bench's own first guesses.
     """
     place = folder()
     deck = place / f"{name}.sp"
     deck.write_text("\n".join([
         f"* {name}",
-        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+        f'.include "{header or os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         body,
         ".end",

@@ -6,8 +6,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.runs import fb_sweep, folder, main, parents, progress, sensed, simulate
@@ -25,14 +23,36 @@ PHASE_ONE = (2e-6, 9e-6)
 FLIP_S = 9.1e-6
 PHASE_TWO = (10.5e-6, 17.5e-6)
 DECISION_S = 19.5e-6
+# The test currents are read 0.1 us before TPH rises and 1.9 us after, in a transient that ends 0.5 us later
+PHASE_READINGS_S = (9.0e-6, 11.0e-6)
+PHASE_STOP_S = 11.5e-6
 EDGE_S = 10e-9
+CODE_CHANGE_S = 10e-9
 STEP_S = 40e-9
-SWEEP_STEP_S = 10e-9
+SWEEP_STEP_S = 100e-9
+SWEEP_RETRY_STEPS_S = (40e-9, 10e-9)
 
-# A comparison whose transient stops short with a timestep too small is run once more at a quarter of
-# the step; the search's log must hold one retry for each such stop.
-RETRY_STEP_S = 10e-9
+# The comparisons hold the truncation error to trtol=3, under ngspice's 7: at 7 about one comparison in
+# four to eight stopped with a timestep too small at the TPH edge or the flip delay's crossing, and four
+# that stopped at tt ran through at 3 for 10 to 20 % more iterations (doc/notes/trim-ci-time.md).
+SEARCH_OPTIONS = ".option trtol=3"
+
+# A comparison whose transient stops short with a timestep too small is run again at the next of these
+# steps, until one reaches its end; the search's log must hold one retry for each such stop.
+RETRY_STEPS_S = (25e-9, 15e-9, 10e-9)
 STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
+
+# A header that draws mismatch takes the kit's *_mismatch model sections; without the suffix they are typical
+MISMATCH = re.compile(r"^(\.lib\s+\S+\s+\w+)_mismatch(\s*)$", re.M)
+
+# The operating point's node voltages, printed one a line
+SETTLE = """
+op
+set width=256
+print all > {output}
+"""
+NODE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$", re.M)
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 # Lines of the multiplier that the bench measures, each cut at the block that takes its current
 SPLITS = {"it": "xconv", "ib": "xconv", "io": "xint", "irp": "xint"}
@@ -47,10 +67,12 @@ GRID_LEVELS = (21, 17)
 
 SOURCES = """
 .param high_range={high_range}
-.param tcode={mid} phase=0 enable=1
+.param tcode={mid} held={mid} phase=0 enable=1 hold_reset=0
 .param ifs={iin_full_scale:.9g}
 {parents}
 .include "{sensed}"
+{options}
+{nodeset}
 
 * Supply, reference, range and mid-rail pins as the other benches
 vdd vdd 0 {{vdd}}
@@ -63,13 +85,13 @@ vmid_src vmid_n 0 {{vdd / 2}}
 rmid vmid_n vmid 100
 
 * FB against VREF, which sets IB once the trim has ended
-vfb_src fb_n 0 1.5
+{fb_source}
 rfb fb_n fb 10k
 vref_src ref_n 0 1.5
 rref_pin ref_n vref 1k
 
 * Iin pin at mid-scale, 10 Mohm and 2 pF returned to VMID
-vgrid_x grid_x 0 dc 0.5 {iin_wave}
+{iin_source}
 giin vmid iin_n grid_x 0 {{ifs}}
 riin iin_n vmid 10meg
 ciin iin_n vmid 2p
@@ -109,11 +131,14 @@ repeat {bits}
   save v(tcmp) i(vdd)
   tran {step:g} {stop:g}
   let reached = time[length(time) - 1]
-  if reached < {complete:g}
-    echo "retry comparison $count code $trial"
-    reset
-    save v(tcmp) i(vdd)
-    tran {retry_step:g} {stop:g}
+  foreach retry_step {retry_steps}
+    if reached < {complete:g}
+      echo "retry comparison $count code $trial step $retry_step"
+      reset
+      save v(tcmp) i(vdd)
+      tran $retry_step {stop:g}
+      let reached = time[length(time) - 1]
+    end
   end
   let tcmp_read = -1
   let idd_read = 0
@@ -132,30 +157,53 @@ end
 echo "final code $code"
 """
 
+# The test currents at the final code, read in one transient with the integrator held in reset, before and
+# after TPH rises. Operating points at the final code with TPH high failed for some mismatch samples, and a
+# transient from the comparisons' own operating point takes TPH's edge as a comparison does.
 PHASES = """
 alterparam tcode = {code}
-alterparam phase = {phase}
+alterparam hold_reset = 1
 reset
 save {currents}
-op
-{lets}
-echo "phase {phase} {values}"
+tran {step:g} {stop:g}
+let reached = time[length(time) - 1]
+foreach retry_step {retry_steps}
+  if reached < {complete:g}
+    echo "retry phases step $retry_step"
+    reset
+    save {currents}
+    tran $retry_step {stop:g}
+    let reached = time[length(time) - 1]
+  end
+end
+{readings}
+echo "phase 0 {first}"
+echo "phase 1 {second}"
 destroy all
 """
 
+# The grid at the final code with the trim idle, one DC sweep along its path
 GRID = """
+alterparam tcode = {code}
+alterparam held = {code}
 alterparam enable = 0
 alterparam phase = 0
 reset
 save i(vin_sense) i(v.xdut.vsense_ib) i(vout_sense)
-{levels}
-"""
-
-GRID_LEVEL = """alter vfb_src dc = {fb:.9g}
-dc vgrid_x 0 1 0.05
-wrdata grid_{index}.txt i(vin_sense) i(v.xdut.vsense_ib) i(vout_sense)
+dc vpath 0 {last} 1
+wrdata grid.txt i(vin_sense) i(v.xdut.vsense_ib) i(vout_sense)
 destroy all
 """
+
+# The grid's path: point p holds FB at level floor(p/21) and steps Iin up that level and down the next, so
+# every step is one step of Iin or one of FB. A DC sweep of Iin from zero at each FB level started each
+# level from a fresh operating point, about 1400 iterations, and a nested sweep's jump back to zero Iin fell
+# back to gmin stepping.
+GRID_PATH = """vpath path 0 dc 0
+blevel level 0 v = floor((v(path) + 0.5) / {columns})
+bstep step 0 v = v(path) - {columns} * v(level)
+bgrid_x grid_x 0 v = {iin_step:.9g} * (v(step)
++ + ({last_step} - 2 * v(step)) * (v(level) - 2 * floor(v(level) / 2 + 0.25)))"""
 
 SWEEP = """
 alterparam enable = 0
@@ -163,6 +211,17 @@ reset
 alter vfb_src dc = {fb:.9g}
 save {currents}
 tran {step:g} {stop:g}
+let reached = time[length(time) - 1]
+foreach retry_step {retry_steps}
+  if reached < {complete:g}
+    echo "retry sweep step $retry_step"
+    reset
+    alter vfb_src dc = {fb:.9g}
+    save {currents}
+    tran $retry_step {stop:g}
+    let reached = time[length(time) - 1]
+  end
+end
 wrdata sweep.txt {currents}
 destroy all
 """
@@ -199,9 +258,11 @@ def waveform(points):
 
 
 def controls():
-    """Reset, integrate and phase waveforms of one comparison; the phase may start high for a DC run."""
-    reset = waveform([(0, 1), (RESET_END_S, 0)])
-    integrate = waveform([(0, 0), (PHASE_ONE[0], 1), (PHASE_ONE[1], 0), (PHASE_TWO[0], 1), (PHASE_TWO[1], 0)])
+    """Reset, integrate and phase waveforms of one comparison; hold_reset keeps the integrator in reset."""
+    reset = waveform([(0, 1), (RESET_END_S, "hold_reset")])
+    integrating = "(1 - hold_reset)"
+    integrate = waveform([(0, 0), (PHASE_ONE[0], integrating), (PHASE_ONE[1], 0), (PHASE_TWO[0], integrating),
+                          (PHASE_TWO[1], 0)])
     phase = waveform([(0, "phase"), (FLIP_S, 1)])
     return reset, integrate, phase
 
@@ -213,19 +274,31 @@ def continued(points):
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
+def bit_level(code, bit):
+    return f"vdd * (floor({code} / {2 ** bit}) - 2 * floor({code} / {2 ** (bit + 1)}))"
+
+
 def bit_sources(steps=None):
-    """Code bit sources at tcode, or stepping through every code when steps holds each bit's PWL."""
+    """Code bit sources, or stepping through every code when steps holds each bit's PWL.
+
+    Operating points take the code held. A comparison's transient changes it to tcode as its reset
+    begins, as the search's logic will, so that every comparison starts from the same operating point.
+    """
     lines = []
     for bit in range(BITS - 1, -1, -1):
-        level = f"vdd * (floor(tcode / {2 ** bit}) - 2 * floor(tcode / {2 ** (bit + 1)}))"
-        wave = continued(steps[bit]) if steps else f"pwl(0 {{{level}}})"
-        lines.append(f"vtc{bit}_src tc{bit}_n 0 dc {{{level}}} {wave}")
+        held, trial = bit_level("held", bit), bit_level("tcode", bit)
+        wave = (continued(steps[bit]) if steps else
+                f"pwl(0 {{{held}}} {CODE_CHANGE_S:g} {{{held}}} {CODE_CHANGE_S + EDGE_S:g} {{{trial}}})")
+        lines.append(f"vtc{bit}_src tc{bit}_n 0 dc {{{held}}} {wave}")
         lines.append(f"rtc{bit} tc{bit}_n tc{bit} 1k")
     return "\n".join(lines)
 
 
-def deck(chosen, body, skew, sweep=None):
-    """The deck on the sensed multiplier; sweep gives the PWL of every code bit and of Iin for the code sweep."""
+def deck(chosen, body, skew, sweep=None, nodeset="", options="", fbs=None):
+    """The deck on the sensed multiplier.
+
+    sweep gives the PWL of every code bit and of Iin for the code sweep, and fbs the FB levels of the grid's path.
+    """
     place = folder()
     text = sensed("multiplier", SPLITS)
     if skew != 1.0:
@@ -235,20 +308,33 @@ def deck(chosen, body, skew, sweep=None):
         text = "\n".join(lines) + "\n"
     (place / "multiplier_sensed.sp").write_text(text)
     reset, integrate, phase = controls()
+    if fbs:
+        columns, rows = GRID_LEVELS
+        iin_source = GRID_PATH.format(columns=columns, iin_step=1 / (columns - 1), last_step=columns - 1)
+        # FB steps to each next level as the path's level passes it
+        steps = (f"\n+ + (v(level) > {index - 0.5:g} ? {fbs[index] - fbs[index - 1]:.9g} : 0)"
+                 for index in range(1, len(fbs)))
+        fb_source = f"bfb_src fb_n 0 v = {fbs[0]:.9g}" + "".join(steps)
+    else:
+        iin_source = f"vgrid_x grid_x 0 dc 0.5 {continued(sweep['iin']) if sweep else 'pwl(0 0.5)'}"
+        fb_source = "vfb_src fb_n 0 1.5"
     sources = SOURCES.format(high_range=1 if chosen.name == "high" else 0, mid=MID_CODE,
                              iin_full_scale=chosen.iin_full_scale, parents=parents("conveyor"),
-                             sensed=place / "multiplier_sensed.sp", reset=reset, integrate=integrate,
-                             phase=phase, bits=bit_sources(sweep["bits"] if sweep else None),
-                             iin_wave=continued(sweep["iin"]) if sweep else "pwl(0 0.5)")
+                             sensed=place / "multiplier_sensed.sp", nodeset=nodeset, options=options,
+                             fb_source=fb_source, iin_source=iin_source, reset=reset, integrate=integrate,
+                             phase=phase, bits=bit_sources(sweep["bits"] if sweep else None))
     return sources + CONTROL.format(body=body)
 
 
 def phase_runs(code):
     names = ("io", "it", "ib", "irp", "iref")
-    lets = "\n".join(f"let {name} = {current}" for name, current in zip(names, CURRENTS))
-    echoed = " ".join(f"$&{name}" for name in names)
-    return "".join(PHASES.format(code=code, phase=phase, currents=" ".join(CURRENTS), lets=lets, values=echoed)
-                   for phase in (0, 1))
+    readings = "\n".join(f"meas tran {name}_{phase} find {current} at={time:g}"
+                          for phase, time in enumerate(PHASE_READINGS_S) for name, current in zip(names, CURRENTS))
+    return PHASES.format(code=code, currents=" ".join(CURRENTS), step=STEP_S, stop=PHASE_STOP_S,
+                         complete=PHASE_STOP_S * 0.999,
+                         retry_steps=" ".join(f"{step:g}" for step in RETRY_STEPS_S), readings=readings,
+                         first=" ".join(f"$&{name}_0" for name in names),
+                         second=" ".join(f"$&{name}_1" for name in names))
 
 
 def grid_levels(chosen):
@@ -259,40 +345,71 @@ def grid_levels(chosen):
     return [transfer.fb_at(level) for level in levels]
 
 
-def search(chosen, vdd, grid, skew):
-    """One die: the search, the test currents at its code, and the grid there when asked."""
+def settled(name, chosen, skew):
+    """Nodesets from the operating point at which every comparison starts, found once in a run of its own.
+
+    A nodeset only starts Newton's iterations; each comparison's operating point is still solved in full.
+    A mismatch sample's own operating point starts from the typical one: from nothing, some samples' failed
+    through gmin stepping, source stepping and ngspice's transient fallback.
+    """
+    seed = ""
+    if mismatched():
+        typical = folder() / "header_typical.spice"
+        typical.write_text(MISMATCH.sub(r"\1\2", Path(os.environ["SIGNOFF_HEADER"]).read_text()))
+        first = deck(chosen, SETTLE.format(output="typical_nodes.txt"), skew)
+        seed = nodesets(simulate(f"{name}_typical_op", first, "typical_nodes.txt", header=typical))
+    own = deck(chosen, SETTLE.format(output="op_nodes.txt"), skew, nodeset=seed)
+    return nodesets(simulate(f"{name}_op", own, "op_nodes.txt"))
+
+
+def nodesets(path):
+    """.nodeset lines for every node voltage that an operating point printed."""
+    nodes = [(node, value) for node, value in NODE.findall(path.read_text()) if "#" not in node]
+    unread = [node for node, value in nodes if not NUMBER.match(value)]
+    if not nodes or unread:
+        raise MeasureError(f"{path.name} gives {unread[0] if unread else 'no node'} a voltage that cannot be read")
+    return "\n".join(f".nodeset v({node})={value}" for node, value in nodes)
+
+
+def search(chosen, vdd, skew):
+    """One die: the search and the test currents at its final code."""
+    name = f"trim_{chosen.name}"
     body = SEARCH.format(first=2 ** (BITS - 1), bits=BITS, step=STEP_S, stop=COMPARISON_S, decision=DECISION_S,
-                         half=vdd / 2, complete=COMPARISON_S * 0.999, retry_step=RETRY_STEP_S)
-    body += phase_runs("$code")
-    if grid:
-        fbs = grid_levels(chosen)
-        body += GRID.format(levels="".join(GRID_LEVEL.format(fb=fb, index=index) for index, fb in enumerate(fbs)))
-        output = f"grid_{len(fbs) - 1}.txt"
-    else:
-        body += "wrdata search_done.txt 0\n"
-        output = "search_done.txt"
-    simulate(f"trim_{chosen.name}", deck(chosen, body, skew), output, tolerate=STOPPED)
-    log = (folder() / f"trim_{chosen.name}.log").read_text()
+                         half=vdd / 2, complete=COMPARISON_S * 0.999,
+                         retry_steps=" ".join(f"{step:g}" for step in RETRY_STEPS_S))
+    body += phase_runs("$code") + "wrdata search_done.txt 0\n"
+    search_deck = deck(chosen, body, skew, nodeset=settled(name, chosen, skew), options=SEARCH_OPTIONS)
+    simulate(name, search_deck, "search_done.txt", tolerate=STOPPED)
+    return retried(name, "search", ("comparison", "phases"))
+
+
+def grid_run(chosen, code, skew):
+    """The grid at the final code with the trim idle, in a run without the search's nodesets."""
+    columns, rows = GRID_LEVELS
+    body = GRID.format(code=code, last=columns * rows - 1)
+    return simulate(f"grid_{chosen.name}", deck(chosen, body, skew, fbs=grid_levels(chosen)), "grid.txt")
+
+
+def retried(name, label, kinds):
+    """The run's log, once each transient that stopped short is known to have been run again.
+
+    kinds are the words that follow 'retry' in the echo of each kind of transient that the run repeats.
+    """
+    log = (folder() / f"{name}.log").read_text()
     stops = len(re.findall(r"timestep too small", log, re.I))
     aborts = len(re.findall(r"simulation\(s\) aborted", log, re.I))
-    retries = len(re.findall(r"^retry comparison", log, re.M))
+    retries = len(re.findall(rf"^retry ({'|'.join(kinds)})\b", log, re.M))
     if not stops == retries >= aborts:
-        raise MeasureError(f"the search's runs stopped {stops} times ({aborts} aborted) and were run again "
+        raise MeasureError(f"{name}'s transients stopped {stops} times ({aborts} aborted) and were run again "
                            f"{retries} times")
     if retries:
-        progress(f"{retries} comparison(s) run again at a {RETRY_STEP_S * 1e9:g} ns step")
-    print(f"retries = {retries}")
+        progress(f"{retries} transient(s) run again at a shorter step")
+    print(f"{label}_retries = {retries}")
     return log
 
 
-def read_grid(count):
-    names = ["i(vin_sense)", "i(v.xdut.vsense_ib)", "i(vout_sense)"]
-    tables = [read_table(folder() / f"grid_{index}.txt", names) for index in range(count)]
-    return [np.concatenate([table[name] for table in tables]) for name in names]
-
-
 def run_search(chosen, vdd, grid, skew):
-    log = search(chosen, vdd, grid, skew)
+    log = search(chosen, vdd, skew)
     found = read_search(log, vdd)
     phases = read_phases(log)
     k_trim = chord_gain(phases)
@@ -309,8 +426,9 @@ def run_search(chosen, vdd, grid, skew):
     print(f"trim_time_us = {found.time_s(COMPARISON_S, DECISION_S) * 1e6:.6g}")
     print(f"trim_idd_ma = {found.idd_peak * 1e3:.6g}")
     if grid:
-        columns, rows = GRID_LEVELS
-        iin, ib, io = read_grid(rows)
+        names = ["i(vin_sense)", "i(v.xdut.vsense_ib)", "i(vout_sense)"]
+        table = read_table(grid_run(chosen, found.code, skew), names)
+        iin, ib, io = (table[name] for name in names)
         check_grid(iin, ib, GRID_LEVELS, (0.0, chosen.iin_full_scale), (chosen.ib_low, chosen.ib_high))
         fit = offset_fit(iin, ib, io)
         grid_pct = 100 * (fit.k / k_nom - 1)
@@ -344,12 +462,16 @@ def run_sweep(chosen, vdd):
     """k_trim at every code, the chord at Iin = +-It and IB = IB_test from the pins with the trim idle."""
     fb = fb_sweep(1 if chosen.name == "high" else 0).fb_at(TEST_IB_SHARE * chosen.ib_high)
     codes = list(range(2 ** BITS))
-    body = SWEEP.format(fb=fb, currents=" ".join(SWEEP_CURRENTS), step=SWEEP_STEP_S, stop=len(codes) * CODE_HOLD_S)
+    stop = len(codes) * CODE_HOLD_S
+    body = SWEEP.format(fb=fb, currents=" ".join(SWEEP_CURRENTS), step=SWEEP_STEP_S, stop=stop,
+                        complete=stop * 0.9999, retry_steps=" ".join(f"{step:g}" for step in SWEEP_RETRY_STEPS_S))
     waves = {"bits": {bit: staircase_points([vdd * ((code >> bit) & 1) for code in codes], CODE_HOLD_S, 1)
                       for bit in range(BITS)},
              "iin": staircase_points(list(IIN_STEPS) * len(codes), CODE_HOLD_S, len(IIN_STEPS))}
-    k, k_nom = read_sweep(simulate(f"sweep_{chosen.name}", deck(chosen, body, 1.0, waves), "sweep.txt"),
-                          chosen.name == "high")
+    name = f"sweep_{chosen.name}"
+    table = simulate(name, deck(chosen, body, 1.0, waves), "sweep.txt", tolerate=STOPPED)
+    retried(name, "sweep", ("sweep",))
+    k, k_nom = read_sweep(table, chosen.name == "high")
     figures = code_sweep(k)
     untrimmed = figures.k_mid / k_nom
     progress(f"{chosen.name} range: k from {figures.down:.4f} to {figures.up:.4f} of the mid-range code's, "
@@ -364,9 +486,14 @@ def run_sweep(chosen, vdd):
     return 0
 
 
+def mismatched():
+    """Whether the run draws mismatch, whose rows read only the search."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text() if os.environ.get("SIGNOFF_HEADER") else ""
+    return bool(MISMATCH.search(header))
+
+
 def run():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--grid", action="store_true", help="also fit the 21 x 17 grid at the final code")
     parser.add_argument("--sweep", action="store_true", help="sweep every code in place of the search")
     parser.add_argument("--iref-skew", type=float, default=1.0,
                         help="the integrator's Iref over the trim's own, by a bench source beside IRP")
@@ -377,7 +504,7 @@ def run():
     vdd = float(os.environ["SIGNOFF_VDD"])
     if args.sweep:
         return run_sweep(chosen, vdd)
-    return run_search(chosen, vdd, args.grid, args.iref_skew)
+    return run_search(chosen, vdd, not mismatched(), args.iref_skew)
 
 
 if __name__ == "__main__":

@@ -102,16 +102,18 @@ cw_it IT VSS 50f $ wire load estimate
 
 * Source IRP and IB_test from matched units, 3 uA always on and 6 uA in the high range
 * Only the ratio IRP/IB_test counts. The always-on units are twice PU's length for matching in the low range.
-xrl1 irp_s pb_on VDD VDD sg13_hv_pmos w=14.4u l=16u $ PL, 3 uA at PU's density
-xrl2 irp_s pb_on VDD VDD sg13_hv_pmos w=14.4u l=16u $ PL
+* IRP's units are 15 nm wider, 0.10 % of current: the search keeps the largest code whose gain is under
+* IRP's target, and half a step of the code (0.21 %) over k_nom centres its final gain on k_nom.
+xrl1 irp_s pb_on VDD VDD sg13_hv_pmos w=14.415u l=16u $ PL + 0.10 %, 3 uA at PU's density
+xrl2 irp_s pb_on VDD VDD sg13_hv_pmos w=14.415u l=16u $ PL + 0.10 %
 xbl1 ib_s pb_on VDD VDD sg13_hv_pmos w=14.4u l=16u $ PL
 xbl2 ib_s pb_on VDD VDD sg13_hv_pmos w=14.4u l=16u $ PL
 xbl3 ib_s pb_on VDD VDD sg13_hv_pmos w=14.4u l=16u $ PL
 xbl4 ib_s pb_on VDD VDD sg13_hv_pmos w=14.4u l=16u $ PL
-xrh1 irp_s pb_high VDD VDD sg13_hv_pmos w=14.4u l=8u $ PH, 1.2 PU, 6 uA
-xrh2 irp_s pb_high VDD VDD sg13_hv_pmos w=14.4u l=8u $ PH
-xrh3 irp_s pb_high VDD VDD sg13_hv_pmos w=14.4u l=8u $ PH
-xrh4 irp_s pb_high VDD VDD sg13_hv_pmos w=14.4u l=8u $ PH
+xrh1 irp_s pb_high VDD VDD sg13_hv_pmos w=14.415u l=8u $ PH + 0.10 %, 1.2 PU, 6 uA
+xrh2 irp_s pb_high VDD VDD sg13_hv_pmos w=14.415u l=8u $ PH + 0.10 %
+xrh3 irp_s pb_high VDD VDD sg13_hv_pmos w=14.415u l=8u $ PH + 0.10 %
+xrh4 irp_s pb_high VDD VDD sg13_hv_pmos w=14.415u l=8u $ PH + 0.10 %
 xbh1 ib_s pb_high VDD VDD sg13_hv_pmos w=14.4u l=8u $ PH
 xbh2 ib_s pb_high VDD VDD sg13_hv_pmos w=14.4u l=8u $ PH
 xbh3 ib_s pb_high VDD VDD sg13_hv_pmos w=14.4u l=8u $ PH

@@ -32,7 +32,7 @@ At the trim the pins are steered away (circuits/input_network.sp, circuits/trim_
 | IRP (Iref) | 3·IREF | the same PB units | ratio to IB_test |
 | ISN | about 1.5·IREF | NMOS, always on while integrating | cancels |
 
-The trimmed gain is IRP/(ITN·IB_test) = 1/(20·I_IREF). IRP and IB_test come from the same PMOS units, so the turn from NMOS to PMOS cancels in their ratio, and the difference of the test Iin is ITN alone, so ITP's error cancels. The NB diode's own mismatch stays in ITN.
+The trimmed gain is IRP/(ITN·IB_test) = 1/(20·I_IREF), raised by half a step of the code. The search keeps the largest code whose gain is under the target, so a target at k_nom would leave the final gain half a step, about 0.1 %, under k_nom on average; IRP's units are 15 nm wider than IB_test's (14.415 against 14.4 um, 0.10 % of current), which centres the final gain on k_nom. IRP and IB_test come from the same PMOS units, so the turn from NMOS to PMOS cancels in their ratio, and the difference of the test Iin is ITN alone, so ITP's error cancels. The NB diode's own mismatch stays in ITN.
 
 Over 300 samples at tt the block's ratio IRP/(ITN·IB_test)·20·I_IREF spreads by σ 0.390 % in the high range and 0.478 % in the low (`signoff sim signoff/multiplier.toml trim_sources_block --corner tt --samples 300`, schematic). With the mismatch of chosen devices turned off in copies of that bench, the bias block's NB diode alone gives 0.352 %, ITN's units 0.136 % (high) and 0.277 % (low, four NU units), and the PMOS units about 0.1 %. The diode is shared by every NB mirror, so a larger one means new NB mirrors of its geometry, and at the NU density a copy of a longer device differs by up to 3.4 % (ff_hot) from a copy at the NU length.
 
@@ -48,13 +48,13 @@ One comparison takes 20 us:
 
 | time | TRST | TINT | TPH |
 |---|---|---|---|
-| 0 to 2 us | high, reset | low | low |
+| 0 to 2 us | high, reset; the code changes to the trial code at 10 ns | low | low |
 | 2 to 9 us | low | high, phase 1 | low |
 | 9.1 us | low | low | rises, the capacitor flips |
 | 10.5 to 17.5 us | low | high, phase 2 | high |
 | 19.5 us | | | TCMP is read |
 
-The code buffers regenerate the bits from a filtered rail (doc/notes/trim-tap-ripple.md). A code change takes the gate charge of the trees' switches from that rail, which then recovers with a time constant of about 0.76 us, and while it recovers the switches' channels couple the change into Y and YB. The 2 us of reset at the start of each comparison let it settle. The sweep of every code reads Io 3 us and 4 us after each code change. Read 1 us and 2 us after it, at tt in the low range, the steps at the coarse joins came to 0.32 %, and 2 us and 3 us after it to 0.249 %, though the static steps are 0.21 %.
+The code buffers regenerate the bits from a filtered rail (doc/notes/trim-tap-ripple.md). A code change takes the gate charge of the trees' switches from that rail, which then recovers with a time constant of about 0.76 us, and while it recovers the switches' channels couple the change into Y and YB. The search's bench changes the code 10 ns into each comparison's reset, as the logic will, so the 2 us of reset let the rail settle inside the simulated comparison, and every comparison starts from the operating point at the code held before the search. The sweep of every code reads Io 3 us and 4 us after each code change. Read 1 us and 2 us after it, at tt in the low range, the steps at the coarse joins came to 0.32 %, and 2 us and 3 us after it to 0.249 %, though the static steps are 0.21 %.
 
 ## Results
 
@@ -73,4 +73,4 @@ Before the last revision of the integrator's phase logic, the search read at the
 
 The search over 30 samples at tt had not finished when this note was written. Its first nine samples in the low range read −1.17 to +0.31 % with codes from 48 to 74, a mean of −0.26 % and σ 0.43 %, so abs(mean) + 3σ comes to about 1.56 %, and trim_gain_mismatch stands in signoff/pending. The test sources alone spread by σ 0.48 % in the low range. One sample at −1.17 % lies further out than they account for, and the integrator's and comparator's share under mismatch is not split yet. A larger NB diode with NB mirrors of its own geometry is the fix that the sources point to.
 
-A search takes seven transients of 20 us and two operating points of the whole multiplier, about 4 to 8 minutes of one core depending on the machine's load. The comparisons run at a 40 ns step; a comparison whose transient stops with a timestep too small is run again at 10 ns, and the bench prints the count as retries.
+A search takes one operating point of the whole multiplier (two for a mismatch sample), seven transients of 20 us and one of 11 us for the test currents at the final code, five to six minutes of one core with eight runs at once (doc/notes/trim-ci-time.md). The transients run at a 40 ns step with trtol=3; one that still stops with a timestep too small is run again at 25, 15 and then 10 ns, and the bench prints the count as search_retries. At the corners the grid at the final code follows as one DC sweep in a run of its own.
