@@ -4,6 +4,8 @@
 
 The first `.ci/run` with the trim's rows was stopped at its 7200 s limit while `signoff run signoff/multiplier.toml` was still closing; its spec check had taken 6619 s. Twelve of the 60 mismatch searches had also failed, the first at tt, high range, sample 6.
 
+The bias block's configuration failed too, when run on its own: its startup bench, and the transconductor configuration's channel bench, instance the whole multiplier, which now holds trim_sources and trim_integrator, and neither configuration listed them (ngspice: unknown subckt trim_sources). Both now list the trim's blocks; `signoff run signoff/bias.toml` is SIGNOFF OPEN with only its not-drawn row, and the channel bench of signoff/transconductor.toml read 0.447 % FS at tt (`signoff sim`).
+
 ## Cause
 
 - The configuration ran 80 searches, 70 in the trim bench and 10 more in a separate grid bench that repeated the corners' searches before fitting the grid. A search takes seven transients of 20 us, each from an operating point of its own, and two more operating points of the whole multiplier, four to six minutes of one core on a lightly loaded machine.
