@@ -34,10 +34,8 @@ SWEEP_RETRY_STEPS_S = (40e-9, 10e-9)
 
 # The search's transients hold the truncation error to trtol=3, under ngspice's 7: at 7 about one comparison
 # in four to eight stopped with a timestep too small at the TPH edge or the flip delay's crossing, and four
-# that stopped at tt ran through at 3. reltol=3e-4, over the project's 1e-4, takes about a fifth fewer
-# iterations and moved the integrator's output by 3 uV at most, against about 20 mV a step of the code
-# (doc/notes/trim-ci-time.md).
-SEARCH_OPTIONS = ".option trtol=3 reltol=3e-4"
+# that stopped at tt ran through at 3 (doc/notes/trim-ci-time.md).
+SEARCH_OPTIONS = ".option trtol=3"
 
 # A comparison whose transient stops short with a timestep too small is run again at the next of these
 # steps, until one reaches its end; the search's log must hold one retry for each such stop.

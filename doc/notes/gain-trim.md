@@ -71,6 +71,6 @@ With Iref skewed by 10 % the search follows it to within 0.04 % of the skewed ta
 
 Before the last revision of the integrator's phase logic, the search read at the five corners −0.01 to −0.21 % (worst at ff_cold, low range) with final codes from 59 to 70 (`signoff sim signoff/multiplier.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_range=1,0`), and the sweep of every code, read 1 us and 2 us after each code change, from 0.864 to 1.132 of k at code 64 at tt and ss_hot.
 
-The search over 30 samples at tt had not finished when this note was written. Its first nine samples in the low range read −1.17 to +0.31 % with codes from 48 to 74, a mean of −0.26 % and σ 0.43 %, so abs(mean) + 3σ comes to about 1.56 %, and trim_gain_mismatch stands in signoff/pending. The test sources alone spread by σ 0.48 % in the low range. One sample at −1.17 % lies further out than they account for, and the integrator's and comparator's share under mismatch is not split yet. A larger NB diode with NB mirrors of its own geometry is the fix that the sources point to.
+Over 30 mismatch samples at tt (`signoff sim signoff/multiplier.toml trim --corner tt --samples 30 --at high_range=1,0`, with IRP's units half a step wider), the high range's searches ended on codes 53 to 70 with k_trim/k_nom − 1 from −0.86 to +0.75 %, mean −0.018 % and σ 0.422 %, so that mean ± 3σ stays within −1.29 and +1.25 %. The low range's ended on codes 48 to 74 with −1.50 to +0.73 %, mean −0.144 % and σ 0.551 %, so mean − 3σ reaches −1.80 % against −1.5, and trim_gain_mismatch stands in signoff/pending. Twenty-two of the low range's samples in that run ran at reltol 3e-4 (doc/notes/trim-ci-time.md). Before the centring, the first nine low-range samples had read a mean of −0.26 % and σ 0.43 %. The test sources alone spread by σ 0.48 % in the low range, 0.35 % of it the NB diode and 0.28 % ITN's four NU units, so larger NU units for the low range's ITN and a larger NB diode with NB mirrors of its own geometry are the fixes that they point to; the integrator's and comparator's share is not split yet. Every sample's search ran through: samples 12 and 14 of the high range had failed at their operating point with the bench as it was before (doc/notes/trim-ci-time.md).
 
 A search takes one operating point of the whole multiplier (two for a mismatch sample), seven transients of 20 us and one of 11 us for the test currents at the final code, five to six minutes of one core with eight runs at once (doc/notes/trim-ci-time.md). The transients run at a 40 ns step with trtol=3; one that still stops with a timestep too small is run again at 25, 15 and then 10 ns, and the bench prints the count as search_retries. At the corners the grid at the final code follows as one DC sweep in a run of its own.

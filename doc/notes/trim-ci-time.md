@@ -22,7 +22,7 @@ The bias block's configuration failed too, when run on its own: its startup benc
 - With that, sample 12's search ran through, but the operating point at its final code with TPH high then failed in the same way. The test currents at the final code are now read in one transient from the comparisons' own operating point, with the integrator held in reset: 0.1 us before TPH rises and 1.9 us after, as a comparison takes TPH's edge.
 - Every comparison now starts from the same operating point, at the code held before the search, and its transient changes the code to the trial code as the reset begins, as the search's logic will. The operating point is found once in a run of its own and given back to the search as nodesets, so each comparison's operating point converges in about 14 iterations instead of about 1400 to 1900 (tt, high range, code 64: 1.5 s against 6.3 s).
 - The comparisons run with trtol=3 in place of ngspice's 7. In a search at tt with the changes above, five of fourteen comparisons stopped at 9.10 us or 9.54 to 9.57 us, the TPH edge and the flip delay's crossing. Run alone, the four that stopped at 40 ns (codes 72 high, and 72, 68 and 65 low) stopped again at the same times at trtol=7 and ran through at trtol=3, for 6945 to 8122 transient iterations, about 10 to 20 % more than a comparison that does not stop. Sample 6's code 65, high range, also ran through at trtol=3.
-- The search's transients also run at reltol=3e-4 over the project's 1e-4. Alone, the comparisons at code 72 (high range) and 65 (low range) took 5441 and 6280 transient iterations against 6945 and 8122, and the integrator's output at the end of phase 2 moved by 1 and 3 uV, against about 20 mV for a step of the code. The search at tt read the same code and k_trim to six digits in the high range (5057.71 1/A).
+- reltol=3e-4 over the project's 1e-4 was tried and dropped. Alone, the comparisons at code 72 (high range) and 65 (low range) took 5441 and 6280 transient iterations against 6945 and 8122, the integrator's output at the end of phase 2 moved by 1 and 3 uV, against about 20 mV for a step of the code, and the search at tt read the same codes and k_trim. Over the mismatch samples, though, 21 of the 22 low-range searches run at 3e-4 stopped one to four times and were run again, about two comparisons more a search, while none of the 40 searches at 1e-4 in the same run stopped (`signoff sim signoff/multiplier.toml trim --corner tt --samples 30 --at high_range=1,0`).
 - A comparison that still stops is run again at 25, 15 and then 10 ns, until one reaches its end. The bench still fails when the last one stops, and when the log holds a stop that was not run again.
 - The sweep runs at a 100 ns step, with retries at 40 and 10 ns. At tt in the low range it read a range of 0.8658 to 1.1317 of the mid-range code's k, a largest step of 0.2234 % and a smallest step of 0.922 of the mean, the same at a 40 ns step to within 0.0002 % and 0.001; at 40 ns in the high range it took 503 s with few other runs on the machine and read 0.8657 to 1.1320, 0.212 % and 0.983. The input network's block bench gives static steps of 0.210 %.
 - `make check` runs the multiplier's configuration beside the other configurations, which took about six minutes in a row before the trim, and prints its output when it ends.
