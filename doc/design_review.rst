@@ -173,7 +173,7 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - On a real die the offset enters the nonlinearity: over 30 samples at tt the specification's fit k·Iin·IB read up to 3.11 % FS (high) and 4.56 % FS (low), nearly all of it an offset of Iin that scales with IB, and k spread by σ 1.5 %, the range ratio by σ 2.0 %. A trim that read k through that offset, or one code for both ranges, could not hold k.
      - serious
      - The gain trim integrates Io at +It and at −It on one capacitor flipped between the phases, so the offset cancels, and it runs in the range that the pin selects (doc/notes/gain-trim.md). An offset trim stays past the specification.
-     - Rows trim_gain_mismatch, k_trim/k_nom − 1 over 30 samples at tt at each die's own final code as mean ± 3σ (limit ±1.5 %), and trim_code_margin_mismatch. The trim's test sources alone spread by σ 0.39 % (high) and 0.48 % (low) over 300 samples, so trim_gain_mismatch stands in signoff/pending; a whole run of these rows has not been completed yet.
+     - Rows trim_gain_mismatch, k_trim/k_nom − 1 over 30 samples at tt at each die's own final code as mean ± 3σ (limit ±1.5 %), and trim_code_margin_mismatch. In the run of `.ci/run` that the README gives, the high range reads a mean of −0.018 % and σ 0.422 % (−1.29 to +1.25 %) and the low range a mean of −0.144 % and σ 0.551 % (−1.80 to +1.51 %), so trim_gain_mismatch stands in signoff/pending with two attempts recorded. The trim's test sources alone spread by σ 0.39 % (high) and 0.48 % (low) over 300 samples.
      - yes
    * - G11
      - The stability bench broke OTA2's loop while a second loop stayed closed through M and the string, so the broken loop read ±180° at DC, and its fold printed 406.5° for a loop with 46.5° (compensation returned to VL0, schematic, tt).
@@ -197,23 +197,23 @@ The plan of the multiplier was reviewed before any circuit was designed, by work
      - The trim sets the chord slope at ±It and IB_test, while the k-only grid fit lies 0.1 to 0.56 % from it at the corners and moves by σ 1.6 to 2.6 % with the untrimmed offset, so rows on the grid fit would fail a perfect trim.
      - serious
      - The trim's rows read k_trim = (Io(+It) − Io(−It))/((It+ − It−)·IB_test) at the final code from the currents measured on the test lines (benches/trim.py), and the slope of the fit k·Iin·IB + a·IB + c has a row of its own.
-     - Rows trim_gain, trim_gain_mismatch and trim_grid. At tt trim_gain reads 0.116 % (high) and 0.152 % (low) and trim_grid 0.380 and 0.413 % (single-bench runs, doc/notes/gain-trim.md). The fault tests/faults/iref_unit_missing.patch (one Iref unit left out) must fail trim_gain.
+     - Rows trim_gain, trim_gain_low, trim_gain_mismatch and trim_grid. In the run of `.ci/run` that the README gives, trim_gain reads at most 0.093 % (tt) and trim_gain_low 0.074 % (ff_hot), with final codes from 60 to 70, and trim_grid at most 0.601 % (ss_hot, low range). The fault tests/faults/iref_unit_missing.patch (one Iref unit left out) must fail trim_gain: in the same run it drove the high range's search to code 0, 13 to 14 % under k_nom, and was caught.
      - yes
    * - G15
      - The bench's IREF pin takes 9.89 to 9.90 uA of its 10 uA source, so a k_nom of 5000 1/A would have set the trimmed k about 1 % off.
      - serious
      - k_nom = 1/(20·I_IREF) with the pin's measured current, five times that in the low range.
-     - Row trim_gain at every corner, both ranges.
+     - Rows trim_gain (high range) and trim_gain_low at every corner.
      - yes
    * - G16
      - R_H is one rppd strip of about 1.6 squares, a step of 0.25 % of k is about 1.1 ohm, and each break of a strip adds two heads of 8.75 ohm at w = 4 um, so a tap string on R_H could not reach the step.
      - serious
      - Y takes eight coarse taps between equal units of the string, and YB sixteen fine taps on a divider across the unit next to M, every unit the same strip with a shunt like the divider's (circuits/input_network.sp).
-     - Rows trim_step (limit 0.25 %) and trim_monotonic (limit 0.2), from benches/trim.py --sweep over every code at each corner. The block bench of the input network reads a step of 0.210 % and a smallest step of 0.999 of the mean at tt.
+     - Rows trim_step (limit 0.25 %) and trim_monotonic (limit 0.2), from benches/trim.py --sweep over every code at each corner. In the run of `.ci/run` that the README gives, trim_step reads at most 0.228 % (ff_cold, low range) and trim_monotonic at least 0.91 (ff_hot, low range). The block bench of the input network reads a step of 0.210 % and a smallest step of 0.999 of the mean at tt.
      - yes
    * - G17
      - No row held the trim's range or step, so a range of ±4 % or a coarse-to-fine join that reverses would have passed, while the crossings with 3σ mismatch need about ±9 %.
      - serious
      - A 7-bit code, coarse steps of 16 fine steps of about 0.21 % of k, from 0.866 to 1.13 of the mid-range code's k.
-     - Rows trim_range_down (limit 0.88), trim_range_up (limit 1.12), trim_step, trim_monotonic, and the code margin at every corner and over the samples. The input network's block bench reads R from 0.8655 to 1.1324 of its value at code 64 at tt.
+     - Rows trim_range_down (limit 0.88), trim_range_up (limit 1.12), trim_step, trim_monotonic, and the code margin at every corner and over the samples. In the same run the code of least gain gives 0.862 to 0.870 and the code of most gain 1.128 to 1.136 of the mid-range code's k_trim over the corners, and the final codes lie 57 or more steps from either end, 48 or more over the samples. The input network's block bench reads R from 0.8655 to 1.1324 of its value at code 64 at tt.
      - yes

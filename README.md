@@ -29,24 +29,24 @@ Iin flows through an rppd string to M, which the VMID pin holds at mid-rail, and
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone with an empty HOME, before the gain trim was built, with the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. The gain trim's taps and blocks changed the input network, the IB path and the output since, and a whole run with them has not been completed yet. With them, single-bench runs read supply_1m at 0.931 % FS (ss_hot, low range) and supply_mid_1m at 0.977 % FS (ff_hot, low range) at worst over the five corners (`signoff sim signoff/multiplier.toml ripple`), the offset over 30 samples at −5.20 to 4.72 % FS (tt), whose mismatch draws changed with the netlist's devices, and the bandwidth at 1.70 MHz (ss_hot, low range). Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run signoff/multiplier.toml, signoff/multiplier4q.toml and signoff/core.toml are SIGNOFF PASS. The five configurations of the blocks that are still schematics are SIGNOFF OPEN, each with one row that the block's own capacitance moves once it is drawn, and signoff/pending lists those five rows, the gain trim's logic, which is not built yet, and two of the project's own rows that miss at some crossing corners (below).
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone with an empty HOME, on commit 6feda1b on 2026-12-26, in which trim_gain held both ranges in one row, with the gain trim built, the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. Every row but the trim's is measured at the mid-range code 64 with the trim idle. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run signoff/multiplier4q.toml and signoff/core.toml are SIGNOFF PASS, and signoff/multiplier.toml is SIGNOFF OPEN, with the trim's spread over mismatch in the low range in signoff/pending. The five configurations of the blocks that are still schematics are SIGNOFF OPEN, each with one row that the block's own capacitance moves once it is drawn, and signoff/pending lists those five rows, the trim's spread, the gain trim's logic, which is not built yet, and two of the project's own rows that miss at some crossing corners (below).
 
 | row | limit | figure | where | netlist |
 |---|---|---|---|---|
-| nl_high, high-range nonlinearity, 21 × 17 grid | ≤ 1.5 % FS (extracted) | 0.591 % FS | ff_cold | core extracted |
-| nl_low, low-range nonlinearity, 21 × 17 grid | ≤ 2 % FS (extracted) | 0.582 % FS | ff_cold | core extracted |
-| offset, \|mean\| + 3σ at Iin = 0, 30 samples | ≤ 8 % FS | 3.93 % FS | tt, high range | core extracted |
-| offset, the same over 300 samples | ≤ 8 % FS | 4.70 % FS | tt, low range | core extracted, doc/notes/offset.md |
-| ratio, k_low/k_high against 5 | within ±3 % | 0.063 % | ff_hot | core extracted |
-| bandwidth, Io/Iin at mid-scale | ≥ 1 MHz (extracted) | 1.68 MHz | ss_hot, low range | core extracted |
+| nl_high, high-range nonlinearity, 21 × 17 grid | ≤ 1.5 % FS (extracted) | 0.595 % FS | ff_cold | core extracted |
+| nl_low, low-range nonlinearity, 21 × 17 grid | ≤ 2 % FS (extracted) | 0.586 % FS | ff_cold | core extracted |
+| offset, \|mean\| + 3σ at Iin = 0, 30 samples | ≤ 8 % FS | 5.20 % FS | tt, low range | core extracted |
+| offset, the same over 300 samples | ≤ 8 % FS | 4.70 % FS | tt, low range | core extracted, before the gain trim, doc/notes/offset.md |
+| ratio, k_low/k_high against 5 | within ±3 % | −0.044 % | ff_cold | core extracted |
+| bandwidth, Io/Iin at mid-scale | ≥ 1 MHz (extracted) | 1.70 MHz | ss_hot, low range | core extracted |
 | stability, OTA2 loop phase margin | ≥ 60° | 63.8° | ff_cold, high range | core extracted |
 | channel_typical, whole channel at tt | ≤ 3 % FS | 0.45 % FS | tt | core extracted |
-| channel, whole channel | ≤ 3 % FS | 0.64 % FS | ff_hot | core extracted |
+| channel, whole channel | ≤ 3 % FS | 0.65 % FS | ff_hot | core extracted |
 | supply, high range at full scale | ≤ 1.2 mA | 0.771 mA | tt | core extracted |
-| gain (stretch), k over 5000 1/A | 0.8 to 1.2 | 0.999 to 1.015 | ff_hot, ff_cold | core extracted |
-| model, Verilog-A model against the transistors, 21 × 17 high-range grid | ≤ 0.5 % FS | 0.150 % FS | ff_cold | model fitted at each corner on the core extracted |
+| gain (stretch), k over 5000 1/A | 0.8 to 1.2 | 0.993 to 1.021 | ss_hot, ff_cold | core extracted |
+| model, Verilog-A model against the transistors, 21 × 17 high-range grid | ≤ 0.5 % FS | 0.151 % FS | ff_cold | model fitted at each corner on the core extracted |
 | thd (stretch), 50 uA sine on 50 uA at full-scale IB | ≤ -50 dBc | -58.8 dBc | ff_hot | model |
-| core's own configuration, nl_high | ≤ 1.5 % FS | 0.591 % FS, DRC clean, LVS match | ff_cold | core extracted |
+| core's own configuration, nl_high | ≤ 1.5 % FS | 0.595 % FS, DRC clean, LVS match | ff_cold | core extracted |
 
 The project adds rows of its own: four on the transconductor from the transfer bench, which sweeps FB in both ranges, two on the range pin from a staircase of RANGE, one on the tail mirror's two loops, one on a closed-loop step of OTA2's loop, one on power-up, two on the fitted model, so that a circuit fault that the model refits still shows, one on the gain over temperature, four on supply ripple, two with VMID held and two with VMID made as VDD/2, and a stretch row on the range ratio over mismatch.
 
@@ -56,24 +56,24 @@ The project adds rows of its own: four on the transconductor from the transfer b
 | ib_clamp, clamp over 100 uA (20 uA low) | ≥ 0 % | 13.0 % | ss_hot |
 | ib_sign, sign of dIB/dFB | ≤ -0.5 | -1 | every corner |
 | fb_span_match, low-range FB span over high-range | 0.9 to 1.1 | 0.981 | ff_hot |
-| range_departure, worst settled Io over the RANGE staircase from the nearer range | ≤ 1 % FS | 0.079 % FS | ss_hot |
+| range_departure, worst settled Io over the RANGE staircase from the nearer range | ≤ 1 % FS | 0.021 % FS | ss_hot |
 | range_idd, largest settled IDD over the staircase | ≤ 1.2 mA | 0.650 mA | ss_cold |
-| servo_stability, phase margin of the tail mirror's follower and drain loops | ≥ 60° | 67.0° | ff_cold, high range |
+| servo_stability, phase margin of the tail mirror's follower and drain loops | ≥ 60° | 66.9° | ff_cold, high range |
 | ota2_step, undershoot of VL after a closed-loop current step into VL | ≤ 15 % | 12.8 % | ff_cold, high range |
-| startup, Io after power-up against the operating point | ≤ 0.5 % FS | 0.00001 % FS | ss_cold, high range |
-| model_gain_ratio, low-to-high gain ratio of the fitted model | 4.85 to 5.15 | 4.9991 | ff_hot |
-| model_pole, dominant pole of the fitted model, lower range | ≥ 1 MHz | 1.68 MHz | ss_hot |
-| gain_drift, worst \|k(T)/k(27 °C) − 1\| from -40 to 125 °C, IB at 20, 60 and 100 % | ≤ 3 % | 1.77 % | ff_cold, low range |
-| supply_100k, Io per 100 mV of VDD ripple at 100 kHz, VMID held | ≤ 0.1 % FS | 0.043 % FS | ss_cold, low range |
-| supply_1m, the same at 1 MHz | ≤ 1 % FS | 0.86 % FS | ss_hot, low range |
-| supply_mid_100k, Io per 100 mV of VDD ripple at 100 kHz, VMID made as VDD/2 | ≤ 0.1 % FS | 0.050 % FS | ss_cold, low range |
-| supply_mid_1m, the same at 1 MHz | ≤ 1 % FS | 0.97 % FS | ff_hot, low range |
-| ratio_mismatch (stretch), k_low/k_high against 5, \|mean\| + 3σ over 30 samples | within ±3 % | 8.57 %, missed | tt |
+| startup, Io after power-up against the operating point | ≤ 0.5 % FS | 0.0004 % FS | ff_hot, low range |
+| model_gain_ratio, low-to-high gain ratio of the fitted model | 4.85 to 5.15 | 4.9977 | ff_hot |
+| model_pole, dominant pole of the fitted model, lower range | ≥ 1 MHz | 1.70 MHz | ss_hot |
+| gain_drift, worst \|k(T)/k(27 °C) − 1\| from -40 to 125 °C, IB at 20, 60 and 100 % | ≤ 3 % | 2.14 % | ff_hot, low range |
+| supply_100k, Io per 100 mV of VDD ripple at 100 kHz, VMID held | ≤ 0.1 % FS | 0.064 % FS | ff_cold, low range |
+| supply_1m, the same at 1 MHz | ≤ 1 % FS | 0.93 % FS | ss_hot, low range |
+| supply_mid_100k, Io per 100 mV of VDD ripple at 100 kHz, VMID made as VDD/2 | ≤ 0.1 % FS | 0.038 % FS | ss_cold, high range |
+| supply_mid_1m, the same at 1 MHz | ≤ 1 % FS | 0.98 % FS | ff_hot, low range |
+| ratio_mismatch (stretch), k_low/k_high against 5, \|mean\| + 3σ over 30 samples | within ±3 % | 11.67 %, missed | tt |
 
 The stability bench reads OTA2's margin as the distance of the phase from ±180° at unity gain, and refuses a loop gain that turns clockwise around -1 (doc/notes/ota2-phase-margin.md).
 
-The THD figure comes from the model, not from a transient of the transistors. The THD bench also reads the transistors' DC curve at full-scale IB along the same sine. That quasi-static THD is -60.0 to -75.9 dBc over the corners, nearly all of it second harmonic, and the model stays within 4.4 dB of it at every corner (doc/notes/hd2.md, doc/notes/model-terms.md).
-k holds over temperature, because OTA2's tail current follows the mobility. The gain_drift row sweeps -40 to 125 °C inside one run at each corner's process, supply and passives and reads at most 1.77 % from k at 27 °C (doc/notes/gain-drift.md). Supply ripple on VDD moves Io by at most 0.043 % FS per 100 mV at 100 kHz and 0.86 % FS at 1 MHz with VMID held, and by 0.050 and 0.97 % FS with VMID made as VDD/2 (doc/notes/supply-ripple.md, doc/notes/vmid-ripple.md, doc/notes/ota1-twin.md). The margins at 1 MHz are thin, 14 and 3 % of the limits, because the offset-setting devices grew for the four-quadrant version. No deck of any configuration reaches ngspice's transient operating point at any corner in either range, and the command benches fail if one does (doc/notes/op-convergence.md). The plots below are from the same run, core extracted.
+The THD figure comes from the model, not from a transient of the transistors. The THD bench also reads the transistors' DC curve at full-scale IB along the same sine. That quasi-static THD is -60.1 to -76.6 dBc over the corners, nearly all of it second harmonic, and the model stays within 4.0 dB of it at every corner (doc/notes/hd2.md, doc/notes/model-terms.md).
+k holds over temperature, because OTA2's tail current follows the mobility. The gain_drift row sweeps -40 to 125 °C inside one run at each corner's process, supply and passives and reads at most 2.14 % from k at 27 °C (doc/notes/gain-drift.md). Supply ripple on VDD moves Io by at most 0.064 % FS per 100 mV at 100 kHz and 0.93 % FS at 1 MHz with VMID held, and by 0.038 and 0.98 % FS with VMID made as VDD/2 (doc/notes/supply-ripple.md, doc/notes/vmid-ripple.md, doc/notes/ota1-twin.md). The margins at 1 MHz are thin, 7 and 2 % of the limits, because the offset-setting devices grew for the four-quadrant version and the trim's switches and code buffers load the input network. No deck of any configuration reaches ngspice's transient operating point at any corner in either range, and the command benches fail if one does (doc/notes/op-convergence.md). The plots below are from the same run, core extracted.
 
 ![k against temperature](doc/plots/drift.png)
 
@@ -83,21 +83,33 @@ The drawn core is 228.12 × 163.84 um, 37375 um² (core.area_um2 of `signoff run
 
 ![Layout of the core](doc/plots/core_layout.png)
 
-The row benches were also run at nine crossing corners outside CI (`make crossings`, doc/notes/crossings.md). Every locked row holds there, and the untrimmed gain stays within 0.975 to 1.035 of nominal. Two of the project's own rows miss at some crossings since the four-quadrant sizes: ota2_step reads up to 16.2 % (limit 15) at ff_3v6_cold_wcs, and supply_mid_1m up to 1.40 % FS (limit 1) at ss_3v0_hot_bcs, ss_3v0_cold_bcs and ff_3v0_hot_bcs. Both stand in signoff/pending, and gain_drift reads 2.97 % (limit 3) at ss_3v0_hot_bcs.
+The row benches were also run at nine crossing corners outside CI (`make crossings`, doc/notes/crossings.md), before the gain trim changed the input network, and have not been run there since. Every locked row holds there, and the untrimmed gain stays within 0.975 to 1.035 of nominal. Two of the project's own rows miss at some crossings since the four-quadrant sizes: ota2_step reads up to 16.2 % (limit 15) at ff_3v6_cold_wcs, and supply_mid_1m up to 1.40 % FS (limit 1) at ss_3v0_hot_bcs, ss_3v0_cold_bcs and ff_3v0_hot_bcs. Both stand in signoff/pending, and gain_drift reads 2.97 % (limit 3) at ss_3v0_hot_bcs.
 
 ## Gain trim
 
 At start-up the gain trim sets k to k_nom = 1/(20·I_IREF), five times that in the low range, with I_IREF the IREF pin's own current, in the range that RANGE selects. Y takes one of eight coarse taps of the input string and YB one of sixteen fine taps on a divider next to M, so the 7-bit code TC6..TC0 moves k in steps of about 0.21 % from 0.87 to 1.13 of its mid-range value. While TEN is high, test currents made from IREF take the pins' places (circuits/trim_sources.sp), and the conveyor's output is integrated on a capacitor flipped between +It and −It against Iref (circuits/trim_integrator.sp), so the offset cancels and TCMP says whether k is under k_nom. A successive approximation takes one 20 us comparison a bit. Its logic is not built yet: benches/trim.py drives the trim's inputs and runs the search on the transistors, at every corner and over 30 mismatch samples (doc/notes/gain-trim.md). Every other row is measured at the mid-range code 64 with the trim idle.
 
-The trim's rows are in signoff/multiplier.toml. Their figures so far come from `signoff sim` runs of single benches on the schematic of every block but the core, which is extracted, and a whole run of the configuration with them has not been completed yet.
+The trim's rows are in signoff/multiplier.toml, and the figures below come from the same run of `.ci/run`, with every block but the core on its schematic. The search runs in benches/trim.py: seven comparisons of 20 us on the transistors, then the test currents at the final code, from which k_trim = (Io(+It) − Io(−It))/((It+ − It−)·IB_test) is read against k_nom from the IREF pin's own current. The sweep of every code is a transient staircase with the trim idle.
 
-| row | limit | figure | run |
+| row | limit | figure | where |
 |---|---|---|---|
-| trim_gain, abs(k_trim/k_nom − 1) at the final code | ≤ 0.5 % | 0.12 % (high) and 0.15 % (low) at tt, codes 63 | `signoff sim ... trim --corner tt --at high_range=1,0` |
-| trim_grid, slope of k·Iin·IB + a·IB + c at the final code | ≤ 1 % | 0.38 % (high) and 0.41 % (low) at tt | `... trim_grid --corner tt`, before the IOUT and IB switches became single PMOS devices |
-| trim_nl_high and trim_nl_low at the final code | ≤ 1.5 and ≤ 2 % FS | 0.225 and 0.224 % FS at tt | the same run |
-| k with the integrator's Iref at 0.9 and 1.1 of its own | | code 16, −9.98 %, and code 111, +9.96 % of k_nom, high range at tt | `... trim_skew_low trim_skew_high --corner tt --at high_range=1`, the same circuit |
-| trim_gain_mismatch, mean ± 3σ over 30 samples | within ±1.5 % | pending, see signoff/pending | |
+| trim_gain, abs(k_trim/k_nom − 1) at the final code, high range | ≤ 0.5 % | 0.093 % | tt |
+| trim_gain_low, the same in the low range | ≤ 0.5 % | 0.074 % | ff_hot |
+| trim_gain_mismatch, mean ± 3σ of k_trim/k_nom − 1 over 30 samples | within ±1.5 % | −1.29 to +1.25 % (high), −1.80 to +1.51 % (low), missed, in signoff/pending | tt |
+| trim_grid, abs(slope of k·Iin·IB + a·IB + c at the final code over k_nom − 1) | ≤ 1 % | 0.601 % | ss_hot, low range |
+| trim_nl_high, nonlinearity at the final code, 21 × 17 grid | ≤ 1.5 % FS | 0.591 % FS | ff_cold |
+| trim_nl_low, the same in the low range | ≤ 2 % FS | 0.590 % FS | ff_cold |
+| trim_range_down, k_trim at the code of least gain over the mid-range code's | ≤ 0.88 | 0.8699 | ss_hot, low range |
+| trim_range_up, k_trim at the code of most gain over the mid-range code's | ≥ 1.12 | 1.1277 | ss_hot, low range |
+| trim_step, largest change of k_trim between adjacent codes | ≤ 0.25 % | 0.228 % | ff_cold, low range |
+| trim_monotonic, smallest change between adjacent codes over the mean | ≥ 0.2 | 0.910 | ff_hot, low range |
+| trim_code_margin, steps from the final code to the nearer end | ≥ 8 | 57 | ss_hot, both ranges |
+| trim_code_margin_mismatch, the same over the 30 samples | ≥ 8 | 48 | tt, low range |
+| bandwidth_code_ends, the bandwidth row at codes 0 and 127 | ≥ 1 MHz | 1.69 MHz | ss_hot, low range, code 127 |
+
+The searches ended on codes 60 to 70 at the five corners, within 0.093 % of k_nom in both ranges, 139.5 us after the first comparison began, while the supply drew 0.77 to 0.82 mA (high range) and 0.44 to 0.49 mA (low range). Over the 30 samples the high range stays within ±1.5 %, and the low range's mean −3σ reaches −1.80 %, so trim_gain_mismatch stands in signoff/pending; its test sources alone spread by σ 0.48 % (doc/notes/gain-trim.md). Over every code k_trim runs from 0.870 or less to 1.128 or more of its mid-range value at every corner, in steps of at most 0.228 %, and at the mid-range code the untrimmed k lies within 0.988 to 1.009 of k_nom over the corners. The planted fault tests/faults/iref_unit_missing.patch leaves one of Iref's high-range units out; it drives the high range's search to code 0, 13 to 14 % under k_nom, and trim_gain catches it.
+
+![k_trim against the code at tt, with the spread of the mid-range code over the corners](doc/plots/trim_codes.png)
 
 ## Four-quadrant version
 
@@ -119,18 +131,18 @@ IBP = I_mid + B·(i_REF − i_FB) and IBN = I_mid − B·(i_REF − i_FB), so th
 
 | row | limit | figure | where |
 |---|---|---|---|
-| nl4q, deviation from the best-fit k·Iin·(IBP − IBN), 21 × 17 signed grid | ≤ 1.5 % FS4 | 0.449 % FS4 | ss_cold, low range |
+| nl4q, deviation from the best-fit k·Iin·(IBP − IBN), 21 × 17 signed grid | ≤ 1.5 % FS4 | 0.460 % FS4 | ss_cold, low range |
 | quadrants, sign of Io at the four corners of the grid | all four right | 4 of 4 | every corner |
 | feedthrough_x, largest change of Io over Iin at IBP = IBN | ≤ 0.5 % FS4 | 0.012 % FS4 | ff_hot, high range |
-| feedthrough_y, largest change of Io over IBP − IBN at Iin = 0 | ≤ 0.5 % FS4 | 0.153 % FS4 | ff_hot, high range |
-| offset4q, \|mean\| + 3σ at Iin = 0 and IBP = IBN, 30 samples | ≤ 8 % FS4 | 5.14 % FS4 | tt, low range |
-| offset4q, the same over 300 samples (outside CI) | ≤ 8 % FS4 | 7.11 % FS4 | tt, low range |
-| bandwidth4q, Io/Iin at Iin = +50 uA, IBP − IBN = +35 uA (1/5 low) | ≥ 1 MHz | 1.96 MHz | ss_hot, low range |
+| feedthrough_y, largest change of Io over IBP − IBN at Iin = 0 | ≤ 0.5 % FS4 | 0.152 % FS4 | ff_hot, high range |
+| offset4q, \|mean\| + 3σ at Iin = 0 and IBP = IBN, 30 samples | ≤ 8 % FS4 | 7.65 % FS4 | tt, low range |
+| offset4q, the same over 300 samples (outside CI, before the gain trim) | ≤ 8 % FS4 | 7.11 % FS4 | tt, low range |
+| bandwidth4q, Io/Iin at Iin = +50 uA, IBP − IBN = +35 uA (1/5 low) | ≥ 1 MHz | 2.06 MHz | ss_hot, low range |
 | supply4q, at full-scale Iin and IBP | ≤ 2.4 mA | 1.146 mA | tt |
 | range_departure4q, settled Io over a RANGE staircase | ≤ 1 % FS4 | 0.0031 % FS4 | ss_hot |
 | model4q, Verilog-A model against the transistors on the nl4q grid | ≤ 0.5 % FS4 | 0.053 % FS4 | ff_hot |
-| feedthrough_x_mismatch (stretch), 3σ over 30 samples | within ±2 % FS4 | 4.35 % FS4, missed | tt, low range |
-| feedthrough_y_mismatch (stretch), 3σ over 30 samples | within ±2 % FS4 | 2.82 % FS4, missed | tt, high range |
+| feedthrough_x_mismatch (stretch), 3σ over 30 samples | within ±2 % FS4 | 5.54 % FS4, missed | tt, low range |
+| feedthrough_y_mismatch (stretch), 3σ over 30 samples | within ±2 % FS4 | 2.89 % FS4, missed | tt, low range |
 
 Under mismatch the two cores' gains and offsets differ, and the feedthroughs miss their stretch window of 2 % FS4. Two cores add their offsets in quadrature, so the devices that set the offset grew for this version (doc/notes/offset.md). Over 300 samples the offset meets its limit of 8 % FS4 in both ranges but misses the design target of 6.5 % FS4, by 0.10 (high) and 0.61 (low) % FS4, because growing the devices further broke the one-quadrant rows on supply ripple and bandwidth. The planted fault leaves the second output mirror unswapped, and the quadrants row catches it.
 
@@ -168,7 +180,7 @@ export PDK_ROOT=/opt/pdk
 python3 -m pip install pytest numpy klayout
 ```
 
-Then `make check` compiles the models, runs the tests, draws the core with KLayout, runs `signoff run` whole on each configuration in signoff/ (the multiplier, its four-quadrant version, the drawn core and the five undrawn blocks), and prints signoff/pending. The whole of `.ci/run` took 12 minutes 10 seconds on 8 cores.
+Then `make check` compiles the models, runs the tests, draws the core with KLayout, runs `signoff run` whole on each configuration in signoff/ (the multiplier, its four-quadrant version, the drawn core and the five undrawn blocks), the multiplier's beside the others because its trim searches take the longest, and prints signoff/pending. The whole of `.ci/run` took about two hours on 8 cores in the run that the tables give, in which trim_gain still held both ranges, so that the planted fault on Iref ran ten searches, two at a time, after the configuration's rows had ended. trim_gain now holds the high range and trim_gain_low the low, and the fault runs the five high-range searches alone.
 
 | target | what it does |
 |---|---|

@@ -2,7 +2,7 @@
 
 zamar-mult is the current-reference multiplier of a boost PFC controller, built in IHP SG13G2 with sg13_hv devices for a 3.0 to 3.6 V supply from -40 to 125 °C. It delivers Io = k·Iin·IB from the IOUT pin into a next stage held at 1.5 V. Iin is the rectified-line sense current at the IIN pin. IB is set by the FB pin against VREF through a transconductor with a negative slope, so a high FB lowers Io. The RANGE pin selects one of two ranges. Every current at the pins scales by 1/5 in the low range, while the core keeps one operating point. The product is formed by an electronically tunable second-generation current conveyor with three OTAs, and a Verilog-A model of the conveyor is delivered with it. A four-quadrant version built from two conveyors multiplies a signed Iin by IBP − IBN, and has its own model.
 
-All figures here were simulated in ngspice with the kit's PSP models. The three-OTA core is drawn and extracted (capacitance only), and every other block is simulated as its schematic, with junction areas computed by the models and estimated wire loads. Unless a row says otherwise, the figures come from one run of `make check`, which runs `signoff run` on every configuration in signoff/, and `.ci/run` on a clean clone with an empty HOME gave the same values.csv for the multiplier, its four-quadrant version and the core. In that run signoff/multiplier.toml, signoff/multiplier4q.toml and signoff/core.toml are SIGNOFF PASS, and the five configurations of the undrawn blocks are SIGNOFF OPEN, each with only its block's not-drawn row in signoff/pending. A figure marked model comes from the Verilog-A model, fitted at the same corner in the same run.
+All figures here were simulated in ngspice with the kit's PSP models. The three-OTA core is drawn and extracted (capacitance only), and every other block is simulated as its schematic, with junction areas computed by the models and estimated wire loads. The gain trim's section comes from the run of `.ci/run` (commit 6feda1b, 2026-12-26) that the README's tables give. Unless a row says otherwise, the figures of the other sections come from the last run of `make check` before the gain trim was built, whose taps, test sources and switches changed the input network, the IB path and the output since; the README gives the rows' figures in the run with the trim. A figure marked model comes from the Verilog-A model, fitted at the same corner in the same run.
 
 ## Pins
 
@@ -182,25 +182,33 @@ At start-up a gain trim sets k to k_nom = 1/(20·I_IREF) in the range that the R
 | code | 7 bits, TC6 to TC0; 64 is the mid-range code |
 | R between Y and YB over the code, against its value at code 64 | 0.8655 to 1.1324 (high), 0.8657 to 1.1322 (low) |
 | largest change of R between adjacent codes | 0.210 % of R at code 64 |
+| k_trim at the codes of least and most gain, against its value at code 64, five corners | 0.862 to 0.870 and 1.128 to 1.136, both ranges |
+| largest change of k_trim between adjacent codes, five corners | 0.218 % (high), 0.228 % (low) of k_trim at code 64 |
+| smallest change of k_trim between adjacent codes over the mean change, five corners | 0.98 (high), 0.91 (low) |
 | search | successive approximation, one two-phase comparison a bit, 20 us each |
 | time from the first comparison to the last decision | 139.5 us |
-| supply current while trimming at tt | 0.80 mA (high range), 0.47 mA (low range) |
+| supply current while trimming, five corners | 0.44 to 0.49 mA (low range), 0.77 to 0.82 mA (high range) |
 
-The figures of R come from the input network's block bench (`signoff sim signoff/multiplier.toml input_network_block --corner tt`, schematic). The time and supply current come from the search at tt below.
+The figures of R come from the input network's block bench (`signoff sim signoff/multiplier.toml input_network_block --corner tt`, schematic). The figures of k_trim over the code come from the sweep of every code in `make check` (trim_sweep), and the time and supply current from the searches in the same run.
 
-While TEN is high, IIN's current returns to VMID, the transconductor's output is parked, IOUT is disconnected from the conveyor, and test currents made from IREF take their places: Iin = +It or −It with It = 5·I_IREF, IB_test = 6·I_IREF and Iref = 3·I_IREF, each a fifth in the low range. In each comparison Io is integrated on a capacitor for 7 us at +It and, with the capacitor flipped, for 7 us at −It against Iref, so the offset cancels and TCMP reads high when k is under k_nom. The search keeps each trial bit while TCMP is high. Hold TEN low in operation, with the code the search found on TC6 to TC0.
+While TEN is high, IIN's current returns to VMID, the transconductor's output is parked, IOUT is disconnected from the conveyor, and test currents made from IREF take their places: Iin = +It or −It with It = 5·I_IREF, IB_test = 6·I_IREF and Iref = 3·I_IREF, each a fifth in the low range. In each comparison Io is integrated on a capacitor for 7 us at +It and, with the capacitor flipped, for 7 us at −It against Iref, so the offset cancels and TCMP reads high when k is under k_nom. The search keeps each trial bit while TCMP is high, so it ends on the largest code whose gain is under the target; Iref stands half a step of the code over 3·I_IREF, which centres the final gain on k_nom. Hold TEN low in operation, with the code the search found on TC6 to TC0.
 
-| quantity | range | value | limit | run |
-|---|---|---|---|---|
-| abs(k_trim/k_nom − 1) at the final code, tt | high | 0.116 % (code 63) | ≤ 0.5 % | search at tt |
-| the same | low | 0.152 % (code 63) | ≤ 0.5 % | search at tt |
-| slope of the fit k·Iin·IB + a·IB + c at the final code, against k_nom, tt | high | −0.380 % | within ±1 % | grid at tt |
-| the same | low | −0.413 % | within ±1 % | grid at tt |
-| nonlinearity at the final code, 21 × 17 grid, tt | high | 0.225 % FS | ≤ 1.5 % FS | grid at tt |
-| the same | low | 0.224 % FS | ≤ 2 % FS | grid at tt |
-| k with the integrator's Iref at 0.9 and at 1.1 of its own, tt | high | −9.98 % (code 16), +9.96 % (code 111) | | skewed search at tt |
+| corner | range | final code | k_trim/k_nom − 1 | grid slope/k_nom − 1 | nonlinearity at the final code | supply current while trimming |
+|---|---|---|---|---|---|---|
+| tt | high | 64 | +0.093 % | −0.176 % | 0.227 % FS | 0.80 mA |
+| ss_cold | high | 68 | −0.011 % | −0.443 % | 0.405 % FS | 0.81 mA |
+| ss_hot | high | 70 | +0.005 % | −0.556 % | 0.340 % FS | 0.77 mA |
+| ff_cold | high | 60 | +0.058 % | +0.225 % | 0.591 % FS | 0.82 mA |
+| ff_hot | high | 68 | −0.080 % | −0.094 % | 0.346 % FS | 0.79 mA |
+| tt | low | 64 | +0.057 % | −0.210 % | 0.226 % FS | 0.47 mA |
+| ss_cold | low | 68 | −0.053 % | −0.482 % | 0.406 % FS | 0.48 mA |
+| ss_hot | low | 70 | −0.026 % | −0.601 % | 0.359 % FS | 0.44 mA |
+| ff_cold | low | 60 | +0.007 % | +0.194 % | 0.590 % FS | 0.49 mA |
+| ff_hot | low | 69 | +0.074 % | +0.066 % | 0.342 % FS | 0.45 mA |
 
-k_trim is the chord (Io(+It) − Io(−It))/((It+ − It−)·IB_test) at the final code from the currents that the bench measures on the test lines, and k_nom uses the IREF pin's measured current. The search at tt is the nominal run of `signoff sim signoff/multiplier.toml trim --corner tt --samples 30 --at high_range=0,1`. The grid and the skewed searches ran before the IOUT and IB switches became single PMOS devices (`signoff sim ... trim_grid` and `trim_skew_low trim_skew_high --corner tt`). The rows at every corner, over the 30 samples and over every code are in signoff/multiplier.toml; a whole run of them has not been completed yet, and the spread over mismatch stands in signoff/pending.
+k_trim is the chord (Io(+It) − Io(−It))/((It+ − It−)·IB_test) at the final code from the currents that the bench measures on the test lines, and k_nom uses the IREF pin's measured current. The figures above come from `make check` (rows trim_gain, trim_gain_low, trim_grid, trim_nl_high and trim_nl_low at the five corners, trim_gain_mismatch over 30 samples at tt), schematic blocks with the core extracted. Over 30 mismatch samples at tt the searches ended on codes 53 to 70 (high) and 48 to 74 (low); k_trim/k_nom − 1 has a mean of −0.018 % and σ 0.422 % in the high range, so mean ± 3σ stays within −1.29 and +1.25 %, and a mean of −0.144 % and σ 0.551 % in the low range, whose mean − 3σ of −1.80 % misses the limit of ±1.5 % and stands in signoff/pending. At the mid-range code the untrimmed k lies within 0.988 to 1.009 of k_nom over the corners. With the integrator's Iref skewed by 10 % in the bench, the search at tt in the high range followed it to code 16 (−9.98 %) and code 111 (+9.96 %), 48 codes from the mid-range code, in a run made before the IOUT and IB switches became single PMOS devices and before Iref's half step (`signoff sim signoff/multiplier.toml trim_skew_low trim_skew_high --corner tt --at high_range=1`).
+
+![k_trim against the code at tt, with the spread of the mid-range code over the corners](plots/trim_codes.png)
 
 ## Four-quadrant version
 

@@ -60,17 +60,27 @@ The code buffers regenerate the bits from a filtered rail (doc/notes/trim-tap-ri
 
 Each figure below names its run. Every block is its schematic except the core, which is extracted.
 
+The searches at the corners in the run of `.ci/run` that the README gives (`make check`, rows trim_gain, trim_gain_low, trim_grid and trim_nl_high and trim_nl_low):
+
+| corner | final code, high / low | k_trim/k_nom − 1, high / low | grid slope/k_nom − 1, high / low |
+|---|---|---|---|
+| tt | 64 / 64 | +0.093 / +0.057 % | −0.176 / −0.210 % |
+| ss_cold | 68 / 68 | −0.011 / −0.053 % | −0.443 / −0.482 % |
+| ss_hot | 70 / 70 | +0.005 / −0.026 % | −0.556 / −0.601 % |
+| ff_cold | 60 / 60 | +0.058 / +0.007 % | +0.225 / +0.194 % |
+| ff_hot | 68 / 69 | −0.080 / +0.074 % | −0.094 / +0.066 % |
+
+With IRP's units half a step wider the final gain lies on both sides of k_nom; before that the search at tt ended on code 63 at −0.116 % (high) and −0.152 % (low), half a step under (`signoff sim signoff/multiplier.toml trim --corner tt --at high_range=0,1`). The sweep of every code in the same run reads the code of least gain at 0.862 to 0.870 and that of most gain at 1.128 to 1.136 of the mid-range code's k_trim, steps of at most 0.228 % (ff_cold, low range) and a smallest step of at least 0.91 of the mean (ff_hot, low range).
+
 | run | range | final code | k_trim against k_nom |
 |---|---|---|---|
-| search at tt (nominal run of `signoff sim signoff/multiplier.toml trim --corner tt --samples 30 --at high_range=0,1`) | high | 63 | −0.116 % |
-| the same | low | 63 | −0.152 % |
-| integrator's Iref at 0.9 of its own (`trim_skew_low`, tt), before the IOUT and IB switches became single PMOS devices | high | 16 | −9.98 % |
+| integrator's Iref at 0.9 of its own (`trim_skew_low`, tt), before the IOUT and IB switches became single PMOS devices and before IRP's half step | high | 16 | −9.98 % |
 | integrator's Iref at 1.1 of its own (`trim_skew_high`, tt), the same circuit | high | 111 | +9.96 % |
 
-With Iref skewed by 10 % the search follows it to within 0.04 % of the skewed target, 48 codes from the mid-range code, so the range and the search hold toward both ends. At tt the untrimmed k at code 64 lies within one step over k_nom, and the search ends on 63. The search ends on the largest code whose k is under k_nom, so it sits half a step, about 0.1 %, under k_nom on average.
+With Iref skewed by 10 % the search follows it to within 0.04 % of the skewed target, 48 codes from the mid-range code, so the range and the search hold toward both ends.
 
 Before the last revision of the integrator's phase logic, the search read at the five corners −0.01 to −0.21 % (worst at ff_cold, low range) with final codes from 59 to 70 (`signoff sim signoff/multiplier.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_range=1,0`), and the sweep of every code, read 1 us and 2 us after each code change, from 0.864 to 1.132 of k at code 64 at tt and ss_hot.
 
-Over 30 mismatch samples at tt (`signoff sim signoff/multiplier.toml trim --corner tt --samples 30 --at high_range=1,0`, with IRP's units half a step wider), the high range's searches ended on codes 53 to 70 with k_trim/k_nom − 1 from −0.86 to +0.75 %, mean −0.018 % and σ 0.422 %, so that mean ± 3σ stays within −1.29 and +1.25 %. The low range's ended on codes 48 to 74 with −1.50 to +0.73 %, mean −0.144 % and σ 0.551 %, so mean − 3σ reaches −1.80 % against −1.5, and trim_gain_mismatch stands in signoff/pending. Twenty-two of the low range's samples in that run ran at reltol 3e-4 (doc/notes/trim-ci-time.md). Before the centring, the first nine low-range samples had read a mean of −0.26 % and σ 0.43 %. The test sources alone spread by σ 0.48 % in the low range, 0.35 % of it the NB diode and 0.28 % ITN's four NU units, so larger NU units for the low range's ITN and a larger NB diode with NB mirrors of its own geometry are the fixes that they point to; the integrator's and comparator's share is not split yet. Every sample's search ran through: samples 12 and 14 of the high range had failed at their operating point with the bench as it was before (doc/notes/trim-ci-time.md).
+Over 30 mismatch samples at tt (rows trim_gain_mismatch and trim_code_margin_mismatch of `make check` in the run of `.ci/run` that the README gives, with IRP's units half a step wider), the high range's searches ended on codes 53 to 70 with k_trim/k_nom − 1 from −0.86 to +0.75 %, mean −0.018 % and σ 0.422 %, so that mean ± 3σ stays within −1.29 and +1.25 %. The low range's ended on codes 48 to 74 with −1.50 to +0.73 %, mean −0.144 % and σ 0.551 %, so mean − 3σ reaches −1.80 % against −1.5, and trim_gain_mismatch stands in signoff/pending. A design run of the same samples, with twenty-two of the low range's at reltol 3e-4 (doc/notes/trim-ci-time.md), read the same figures. Before the centring, the first nine low-range samples had read a mean of −0.26 % and σ 0.43 %. The test sources alone spread by σ 0.48 % in the low range, 0.35 % of it the NB diode and 0.28 % ITN's four NU units, so larger NU units for the low range's ITN and a larger NB diode with NB mirrors of its own geometry are the fixes that they point to; the integrator's and comparator's share is not split yet. Every sample's search ran through: samples 12 and 14 of the high range had failed at their operating point with the bench as it was before (doc/notes/trim-ci-time.md).
 
 A search takes one operating point of the whole multiplier (two for a mismatch sample), seven transients of 20 us and one of 11 us for the test currents at the final code, five to six minutes of one core with eight runs at once (doc/notes/trim-ci-time.md). The transients run at a 40 ns step with trtol=3; one that still stops with a timestep too small is run again at 25, 15 and then 10 ns, and the bench prints the count as search_retries. At the corners the grid at the final code follows as one DC sweep in a run of its own.

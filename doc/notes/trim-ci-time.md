@@ -27,3 +27,7 @@ The bias block's configuration failed too, when run on its own: its startup benc
 - The sweep runs at a 100 ns step, with retries at 40 and 10 ns. At tt in the low range it read a range of 0.8658 to 1.1317 of the mid-range code's k, a largest step of 0.2234 % and a smallest step of 0.922 of the mean, the same at a 40 ns step to within 0.0002 % and 0.001; at 40 ns in the high range it took 503 s with few other runs on the machine and read 0.8657 to 1.1320, 0.212 % and 0.983. The input network's block bench gives static steps of 0.210 %.
 - `make check` runs the multiplier's configuration beside the other configurations, which took about six minutes in a row before the trim, and prints its output when it ends.
 - Operating points by DC sweep were tried and dropped for the code and the phases. A DC sweep of every code through a bench decoder, a DC sweep of TPH for the two phases and one nested DC sweep for the grid each fell back to gmin stepping at almost every point, about 1400 iterations a point, because a step that flips logic levels, or that takes Iin back from full scale to zero, does not converge from the previous point. A decoder whose bits ramp between codes failed at the first half-way point.
+
+## The run with these changes
+
+`.ci/run` on a clean clone at commit 6feda1b passed every row but trim_gain_mismatch, which stands in signoff/pending, and caught every planted fault; it took about two hours on 8 cores. The multiplier's rows ended about 92 minutes after the start, with the other configurations run beside them. The searches took six to nine minutes each with eight at once, and the sweeps of every code ran only after the last search. The fault on Iref then ran its ten searches two at a time for about 30 minutes. Two changes followed, without a whole run since: trim_gain now holds the high range and trim_gain_low the low, so that the fault runs the five high-range searches alone, and the sweep's rows come before the searches' in signoff/multiplier.toml, so that the sweeps can start beside the searches.
