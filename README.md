@@ -29,7 +29,7 @@ Iin flows through an rppd string to M, which the VMID pin holds at mid-rail, and
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone with an empty HOME, on commit 6feda1b on 2026-12-26, in which trim_gain held both ranges in one row, with the gain trim built, the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. Every row but the trim's is measured at the mid-range code 64 with the trim idle. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run signoff/multiplier4q.toml and signoff/core.toml are SIGNOFF PASS, and signoff/multiplier.toml is SIGNOFF OPEN, with the trim's spread over mismatch in the low range in signoff/pending. The five configurations of the blocks that are still schematics are SIGNOFF OPEN, each with one row that the block's own capacitance moves once it is drawn, and signoff/pending lists those five rows, the trim's spread, the gain trim's logic, which is not built yet, and two of the project's own rows that miss at some crossing corners (below).
+Every figure below comes from one whole run of `.ci/run` (`make check`) on a clean clone with an empty HOME, on commit 6feda1b on 2026-12-26, in which trim_gain held both ranges in one row, with the gain trim built, the core drawn and extracted (capacitance only) and every other block as its schematic, unless the row says otherwise. Every row but the trim's is measured at the mid-range code 64 with the trim idle. Figures are the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row names fewer. In that run signoff/multiplier4q.toml and signoff/core.toml are SIGNOFF PASS. signoff/multiplier.toml ended SIGNOFF FAIL: its rows failed only where signoff/pending lists them (the trim's spread over mismatch in the low range), but the patch of the two planted faults on R_L no longer applied to the input network, which the trim had changed. That patch is regenerated since, and applied to a copy it took the ratio row at tt to −17.26 % (`signoff sim signoff/multiplier.toml ratio --corner tt`); the whole run has not been repeated. The five configurations of the blocks that are still schematics are SIGNOFF OPEN, each with one row that the block's own capacitance moves once it is drawn, and signoff/pending lists those five rows, the trim's spread, the gain trim's logic, which is not built yet, and two of the project's own rows that miss at some crossing corners (below).
 
 | row | limit | figure | where | netlist |
 |---|---|---|---|---|

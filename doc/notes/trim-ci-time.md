@@ -30,4 +30,4 @@ The bias block's configuration failed too, when run on its own: its startup benc
 
 ## The run with these changes
 
-`.ci/run` on a clean clone at commit 6feda1b passed every row but trim_gain_mismatch, which stands in signoff/pending, and caught every planted fault; it took about two hours on 8 cores. The multiplier's rows ended about 92 minutes after the start, with the other configurations run beside them. The searches took six to nine minutes each with eight at once, and the sweeps of every code ran only after the last search. The fault on Iref then ran its ten searches two at a time for about 30 minutes. Two changes followed, without a whole run since: trim_gain now holds the high range and trim_gain_low the low, so that the fault runs the five high-range searches alone, and the sweep's rows come before the searches' in signoff/multiplier.toml, so that the sweeps can start beside the searches.
+`.ci/run` on a clean clone at commit 6feda1b passed every row but trim_gain_mismatch, which stands in signoff/pending, and caught the faults on Iref and on FB and VREF; it took 7016 s on 8 cores and failed, because the patch of the two faults on R_L (tests/faults/rl_four_units.patch) no longer applied to the input network that the trim had changed. The patch now takes one of R_L's five base strips out; applied to a copy, it took the ratio row at tt to −17.26 % (`signoff sim signoff/multiplier.toml ratio --corner tt`). The multiplier's rows ended about 92 minutes after the start, with the other configurations run beside them. The searches took six to nine minutes each with eight at once, and the sweeps of every code ran only after the last search. The fault on Iref then ran its ten searches two at a time for about 30 minutes. Two changes followed, without a whole run since: trim_gain now holds the high range and trim_gain_low the low, so that the fault runs the five high-range searches alone, and the sweep's rows come before the searches' in signoff/multiplier.toml, so that the sweeps can start beside the searches.
