@@ -13,7 +13,7 @@ from measure import MeasureError
 from measure.fit import check_grid, nonlinearity
 from measure.ranges import select
 from measure.table import read_table
-from measure.trim import (BITS, MID_CODE, chord_gain, code_margin, code_sweep, nominal_gain, offset_fit,
+from measure.trim import (BITS, MID_CODE, NUMBER, chord_gain, code_margin, code_sweep, nominal_gain, offset_fit,
                           read_phases, read_search, staircase, sweep_gain)
 
 # One comparison, in seconds: reset, phase 1, flip, phase 2, then the comparator is read
@@ -42,6 +42,21 @@ SEARCH_OPTIONS = ".option trtol=3"
 RETRY_STEPS_S = (25e-9, 15e-9, 10e-9)
 STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
 
+# A transient run again at each next step while it stops short, each time echoing "retry KIND step STEP"
+RETRIED_TRAN = """{prepare}save {saved}
+tran {step:g} {stop:g}
+let reached = time[length(time) - 1]
+foreach retry_step {retry_steps}
+  if reached < {complete:g}
+    echo "retry {kind} step $retry_step"
+    reset
+    {prepare}save {saved}
+    tran $retry_step {stop:g}
+    let reached = time[length(time) - 1]
+  end
+end
+"""
+
 # A header that draws mismatch takes the kit's *_mismatch model sections; without the suffix they are typical
 MISMATCH = re.compile(r"^(\.lib\s+\S+\s+\w+)_mismatch(\s*)$", re.M)
 
@@ -52,7 +67,6 @@ set width=256
 print all > {output}
 """
 NODE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$", re.M)
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 # Lines of the multiplier that the bench measures, each cut at the block that takes its current
 SPLITS = {"it": "xconv", "ib": "xconv", "io": "xint", "irp": "xint"}
@@ -67,7 +81,7 @@ GRID_LEVELS = (21, 17)
 
 SOURCES = """
 .param high_range={high_range}
-.param tcode={mid} held={mid} phase=0 enable=1 hold_reset=0
+.param tcode={mid} held={mid} enable=1 hold_reset=0
 .param ifs={iin_full_scale:.9g}
 {parents}
 .include "{sensed}"
@@ -128,19 +142,7 @@ repeat {bits}
   set trial = "$&trial"
   alterparam tcode = $trial
   reset
-  save v(tcmp) i(vdd)
-  tran {step:g} {stop:g}
-  let reached = time[length(time) - 1]
-  foreach retry_step {retry_steps}
-    if reached < {complete:g}
-      echo "retry comparison $count code $trial step $retry_step"
-      reset
-      save v(tcmp) i(vdd)
-      tran $retry_step {stop:g}
-      let reached = time[length(time) - 1]
-    end
-  end
-  let tcmp_read = -1
+{transient}  let tcmp_read = -1
   let idd_read = 0
   meas tran tcmp_read find v(tcmp) at={decision:g}
   meas tran idd_read avg i(vdd) from=0 to={stop:g}
@@ -164,19 +166,7 @@ PHASES = """
 alterparam tcode = {code}
 alterparam hold_reset = 1
 reset
-save {currents}
-tran {step:g} {stop:g}
-let reached = time[length(time) - 1]
-foreach retry_step {retry_steps}
-  if reached < {complete:g}
-    echo "retry phases step $retry_step"
-    reset
-    save {currents}
-    tran $retry_step {stop:g}
-    let reached = time[length(time) - 1]
-  end
-end
-{readings}
+{transient}{readings}
 echo "phase 0 {first}"
 echo "phase 1 {second}"
 destroy all
@@ -187,7 +177,6 @@ GRID = """
 alterparam tcode = {code}
 alterparam held = {code}
 alterparam enable = 0
-alterparam phase = 0
 reset
 save i(vin_sense) i(v.xdut.vsense_ib) i(vout_sense)
 dc vpath 0 {last} 1
@@ -208,21 +197,7 @@ bgrid_x grid_x 0 v = {iin_step:.9g} * (v(step)
 SWEEP = """
 alterparam enable = 0
 reset
-alter vfb_src dc = {fb:.9g}
-save {currents}
-tran {step:g} {stop:g}
-let reached = time[length(time) - 1]
-foreach retry_step {retry_steps}
-  if reached < {complete:g}
-    echo "retry sweep step $retry_step"
-    reset
-    alter vfb_src dc = {fb:.9g}
-    save {currents}
-    tran $retry_step {stop:g}
-    let reached = time[length(time) - 1]
-  end
-end
-wrdata sweep.txt {currents}
+{transient}wrdata sweep.txt {currents}
 destroy all
 """
 
@@ -245,6 +220,13 @@ set wr_vecnames
 """
 
 
+def retried_tran(kind, saved, step, stop, complete, retry_steps, prepare=""):
+    """The control text of a transient that is run again at each of retry_steps while it ends before complete."""
+    return RETRIED_TRAN.format(kind=kind, saved=saved, step=step, stop=stop, complete=complete,
+                               retry_steps=" ".join(f"{retry:g}" for retry in retry_steps),
+                               prepare=f"{prepare}\n" if prepare else "")
+
+
 def waveform(points):
     """A PWL of logic levels from (time, level) corners, with 10 ns edges."""
     corners = []
@@ -263,7 +245,7 @@ def controls():
     integrating = "(1 - hold_reset)"
     integrate = waveform([(0, 0), (PHASE_ONE[0], integrating), (PHASE_ONE[1], 0), (PHASE_TWO[0], integrating),
                           (PHASE_TWO[1], 0)])
-    phase = waveform([(0, "phase"), (FLIP_S, 1)])
+    phase = waveform([(0, 0), (FLIP_S, 1)])
     return reset, integrate, phase
 
 
@@ -330,9 +312,8 @@ def phase_runs(code):
     names = ("io", "it", "ib", "irp", "iref")
     readings = "\n".join(f"meas tran {name}_{phase} find {current} at={time:g}"
                           for phase, time in enumerate(PHASE_READINGS_S) for name, current in zip(names, CURRENTS))
-    return PHASES.format(code=code, currents=" ".join(CURRENTS), step=STEP_S, stop=PHASE_STOP_S,
-                         complete=PHASE_STOP_S * 0.999,
-                         retry_steps=" ".join(f"{step:g}" for step in RETRY_STEPS_S), readings=readings,
+    transient = retried_tran("phases", " ".join(CURRENTS), STEP_S, PHASE_STOP_S, PHASE_STOP_S * 0.999, RETRY_STEPS_S)
+    return PHASES.format(code=code, transient=transient, readings=readings,
                          first=" ".join(f"$&{name}_0" for name in names),
                          second=" ".join(f"$&{name}_1" for name in names))
 
@@ -374,9 +355,10 @@ def nodesets(path):
 def search(chosen, vdd, skew):
     """One die: the search and the test currents at its final code."""
     name = f"trim_{chosen.name}"
-    body = SEARCH.format(first=2 ** (BITS - 1), bits=BITS, step=STEP_S, stop=COMPARISON_S, decision=DECISION_S,
-                         half=vdd / 2, complete=COMPARISON_S * 0.999,
-                         retry_steps=" ".join(f"{step:g}" for step in RETRY_STEPS_S))
+    transient = retried_tran("comparison $count code $trial", "v(tcmp) i(vdd)", STEP_S, COMPARISON_S,
+                             COMPARISON_S * 0.999, RETRY_STEPS_S)
+    body = SEARCH.format(first=2 ** (BITS - 1), bits=BITS, transient=transient, stop=COMPARISON_S,
+                         decision=DECISION_S, half=vdd / 2)
     body += phase_runs("$code") + "wrdata search_done.txt 0\n"
     search_deck = deck(chosen, body, skew, nodeset=settled(name, chosen, skew), options=SEARCH_OPTIONS)
     simulate(name, search_deck, "search_done.txt", tolerate=STOPPED)
@@ -463,8 +445,9 @@ def run_sweep(chosen, vdd):
     fb = fb_sweep(1 if chosen.name == "high" else 0).fb_at(TEST_IB_SHARE * chosen.ib_high)
     codes = list(range(2 ** BITS))
     stop = len(codes) * CODE_HOLD_S
-    body = SWEEP.format(fb=fb, currents=" ".join(SWEEP_CURRENTS), step=SWEEP_STEP_S, stop=stop,
-                        complete=stop * 0.9999, retry_steps=" ".join(f"{step:g}" for step in SWEEP_RETRY_STEPS_S))
+    transient = retried_tran("sweep", " ".join(SWEEP_CURRENTS), SWEEP_STEP_S, stop, stop * 0.9999,
+                             SWEEP_RETRY_STEPS_S, prepare=f"alter vfb_src dc = {fb:.9g}")
+    body = SWEEP.format(transient=transient, currents=" ".join(SWEEP_CURRENTS))
     waves = {"bits": {bit: staircase_points([vdd * ((code >> bit) & 1) for code in codes], CODE_HOLD_S, 1)
                       for bit in range(BITS)},
              "iin": staircase_points(list(IIN_STEPS) * len(codes), CODE_HOLD_S, len(IIN_STEPS))}
